@@ -1,0 +1,26 @@
+chop bench
+* -----------------------------------------------------------------------------
+* chop.sp : chopping ripple, plate current and S1 through the edges
+* -----------------------------------------------------------------------------
+.include ../circuits/riesh.spice
+.include $ROOT/benches/hall_plate.spice
+.include $ROOT/benches/fixture.spice
+
+.param bias_code = 16
+.param ofs_code  = 32
+
+Vdd     vdd    0 {vdd}
+Vrefsrc vrefin 0 {vref}
+Vclk    clkin  0 pulse(0 {vdd} 0 1n 1n 124n 250n)
+Vfield  bfield 0 dc 0
+
+.options method=gear
+.save v(out) v(s1) v(vref) i(vt1) i(vt2) i(vt3) i(vt4) i(vt5)
+.tran 0.2n 8u
+
+.control
+run
+let iplate = i(vt1) + i(vt2) + i(vt3) + i(vt4) + i(vt5)
+wrdata chop.txt v(out) v(s1) v(vref) iplate
+.endc
+.end

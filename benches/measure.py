@@ -1,0 +1,336 @@
+# -----------------------------------------------------------------------------
+# measure.py : waveform measurements behind the channel benches
+# -----------------------------------------------------------------------------
+"""Figures computed from the tables that the benches write with wrdata.
+
+Run as a post script, `python3 benches/measure.py KIND`, it reads the
+bench's tables in $SIGNOFF_DIR and prints its figures as "name = number",
+to which signoff adds the bench name. Every
+failure (a missing file, a garbled line, a measure that finds nothing)
+raises MeasureError and exits non-zero, so a run never passes on a zero.
+"""
+
+import math
+import os
+import sys
+
+import numpy as np
+
+CHOP_PERIOD = 250e-9
+SENSITIVITY_MV_PER_MT = 10.0
+
+
+class MeasureError(Exception):
+    pass
+
+
+# -----------------------------------------------------------------------------
+# Tables
+# -----------------------------------------------------------------------------
+
+def read_table(path, names):
+    """Read a wrdata file of len(names) vectors on one scale."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such table")
+    rows = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != 2 * len(names):
+                raise MeasureError(f"{path}:{number}: {len(fields)} fields, expected {2 * len(names)}")
+            try:
+                values = [float(field) for field in fields]
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a number") from None
+            if not all(math.isfinite(value) for value in values):
+                raise MeasureError(f"{path}:{number}: not finite")
+            rows.append(values)
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: fewer than two rows")
+    data = np.array(rows)
+    table = {"x": data[:, 0]}
+    for index, name in enumerate(names):
+        table[name] = data[:, 2 * index + 1]
+    if np.any(np.diff(table["x"]) <= 0):
+        raise MeasureError(f"{path}: scale does not increase")
+    return table
+
+
+# -----------------------------------------------------------------------------
+# Time domain
+# -----------------------------------------------------------------------------
+
+def window_average(t, v, start, stop):
+    """Time average of a piecewise-linear waveform over [start, stop]."""
+    if not (t[0] <= start < stop <= t[-1]):
+        raise MeasureError(f"window {start:g} to {stop:g} s outside the record")
+    grid = np.concatenate(([start], t[(t > start) & (t < stop)], [stop]))
+    values = np.interp(grid, t, v)
+    return float(np.trapezoid(values, grid) / (stop - start))
+
+
+def period_average(t, v, times, period=CHOP_PERIOD):
+    """Average over the chopping period that ends at each of the given times."""
+    return np.array([window_average(t, v, time - period, time) for time in times])
+
+
+def settle_time(t, v, step_time, tolerance=0.01, period=CHOP_PERIOD):
+    """Time from step_time until the one-period average stays within
+    tolerance of the step size around its final value."""
+    before = window_average(t, v, step_time - 4 * period, step_time)
+    final = window_average(t, v, t[-1] - 4 * period, t[-1])
+    step = final - before
+    if abs(step) <= 0:
+        raise MeasureError("no step in the output")
+    times = np.arange(step_time + period, t[-1], period / 20)
+    times = times[times <= t[-1]]
+    averages = period_average(t, v, times, period)
+    outside = np.abs(averages - final) > tolerance * abs(step)
+    if not outside.any():
+        return period
+    last = int(np.nonzero(outside)[0][-1])
+    if last + 1 >= len(times):
+        raise MeasureError("output still outside the band at the end of the record")
+    return float(times[last + 1] - step_time)
+
+
+def peak_to_peak(t, v, start, stop):
+    inside = (t >= start) & (t <= stop)
+    if inside.sum() < 2:
+        raise MeasureError("no samples in the window")
+    return float(v[inside].max() - v[inside].min())
+
+
+def worst_dip_pct(t, current, start, stop):
+    """Largest fall of a current below its window average, in percent."""
+    inside = (t >= start) & (t <= stop)
+    if inside.sum() < 2:
+        raise MeasureError("no samples in the window")
+    mean = window_average(t, current, start, stop)
+    if mean == 0:
+        raise MeasureError("zero mean current")
+    return float(100 * (mean - current[inside].min()) / abs(mean))
+
+
+# -----------------------------------------------------------------------------
+# Static transfer
+# -----------------------------------------------------------------------------
+
+def nonlinearity_pct(x, y):
+    """Largest deviation from the least-squares line, in percent of the
+    line's span over the sweep."""
+    if len(x) < 3:
+        raise MeasureError("too few points for a line")
+    slope, offset = np.polyfit(x, y, 1)
+    span = abs(slope * (x.max() - x.min()))
+    if span == 0:
+        raise MeasureError("flat transfer")
+    residual = y - (slope * x + offset)
+    return float(100 * np.abs(residual).max() / span)
+
+
+# -----------------------------------------------------------------------------
+# Frequency domain
+# -----------------------------------------------------------------------------
+
+def _crossing(f, y, level):
+    """First frequency where y falls through level, interpolated in log f."""
+    below = np.nonzero(y < level)[0]
+    if len(below) == 0 or below[0] == 0:
+        raise MeasureError(f"no fall through {level:g}")
+    index = int(below[0])
+    f0, f1 = math.log10(f[index - 1]), math.log10(f[index])
+    y0, y1 = y[index - 1], y[index]
+    return 10 ** (f0 + (level - y0) * (f1 - f0) / (y1 - y0))
+
+
+def bandwidth(f, magnitude):
+    """-3 dB frequency relative to the first point."""
+    db = 20 * np.log10(np.abs(magnitude))
+    return _crossing(f, db, db[0] - 3.0)
+
+
+def middlebrook(tv, ti):
+    """Loop gain from the voltage and current injection ratios."""
+    return (tv * ti - 1) / (tv + ti + 2)
+
+
+def phase_margin(f, loop):
+    """Unity-gain frequency and phase margin of a loop gain that is positive
+    at low frequency (negative feedback)."""
+    if np.real(loop[0]) <= 0:
+        raise MeasureError("loop gain is not positive at the first frequency")
+    db = 20 * np.log10(np.abs(loop))
+    ugf = _crossing(f, db, 0.0)
+    phase = np.degrees(np.unwrap(np.angle(loop)))
+    at_ugf = float(np.interp(math.log10(ugf), np.log10(f), phase))
+    return ugf, 180.0 + at_ugf
+
+
+# -----------------------------------------------------------------------------
+# Bench figures
+# -----------------------------------------------------------------------------
+
+def _directory():
+    directory = os.environ.get("SIGNOFF_DIR")
+    if not directory:
+        raise MeasureError("SIGNOFF_DIR is not set")
+    return directory
+
+
+def figures_step(directory):
+    table = read_table(os.path.join(directory, "step.txt"), ["out"])
+    settle = settle_time(table["x"], table["out"], step_time=4e-6)
+    return {"settle_us": settle * 1e6}
+
+
+def startup_time(t, v, band, drift_limit, period=CHOP_PERIOD):
+    """Time until the one-period average stays within band of its final
+    value. A record whose average still moves more than drift_limit over
+    its last 2 us counts as never settled and returns the record length."""
+    final = window_average(t, v, t[-1] - period, t[-1])
+    earlier = window_average(t, v, t[-1] - 2e-6 - period, t[-1] - 2e-6)
+    if abs(final - earlier) > drift_limit:
+        return float(t[-1])
+    times = np.arange(t[0] + period, t[-1], period / 20)
+    times = times[times <= t[-1]]
+    averages = period_average(t, v, times, period)
+    outside = np.nonzero(np.abs(averages - final) > band)[0]
+    if len(outside) == 0:
+        return float(times[0])
+    return float(times[min(outside[-1] + 1, len(times) - 1)])
+
+
+def headroom_margins(supply, field, current, hall, corner_vdd, step=2e-6, t=None):
+    """Supply margins below corner_vdd before the plate current, or the Hall
+    gain at S2, falls 1% below its value at the top of the staircase."""
+    levels = int(round(t[-1] / step))
+    if levels < 3:
+        raise MeasureError("staircase too short")
+    volts, currents, gains = [], [], []
+    for level in range(levels):
+        start = level * step
+        plus = (start + 0.5 * step - 2 * CHOP_PERIOD, start + 0.5 * step)
+        minus = (start + step - 2 * CHOP_PERIOD, start + step)
+        field_plus = window_average(t, field, *plus)
+        field_minus = window_average(t, field, *minus)
+        if field_plus <= field_minus:
+            raise MeasureError(f"field not stepped in level {level}")
+        volts.append(window_average(t, supply, *minus))
+        currents.append((window_average(t, current, *plus) + window_average(t, current, *minus)) / 2)
+        gains.append((window_average(t, hall, *plus) - window_average(t, hall, *minus))
+                     / (field_plus - field_minus))
+    volts = np.array(volts)
+    if np.any(np.diff(volts) >= 0):
+        raise MeasureError("supply does not fall step by step")
+    margins = []
+    for values in (np.abs(currents), np.abs(gains)):
+        floor = 0.99 * values[0]
+        low = np.nonzero(values < floor)[0]
+        if len(low) == 0:
+            crossing = volts[-1]
+        else:
+            index = int(low[0])
+            if index == 0:
+                raise MeasureError("below 1% at the top of the staircase")
+            fraction = (values[index - 1] - floor) / (values[index - 1] - values[index])
+            crossing = volts[index - 1] + fraction * (volts[index] - volts[index - 1])
+        margins.append(1000 * (corner_vdd - crossing))
+    return margins
+
+
+def figures_chop(directory):
+    table = read_table(os.path.join(directory, "chop.txt"), ["out", "s1", "vref", "iplate"])
+    t = table["x"]
+    start, stop = t[-1] - 8 * CHOP_PERIOD, t[-1]
+    ripple = peak_to_peak(t, table["out"], start, stop) * 1e3 / SENSITIVITY_MV_PER_MT
+    inside = (t >= start) & (t <= stop)
+    excursion = float(np.abs(table["s1"][inside] - table["vref"][inside]).max() * 1e3)
+    return {
+        "ripple_mt_pp": ripple,
+        "dip_pct": worst_dip_pct(t, table["iplate"], start, stop),
+        "s1_mv": excursion,
+    }
+
+
+def figures_dc(directory):
+    phase_a = read_table(os.path.join(directory, "dc_a.txt"), ["out"])
+    phase_b = read_table(os.path.join(directory, "dc_b.txt"), ["out"])
+    if not np.array_equal(phase_a["x"], phase_b["x"]):
+        raise MeasureError("the two phases were swept on different fields")
+    average = (phase_a["out"] + phase_b["out"]) / 2
+    return {"nonlinearity_pct": nonlinearity_pct(phase_a["x"], average)}
+
+
+def figures_ac(directory):
+    widths = []
+    for name in ("ac_a.txt", "ac_b.txt"):
+        table = read_table(os.path.join(directory, name), ["re", "im"])
+        widths.append(bandwidth(table["x"], table["re"] + 1j * table["im"]))
+    return {"bw_khz": min(widths) / 1e3}
+
+
+def figures_loop(directory, prefix):
+    margins = []
+    for name in sorted(os.listdir(directory)):
+        if not (name.startswith(prefix + "_") and name.endswith(".txt")):
+            continue
+        table = read_table(os.path.join(directory, name), ["tvre", "tvim", "tire", "tiim"])
+        loop = middlebrook(table["tvre"] + 1j * table["tvim"], table["tire"] + 1j * table["tiim"])
+        margins.append(phase_margin(table["x"], loop))
+    if not margins:
+        raise MeasureError(f"no {prefix}_*.txt tables in {directory}")
+    ugf, margin = min(margins, key=lambda pair: pair[1])
+    return {"pm_deg": margin, "ugf_mhz": ugf / 1e6}
+
+
+def figures_startup(directory):
+    table = read_table(os.path.join(directory, "startup.txt"), ["out"])
+    band = 1e-3 * SENSITIVITY_MV_PER_MT * 1.0
+    drift = 1e-3 * SENSITIVITY_MV_PER_MT * 0.1
+    return {"settle_us": startup_time(table["x"], table["out"], band, drift) * 1e6}
+
+
+def figures_headroom(directory):
+    table = read_table(os.path.join(directory, "headroom.txt"), ["vdd", "field", "iplate", "hall"])
+    corner = os.environ.get("SIGNOFF_VDD")
+    if corner is None:
+        raise MeasureError("SIGNOFF_VDD is not set")
+    current, gain = headroom_margins(table["vdd"], table["field"], table["iplate"], table["hall"],
+                                     float(corner), t=table["x"])
+    return {"margin_mv": [current, gain]}
+
+
+KINDS = {
+    "step": figures_step,
+    "chop": figures_chop,
+    "dc": figures_dc,
+    "ac": figures_ac,
+    "startup": figures_startup,
+    "headroom": figures_headroom,
+    "loop": lambda directory: figures_loop(directory, "loop"),
+    "levelbuf": lambda directory: figures_loop(directory, "levelbuf"),
+    "preamp": lambda directory: figures_loop(directory, "preamp"),
+    "filter": lambda directory: figures_loop(directory, "filter"),
+}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in KINDS:
+        print(f"usage: measure.py {{{','.join(KINDS)}}}", file=sys.stderr)
+        return 2
+    try:
+        figures = KINDS[argv[1]](_directory())
+    except MeasureError as error:
+        print(f"measure: {error}", file=sys.stderr)
+        return 1
+    for name, values in figures.items():
+        for value in np.atleast_1d(values):
+            print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,62 @@
+* -----------------------------------------------------------------------------
+* biasdac.spice : 5-bit plate current DAC
+* -----------------------------------------------------------------------------
+*
+* Sinks (84 + code) x 0.5 uA from a PMOS reference whose gate vpsrc sets every
+* stage source, so a stage carries I0 (0.84 + 0.01 code), 400 uA at code 16.
+* The reference is an eighth of a stage source with its own cascode at vpcas,
+* so both see the same drain voltage.
+*
+* The code switches are PMOS because a fully-on nfet_g5v0d10v5 gives negative
+* thermal noise in .noise. A fixed sink of 115 units takes (84 + 31) units and
+* each bit that is low returns its units from VDD, so the net is 84 + code.
+
+.subckt biasdac ibn bias0 bias1 bias2 bias3 bias4 vpsrc vpcas vdd vss
+
+* -----------------------------------------------------------------------------
+* Unit mirrors
+* -----------------------------------------------------------------------------
+* NMOS unit W=2 L=8 at 0.5 uA, input diode 20 units
+XMd ibn ibn vss vss sky130_fd_pr__nfet_g5v0d10v5 W=40 L=8 nf=2 as=11.6 ad=11.6 ps=81.2 pd=81.2
+XMf vpsrc ibn vss vss sky130_fd_pr__nfet_g5v0d10v5 W=230 L=8 nf=12 as=66.7 ad=66.7 ps=467 pd=467
+
+* PMOS unit W=2 L=4 at 0.5 uA, diode 20 units fed by a 10 uA copy
+XMn pd ibn vss vss sky130_fd_pr__nfet_g5v0d10v5 W=40 L=8 nf=2 as=11.6 ad=11.6 ps=81.2 pd=81.2
+XMpd pd pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=40 L=4 nf=2 as=11.6 ad=11.6 ps=81.2 pd=81.2
+
+* -----------------------------------------------------------------------------
+* Code bits
+* -----------------------------------------------------------------------------
+XMu0 u0 pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=2 L=4 as=0.6 ad=0.6 ps=4.6 pd=4.6
+XMu1 u1 pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=4 L=4 as=1.2 ad=1.2 ps=8.6 pd=8.6
+XMu2 u2 pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=8 L=4 as=2.3 ad=2.3 ps=16.6 pd=16.6
+XMu3 u3 pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=16 L=4 as=4.6 ad=4.6 ps=32.6 pd=32.6
+XMu4 u4 pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=32 L=4 nf=2 as=9.3 ad=9.3 ps=65.2 pd=65.2
+XMs0 vpsrc bias0 u0 vdd sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 as=1.2 ad=1.2 ps=8.6 pd=8.6
+XMs1 vpsrc bias1 u1 vdd sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 as=1.2 ad=1.2 ps=8.6 pd=8.6
+XMs2 vpsrc bias2 u2 vdd sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 as=1.2 ad=1.2 ps=8.6 pd=8.6
+XMs3 vpsrc bias3 u3 vdd sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 as=1.2 ad=1.2 ps=8.6 pd=8.6
+XMs4 vpsrc bias4 u4 vdd sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 as=1.2 ad=1.2 ps=8.6 pd=8.6
+
+* -----------------------------------------------------------------------------
+* Stage replica
+* -----------------------------------------------------------------------------
+* an eighth of a stage source, degeneration eight times, cascode as a pair device
+XRr vdd sr vss sky130_fd_pr__res_high_po w=2.5 l=29.6
+XMr cr vpsrc sr vdd sky130_fd_pr__pfet_g5v0d10v5 W=125 L=2 nf=6 as=36.3 ad=36.3 ps=253.5 pd=253.5
+XMrc vpsrc vpcas cr vdd sky130_fd_pr__pfet_g5v0d10v5 W=20 L=0.5 as=5.8 ad=5.8 ps=40.6 pd=40.6
+
+* -----------------------------------------------------------------------------
+* Wire estimates
+* -----------------------------------------------------------------------------
+Cwvp vpsrc vss 20f
+Cwpd pd vss 5f
+Cwsr sr vss 5f
+Cwcr cr vss 5f
+Cwu0 u0 vss 2f
+Cwu1 u1 vss 2f
+Cwu2 u2 vss 2f
+Cwu3 u3 vss 2f
+Cwu4 u4 vss 2f
+
+.ends biasdac

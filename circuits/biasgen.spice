@@ -1,0 +1,115 @@
+* -----------------------------------------------------------------------------
+* biasgen.spice : bias currents and chopper gate levels
+* -----------------------------------------------------------------------------
+
+.subckt biasgen ibias ib_ota ib_pre ib_flt ib_drv ib_dac ib_ofs vpcas vpoff
++ vncas vnoff vdd vss
+
+* -----------------------------------------------------------------------------
+* Input mirror
+* -----------------------------------------------------------------------------
+* stacked diodes hold the copy at the input's drain voltage
+* ibias sits at two gate voltages, 2.3 V at 3.0 V and -40 C
+XMinc ibias  ibias  nin    vss  sky130_fd_pr__nfet_g5v0d10v5 W=40  L=1   nf=2 as=11.6  ad=11.6  ps=81.16 pd=81.16
+XMin  nin    nin    vss    vss  sky130_fd_pr__nfet_g5v0d10v5 W=20  L=4   nf=1 as=5.8   ad=5.8   ps=40.58 pd=40.58
+XMnpc pc     ibias  ncp    vss  sky130_fd_pr__nfet_g5v0d10v5 W=40  L=1   nf=2 as=11.6  ad=11.6  ps=81.16 pd=81.16
+XMnp  ncp    nin    vss    vss  sky130_fd_pr__nfet_g5v0d10v5 W=20  L=4   nf=1 as=5.8   ad=5.8   ps=40.58 pd=40.58
+
+* -----------------------------------------------------------------------------
+* Output mirror
+* -----------------------------------------------------------------------------
+* Rpc sets 0.3 V across every mirror device, so the copies hold 0.1%
+* from 0.7 to 1.2 V
+XMpd  pd1    pg     vdd    vdd  sky130_fd_pr__pfet_g5v0d10v5 W=20  L=4   nf=1 as=5.8   ad=5.8   ps=40.58 pd=40.58
+XMpdc pg     pc     pd1    vdd  sky130_fd_pr__pfet_g5v0d10v5 W=20  L=1   nf=1 as=5.8   ad=5.8   ps=40.58 pd=40.58
+XRpc  pg     pc     vss    sky130_fd_pr__res_high_po w=1 l=91
+
+XMo1  po1    pg     vdd    vdd  sky130_fd_pr__pfet_g5v0d10v5 W=20  L=4   nf=1 as=5.8   ad=5.8   ps=40.58 pd=40.58
+XMo1c ib_ota pc     po1    vdd  sky130_fd_pr__pfet_g5v0d10v5 W=20  L=1   nf=1 as=5.8   ad=5.8   ps=40.58 pd=40.58
+XMo2  po2    pg     vdd    vdd  sky130_fd_pr__pfet_g5v0d10v5 W=20  L=4   nf=1 as=5.8   ad=5.8   ps=40.58 pd=40.58
+XMo2c ib_pre pc     po2    vdd  sky130_fd_pr__pfet_g5v0d10v5 W=20  L=1   nf=1 as=5.8   ad=5.8   ps=40.58 pd=40.58
+XMo3  po3    pg     vdd    vdd  sky130_fd_pr__pfet_g5v0d10v5 W=20  L=4   nf=1 as=5.8   ad=5.8   ps=40.58 pd=40.58
+XMo3c ib_flt pc     po3    vdd  sky130_fd_pr__pfet_g5v0d10v5 W=20  L=1   nf=1 as=5.8   ad=5.8   ps=40.58 pd=40.58
+XMo4  po4    pg     vdd    vdd  sky130_fd_pr__pfet_g5v0d10v5 W=20  L=4   nf=1 as=5.8   ad=5.8   ps=40.58 pd=40.58
+XMo4c ib_drv pc     po4    vdd  sky130_fd_pr__pfet_g5v0d10v5 W=20  L=1   nf=1 as=5.8   ad=5.8   ps=40.58 pd=40.58
+XMo5  po5    pg     vdd    vdd  sky130_fd_pr__pfet_g5v0d10v5 W=20  L=4   nf=1 as=5.8   ad=5.8   ps=40.58 pd=40.58
+XMo5c ib_dac pc     po5    vdd  sky130_fd_pr__pfet_g5v0d10v5 W=20  L=1   nf=1 as=5.8   ad=5.8   ps=40.58 pd=40.58
+XMo6  po6    pg     vdd    vdd  sky130_fd_pr__pfet_g5v0d10v5 W=20  L=4   nf=1 as=5.8   ad=5.8   ps=40.58 pd=40.58
+XMo6c ib_ofs pc     po6    vdd  sky130_fd_pr__pfet_g5v0d10v5 W=20  L=1   nf=1 as=5.8   ad=5.8   ps=40.58 pd=40.58
+XMo7  po7    pg     vdd    vdd  sky130_fd_pr__pfet_g5v0d10v5 W=20  L=4   nf=1 as=5.8   ad=5.8   ps=40.58 pd=40.58
+XMo7c ib_bp  pc     po7    vdd  sky130_fd_pr__pfet_g5v0d10v5 W=20  L=1   nf=1 as=5.8   ad=5.8   ps=40.58 pd=40.58
+XMo8  po8    pg     vdd    vdd  sky130_fd_pr__pfet_g5v0d10v5 W=20  L=4   nf=1 as=5.8   ad=5.8   ps=40.58 pd=40.58
+XMo8c ib_bn  pc     po8    vdd  sky130_fd_pr__pfet_g5v0d10v5 W=20  L=1   nf=1 as=5.8   ad=5.8   ps=40.58 pd=40.58
+
+* -----------------------------------------------------------------------------
+* PMOS on level
+* -----------------------------------------------------------------------------
+* Rp      20 times the stage degeneration at a twentieth of its current
+* Rpm     0.175 V more source drain margin, for code 31
+* Mpr     pair device over 100 in W/L, five times its current density
+XRp   vdd    rp     vss    sky130_fd_pr__res_high_po w=1 l=29.6
+XRpm  rp     rpm    vss    sky130_fd_pr__res_high_po w=1 l=25.8
+XMpr  pref   pref   rpm    vdd  sky130_fd_pr__pfet_g5v0d10v5 W=1.6 L=0.5 nf=1 as=0.464 ad=0.464 ps=3.78  pd=3.78
+XMps  pref   nin    vss    vss  sky130_fd_pr__nfet_g5v0d10v5 W=40  L=4   nf=2 as=11.6  ad=11.6  ps=81.16 pd=81.16
+
+* -----------------------------------------------------------------------------
+* NMOS on level
+* -----------------------------------------------------------------------------
+* Rn      20 times the stage degeneration at a twentieth of its current
+* Rnm     0.125 V more sink drain margin, for code 31
+* Mnr     pair device over 100 in W/L, five times its current density
+XMns  nref   pg     vdd    vdd  sky130_fd_pr__pfet_g5v0d10v5 W=40  L=4   nf=2 as=11.6  ad=11.6  ps=81.16 pd=81.16
+XMnr  nref   nref   rnm    vss  sky130_fd_pr__nfet_g5v0d10v5 W=0.6 L=0.5 nf=1 as=0.174 ad=0.174 ps=1.78  pd=1.78
+XRnm  rnm    rn     vss    sky130_fd_pr__res_high_po w=1 l=18.2
+XRn   rn     vss    vss    sky130_fd_pr__res_high_po w=1 l=29.6
+
+* -----------------------------------------------------------------------------
+* Buffers
+* -----------------------------------------------------------------------------
+Xbp   pref   vpcas  vpcas  ib_bp  vdd    vss    levelbuf
+Xbn   nref   vncas  vncas  ib_bn  vdd    vss    levelbuf
+
+* -----------------------------------------------------------------------------
+* Off levels
+* -----------------------------------------------------------------------------
+* Rpo, Rno  a share of the replica drop, about 0.7 V of swing at 27 C
+* diodes    20 uA, 5 pF each for the turn-off charge
+XRpo  vdd    rpo    vss    sky130_fd_pr__res_high_po w=1 l=17.2
+XMpo  vpoff  vpoff  rpo    vdd  sky130_fd_pr__pfet_g5v0d10v5 W=40  L=0.5 nf=2 as=11.6  ad=11.6  ps=81.16 pd=81.16
+XMpos vpoff  nin    vss    vss  sky130_fd_pr__nfet_g5v0d10v5 W=40  L=4   nf=2 as=11.6  ad=11.6  ps=81.16 pd=81.16
+XCpo  vpoff  vss         sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XMno  vnoff  vnoff  rno    vss  sky130_fd_pr__nfet_g5v0d10v5 W=20  L=0.5 nf=1 as=5.8   ad=5.8   ps=40.58 pd=40.58
+XRno  rno    vss    vss    sky130_fd_pr__res_high_po w=1 l=13.5
+XMnos vnoff  pg     vdd    vdd  sky130_fd_pr__pfet_g5v0d10v5 W=40  L=4   nf=2 as=11.6  ad=11.6  ps=81.16 pd=81.16
+XCno  vnoff  vss         sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+
+* -----------------------------------------------------------------------------
+* Wire estimates
+* -----------------------------------------------------------------------------
+Cwnin  nin   vss 5f
+Cwncp  ncp   vss 2f
+Cwpg   pg    vss 20f
+Cwpc   pc    vss 20f
+Cwpd1  pd1   vss 2f
+Cwpo1  po1   vss 2f
+Cwpo2  po2   vss 2f
+Cwpo3  po3   vss 2f
+Cwpo4  po4   vss 2f
+Cwpo5  po5   vss 2f
+Cwpo6  po6   vss 2f
+Cwpo7  po7   vss 2f
+Cwpo8  po8   vss 2f
+Cwpref pref  vss 5f
+Cwnref nref  vss 5f
+Cwrp   rp    vss 2f
+Cwrpm  rpm   vss 2f
+Cwrn   rn    vss 2f
+Cwrnm  rnm   vss 2f
+Cwrpo  rpo   vss 2f
+Cwrno  rno   vss 2f
+Cwvpc  vpcas vss 100f
+Cwvnc  vncas vss 100f
+Cwvpo  vpoff vss 100f
+Cwvno  vnoff vss 100f
+
+.ends biasgen

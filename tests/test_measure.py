@@ -1,0 +1,252 @@
+# -----------------------------------------------------------------------------
+# test_measure.py : known answers for the bench measurements
+# -----------------------------------------------------------------------------
+
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import measure  # noqa: E402
+
+
+def write_table(path, x, *columns):
+    with open(path, "w") as handle:
+        for index, value in enumerate(x):
+            fields = []
+            for column in columns:
+                fields += [f"{value:.12e}", f"{column[index]:.12e}"]
+            handle.write(" ".join(fields) + "\n")
+
+
+# -----------------------------------------------------------------------------
+# Tables
+# -----------------------------------------------------------------------------
+
+def test_table_round_trip(tmp_path):
+    path = tmp_path / "t.txt"
+    write_table(path, [0, 1, 2], [5, 6, 7], [8, 9, 10])
+    table = measure.read_table(str(path), ["a", "b"])
+    assert list(table["b"]) == [8, 9, 10]
+
+
+def test_table_missing(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(str(tmp_path / "none.txt"), ["a"])
+
+
+@pytest.mark.parametrize("text", [
+    "0 1\n1 2 3\n",
+    "0 1\n1 abc\n",
+    "0 1\n1 nan\n",
+    "0 1\n",
+    "1 1\n0 2\n",
+])
+def test_table_garbled(tmp_path, text):
+    path = tmp_path / "t.txt"
+    path.write_text(text)
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(str(path), ["a"])
+
+
+# -----------------------------------------------------------------------------
+# Time domain
+# -----------------------------------------------------------------------------
+
+def test_window_average_of_sine_is_its_offset():
+    t = np.linspace(0, 1e-6, 4001)
+    v = 1.2 + 0.5 * np.sin(2 * np.pi * t / 250e-9)
+    assert measure.window_average(t, v, 250e-9, 750e-9) == pytest.approx(1.2, abs=1e-6)
+
+
+def test_window_outside_record_fails():
+    t = np.linspace(0, 1e-6, 11)
+    with pytest.raises(measure.MeasureError):
+        measure.window_average(t, t, -1e-7, 5e-7)
+
+
+def test_settle_time_of_first_order_step():
+    # one-period average of 1 - exp(-t/tau) is within 1% at
+    # tau ln((tau/P)(exp(P/tau) - 1) / 0.01) = 4.733 us for tau 1 us, P 250 ns
+    t = np.linspace(0, 20e-6, 40001)
+    tau = 1e-6
+    v = np.where(t < 4e-6, 0.0, 1 - np.exp(-(t - 4e-6) / tau))
+    expected = tau * math.log((tau / 250e-9) * (math.exp(250e-9 / tau) - 1) / 0.01)
+    assert measure.settle_time(t, v, 4e-6) == pytest.approx(expected, rel=0.01)
+
+
+def test_settle_time_negative_step():
+    t = np.linspace(0, 20e-6, 40001)
+    v = np.where(t < 4e-6, 1.0, np.exp(-(t - 4e-6) / 0.5e-6))
+    fast = measure.settle_time(t, v, 4e-6)
+    assert 2.0e-6 < fast < 2.6e-6
+
+
+def test_settle_time_never_settling_fails():
+    t = np.linspace(0, 10e-6, 20001)
+    v = np.where(t < 4e-6, 0.0, 1.0) + np.where(t > 9.9e-6, 0.5, 0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(t, v, 4e-6)
+
+
+def test_peak_to_peak_and_dip():
+    t = np.linspace(0, 1e-6, 1001)
+    current = 2e-3 * np.ones_like(t)
+    current[500] = 1.9e-3
+    assert measure.peak_to_peak(t, current, 0, 1e-6) == pytest.approx(0.1e-3)
+    assert measure.worst_dip_pct(t, current, 0, 1e-6) == pytest.approx(5.0, rel=0.01)
+
+
+# -----------------------------------------------------------------------------
+# Static transfer
+# -----------------------------------------------------------------------------
+
+def test_nonlinearity_of_cube():
+    # line through x^3 at -1 -0.5 0 0.5 1 has slope 0.85, worst residual 0.3
+    x = np.array([-1, -0.5, 0, 0.5, 1.0])
+    assert measure.nonlinearity_pct(x, x ** 3) == pytest.approx(100 * 0.3 / 1.7, rel=1e-6)
+
+
+def test_nonlinearity_ignores_gain_and_offset():
+    x = np.linspace(-20e-3, 20e-3, 21)
+    assert measure.nonlinearity_pct(x, 1.65 - 10 * x) == pytest.approx(0, abs=1e-9)
+
+
+def test_nonlinearity_of_flat_transfer_fails():
+    x = np.linspace(-1, 1, 5)
+    with pytest.raises(measure.MeasureError):
+        measure.nonlinearity_pct(x, np.zeros(5))
+
+
+# -----------------------------------------------------------------------------
+# Frequency domain
+# -----------------------------------------------------------------------------
+
+def test_bandwidth_of_first_order():
+    f = np.logspace(3, 8, 501)
+    h = 10 / (1 + 1j * f / 300e3)
+    assert measure.bandwidth(f, h) == pytest.approx(300e3, rel=0.01)
+
+
+def test_middlebrook_with_loading():
+    # driver gain a, output to load impedance ratio r: T = a / (1 + r)
+    a, r = 100.0, 0.5
+    assert measure.middlebrook(a + r, (a + 1) / r) == pytest.approx(a / (1 + r))
+
+
+def test_phase_margin_of_two_pole_loop():
+    # 1000 / ((1 + jf/1k)(1 + jf/1M)): unity near 0.786 MHz, 51.9 deg
+    f = np.logspace(2, 9, 2001)
+    loop = 1000 / ((1 + 1j * f / 1e3) * (1 + 1j * f / 1e6))
+    ugf, margin = measure.phase_margin(f, loop)
+    assert ugf == pytest.approx(0.786e6, rel=0.01)
+    assert margin == pytest.approx(51.9, abs=0.3)
+
+
+def test_phase_margin_of_positive_feedback_fails():
+    f = np.logspace(2, 9, 201)
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin(f, -1000 / (1 + 1j * f / 1e3))
+
+
+# -----------------------------------------------------------------------------
+# Worst of two phases, in both orders
+# -----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("narrow", ["ac_a.txt", "ac_b.txt"])
+def test_ac_takes_the_narrower_phase(tmp_path, narrow):
+    f = np.logspace(3, 8, 401)
+    for name in ("ac_a.txt", "ac_b.txt"):
+        corner = 200e3 if name == narrow else 400e3
+        h = 10 / (1 + 1j * f / corner)
+        write_table(tmp_path / name, f, h.real, h.imag)
+    figures = measure.figures_ac(str(tmp_path))
+    assert figures["bw_khz"] == pytest.approx(200, rel=0.01)
+
+
+@pytest.mark.parametrize("weak", ["loop_a.txt", "loop_b.txt"])
+def test_loop_takes_the_smaller_margin(tmp_path, weak):
+    f = np.logspace(2, 9, 1001)
+    for name in ("loop_a.txt", "loop_b.txt"):
+        second = 1e6 if name == weak else 10e6
+        loop = 1000 / ((1 + 1j * f / 1e3) * (1 + 1j * f / second))
+        # ideal break: voltage ratio is the loop gain, current ratio is huge
+        write_table(tmp_path / name, f, loop.real, loop.imag,
+                    np.full_like(f, 1e12), np.zeros_like(f))
+    figures = measure.figures_loop(str(tmp_path), "loop")
+    assert figures["pm_deg"] == pytest.approx(51.9, abs=0.5)
+
+
+@pytest.mark.parametrize("order", [(1, 0), (0, 1)])
+def test_dc_averages_both_phases(tmp_path, order):
+    field = np.linspace(-20e-3, 20e-3, 41)
+    bow = [0.002 * (field / 20e-3) ** 2, -0.002 * (field / 20e-3) ** 2]
+    write_table(tmp_path / "dc_a.txt", field, 1.65 + 10 * field + bow[order[0]])
+    write_table(tmp_path / "dc_b.txt", field, 1.65 + 10 * field + bow[order[1]])
+    assert measure.figures_dc(str(tmp_path))["nonlinearity_pct"] == pytest.approx(0, abs=1e-6)
+
+
+def test_main_fails_without_tables(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure.py", "step"]) == 1
+    assert measure.main(["measure.py", "nonsense"]) == 2
+
+
+# -----------------------------------------------------------------------------
+# Start-up and headroom
+# -----------------------------------------------------------------------------
+
+def test_startup_time_of_first_order_rise():
+    t = np.linspace(0, 25e-6, 50001)
+    v = 1.65 * (1 - np.exp(-t / 2e-6))
+    # within 10 mV of 1.65 V once 1.65 exp(-t/tau) < 10 mV, about 10.2 us,
+    # plus the half period by which the average lags
+    settled = measure.startup_time(t, v, band=10e-3, drift_limit=1e-3)
+    assert settled == pytest.approx(2e-6 * math.log(165) + 0.125e-6, rel=0.02)
+
+
+def test_startup_still_drifting_reports_the_record():
+    t = np.linspace(0, 25e-6, 50001)
+    v = 1.65 + 1e3 * t
+    assert measure.startup_time(t, v, band=10e-3, drift_limit=1e-3) == pytest.approx(25e-6)
+
+
+def staircase(knee_current, knee_gain, corner=3.0):
+    step = 2e-6
+    t = np.linspace(0, 34e-6, 68001)
+    level = np.minimum((t / step).astype(int), 16)
+    supply = corner + 0.3 - 0.05 * level
+    field = np.where((t % step) < step / 2, 10e-3, -10e-3)
+    current = 2e-3 * np.where(supply > knee_current, 1.0, 1 - 0.2 * (knee_current - supply))
+    gain = 0.234 * np.where(supply > knee_gain, 1.0, 1 - 0.2 * (knee_gain - supply))
+    return t, supply, field, current, gain * field
+
+
+def test_headroom_margins_known_knees():
+    # 1% loss 50 mV below each knee
+    t, supply, field, current, hall = staircase(2.80, 2.90)
+    margin_current, margin_gain = measure.headroom_margins(supply, field, current, hall, 3.0, t=t)
+    assert margin_current == pytest.approx(250, abs=10)
+    assert margin_gain == pytest.approx(150, abs=10)
+
+
+def test_headroom_margins_other_order():
+    t, supply, field, current, hall = staircase(2.90, 2.80)
+    margin_current, margin_gain = measure.headroom_margins(supply, field, current, hall, 3.0, t=t)
+    assert margin_current == pytest.approx(150, abs=10)
+    assert margin_gain == pytest.approx(250, abs=10)
+
+
+def test_headroom_negative_margin():
+    t, supply, field, current, hall = staircase(3.2, 2.0)
+    margin_current, _ = measure.headroom_margins(supply, field, current, hall, 3.0, t=t)
+    assert margin_current == pytest.approx(-150, abs=10)
+
+
+def test_headroom_without_field_steps_fails():
+    t, supply, _, current, hall = staircase(2.8, 2.8)
+    with pytest.raises(measure.MeasureError):
+        measure.headroom_margins(supply, np.zeros_like(t), current, hall, 3.0, t=t)

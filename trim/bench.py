@@ -1,0 +1,148 @@
+# -----------------------------------------------------------------------------
+# bench.py : trim at 27 C and 3.3 V, verify at the corner
+# -----------------------------------------------------------------------------
+"""Command bench behind the trim rows.
+
+Each reading is one ngspice run of the whole channel with the choppers
+running, averaged over eight whole periods after 5 us of settling. Every
+run includes the same header and netlist, so it draws the same mismatch
+sample. Readings are kept by their conditions and reused within the run.
+"""
+
+import os
+import re
+import subprocess
+import sys
+
+from trim import procedure
+
+TRIM_VDD = 3.3
+TRIM_TEMP = 27.0
+SETTLE = 5e-6
+AVERAGE = 2e-6
+
+DECK = """trim reading
+.include {header}
+.param vdd = {vdd}
+.param vref = {vref}
+.temp {temp}
+.include {netlist}
+.include {root}/circuits/riesh.spice
+.include {root}/benches/hall_plate.spice
+.include {root}/benches/fixture.spice
+
+.param bias_code = {bias}
+.param ofs_code  = {ofs}
+
+Vdd     vdd    0 {{vdd}}
+Vrefsrc vrefin 0 {{vref}}
+Vclk    clkin  0 pulse(0 {{vdd}} 0 1n 1n 124n 250n)
+Vfield  bfield 0 dc {field}
+
+* thermometer: 1 V at 27 C, 10 mV per kelvin
+Itemp 0 thermo 1m
+Rtemp thermo 0 1k tc1=0.01
+
+.options method=gear
+.save v(out) v(vdd) v(thermo)
+.tran 1n {stop}
+
+.control
+run
+meas tran reading avg v(out) from={settle} to={stop}
+meas tran supply avg v(vdd) from={settle} to={stop}
+echo "reading = $&reading"
+meas tran thermo avg v(thermo) from={settle} to={stop}
+let temperature = 27 + (thermo - 1) / 0.01
+echo "supply = $&supply"
+echo "temperature = $&temperature"
+.endc
+.end
+"""
+
+
+class SpiceReadings:
+    def __init__(self, root, header, netlist, directory):
+        self.root = root
+        self.header = header
+        self.netlist = netlist
+        self.directory = directory
+        self.cache = {}
+
+    def read(self, vdd, vref, temp, field_mt, bias, ofs):
+        key = (vdd, vref, temp, field_mt, bias, ofs)
+        if key not in self.cache:
+            self.cache[key] = self._simulate(*key)
+        return self.cache[key]
+
+    def _simulate(self, vdd, vref, temp, field_mt, bias, ofs):
+        name = f"reading_{len(self.cache) + 1:02d}"
+        deck = os.path.join(self.directory, name + ".sp")
+        with open(deck, "w") as handle:
+            handle.write(DECK.format(
+                header=self.header, netlist=self.netlist, root=self.root,
+                vdd=vdd, vref=vref, temp=temp, bias=bias, ofs=ofs,
+                field=field_mt * 1e-3, settle=SETTLE, stop=SETTLE + AVERAGE))
+        result = subprocess.run(["ngspice", "-b", deck], cwd=self.directory,
+                                capture_output=True, text=True, timeout=900)
+        with open(os.path.join(self.directory, name + ".log"), "w") as handle:
+            handle.write(result.stdout + result.stderr)
+        values = dict(re.findall(r"^(reading|supply|temperature) = (\S+)$", result.stdout, re.M))
+        if result.returncode != 0 or len(values) != 3:
+            raise procedure.TrimError(f"{name}: ngspice gave no reading (exit {result.returncode})")
+        if abs(float(values["supply"]) - vdd) > 1e-3:
+            raise procedure.TrimError(f"{name}: ran at {values['supply']} V, not {vdd} V")
+        if abs(float(values["temperature"]) - temp) > 0.1:
+            raise procedure.TrimError(f"{name}: ran at {values['temperature']} C, not {temp} C")
+        return float(values["reading"])
+
+
+def main():
+    try:
+        root = os.getcwd()
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        directory = os.environ["SIGNOFF_DIR"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        vref = float(os.environ["SIGNOFF_VREF"])
+        temp = float(os.environ["SIGNOFF_TEMP"])
+    except (KeyError, ValueError) as error:
+        print(f"trim: missing or bad environment: {error}", file=sys.stderr)
+        return 2
+
+    readings = SpiceReadings(root, header, netlist, directory)
+    trim_vref = TRIM_VDD / 2
+
+    def at_trim(field, bias, ofs):
+        return readings.read(TRIM_VDD, trim_vref, TRIM_TEMP, field, bias, ofs)
+
+    def at_corner(field, bias, ofs):
+        return readings.read(vdd, vref, temp, field, bias, ofs)
+
+    try:
+        codes = procedure.trim(at_trim, trim_vref, TRIM_VDD)
+        zero_trimmed = procedure.check_reading(at_trim(0.0, codes.bias, codes.ofs), TRIM_VDD)
+        zero_default, sens_default = procedure.verify(
+            at_corner, procedure.BIAS_DEFAULT, procedure.OFS_ZERO, vdd)
+        zero, sens = procedure.verify(at_corner, codes.bias, codes.ofs, vdd)
+    except procedure.TrimError as error:
+        print(f"trim: {error}", file=sys.stderr)
+        return 1
+
+    figures = {
+        "bias_code": codes.bias,
+        "ofs_code": codes.ofs,
+        "offset_27c_mt": 1000 * (zero_trimmed - trim_vref) / procedure.TARGET_MV_PER_MT,
+        "sens_untrimmed_mv_per_mt": sens_default,
+        "offset_untrimmed_mt": 1000 * (zero_default - vref) / sens_default,
+        "sens_mv_per_mt": sens,
+        "offset_mt": 1000 * (zero - vref) / sens,
+        "readings": len(readings.cache),
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
