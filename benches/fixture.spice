@@ -3,13 +3,16 @@
 * -----------------------------------------------------------------------------
 *
 * The deck supplies vdd, vrefin, clkin and bfield (the field in tesla), and
-* the parameters bias_code and ofs_code.
+* the parameters bias_code and ofs_code. ibias_scale moves IBIAS from its
+* nominal 10 uA; a deck that sets it does so after this file.
+
+.param ibias_scale = 1
 
 * -----------------------------------------------------------------------------
 * References
 * -----------------------------------------------------------------------------
 Rref vrefin vref 50
-Ibias vdd ibias 10u
+Ibias vdd ibias {10u * ibias_scale}
 Ribias vdd ibias 10meg
 
 * -----------------------------------------------------------------------------

@@ -45,10 +45,10 @@ XMo8c ib_bn  pc     po8    vdd  sky130_fd_pr__pfet_g5v0d10v5 W=20  L=1   nf=1 as
 * PMOS on level
 * -----------------------------------------------------------------------------
 * Rp      20 times the stage degeneration at a twentieth of its current
-* Rpm     0.175 V more source drain margin, for code 31
+* Rpm     0.135 V more source drain margin, for code 31
 * Mpr     pair device over 100 in W/L, five times its current density
 XRp   vdd    rp     vss    sky130_fd_pr__res_high_po w=1 l=29.6
-XRpm  rp     rpm    vss    sky130_fd_pr__res_high_po w=1 l=25.8
+XRpm  rp     rpm    vss    sky130_fd_pr__res_high_po w=1 l=19.6
 XMpr  pref   pref   rpm    vdd  sky130_fd_pr__pfet_g5v0d10v5 W=1.6 L=0.5 nf=1 as=0.464 ad=0.464 ps=3.78  pd=3.78
 XMps  pref   nin    vss    vss  sky130_fd_pr__nfet_g5v0d10v5 W=40  L=4   nf=2 as=11.6  ad=11.6  ps=81.16 pd=81.16
 
@@ -56,11 +56,11 @@ XMps  pref   nin    vss    vss  sky130_fd_pr__nfet_g5v0d10v5 W=40  L=4   nf=2 as
 * NMOS on level
 * -----------------------------------------------------------------------------
 * Rn      20 times the stage degeneration at a twentieth of its current
-* Rnm     0.125 V more sink drain margin, for code 31
+* Rnm     0.09 V more sink drain margin, for code 31
 * Mnr     pair device over 100 in W/L, five times its current density
 XMns  nref   pg     vdd    vdd  sky130_fd_pr__pfet_g5v0d10v5 W=40  L=4   nf=2 as=11.6  ad=11.6  ps=81.16 pd=81.16
 XMnr  nref   nref   rnm    vss  sky130_fd_pr__nfet_g5v0d10v5 W=0.6 L=0.5 nf=1 as=0.174 ad=0.174 ps=1.78  pd=1.78
-XRnm  rnm    rn     vss    sky130_fd_pr__res_high_po w=1 l=18.2
+XRnm  rnm    rn     vss    sky130_fd_pr__res_high_po w=1 l=12.7
 XRn   rn     vss    vss    sky130_fd_pr__res_high_po w=1 l=29.6
 
 * -----------------------------------------------------------------------------

@@ -76,7 +76,7 @@ XMbuf_p   clk_buf   clk_n     vdd       vdd       sky130_fd_pr__pfet_g5v0d10v5 w
 
 * turn-off delay
 * poly and MIM, so the delay tracks the line edges
-XRdelay   clk_buf   clk_rc    vss       sky130_fd_pr__res_high_po w=1 l=46
+XRdelay   clk_buf   clk_rc    vss       sky130_fd_pr__res_high_po w=1 l=35
 XCdelay   clk_rc    vss       sky130_fd_pr__cap_mim_m3_1 w=10 l=20
 * long channels hold the crowbar current on the slow ramp
 XMsense_n late_n    clk_rc    vss       vss       sky130_fd_pr__nfet_g5v0d10v5 w=1   l=1   nf=1 as=0.29 ad=0.29 ps=2.58   pd=2.58

@@ -16,9 +16,10 @@
 * -----------------------------------------------------------------------------
 * Unit mirrors
 * -----------------------------------------------------------------------------
-* The PMOS diode is 31 bit units fed by a copy of the fixed sink, so at code
-* 32 the sourced and sunk currents cancel by construction.
-XMd ibn ibn vss vss sky130_fd_pr__nfet_g5v0d10v5 W=20 L=1 as=5.8 ad=5.8 ps=40.6 pd=40.6
+* Every NMOS has L 3.5 and 7.8 um fingers, so the 1:139 ratio is a width
+* ratio at every corner. The PMOS diode is 31 bit units fed by a copy of the
+* fixed sink, so at code 32 the sourced and sunk currents cancel.
+XMd ibn ibn vss vss sky130_fd_pr__nfet_g5v0d10v5 W=70 L=3.5 nf=9 as=20.3 ad=20.3 ps=145.2 pd=145.2
 XMn pd ibn vss vss sky130_fd_pr__nfet_g5v0d10v5 W=15.6 L=3.5 nf=2 as=4.5 ad=4.5 ps=32.4 pd=32.4
 XMpd pd pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=15.5 L=3.5 nf=31 as=4.5 ad=4.5 ps=49 pd=49
 

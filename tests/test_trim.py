@@ -12,15 +12,15 @@ VREF = 1.65
 SUPPLY = 3.3
 
 
-def channel(sens16, offset_mv, readings=None):
+def channel(sens16, offset_mv, readings=None, step_mv=procedure.OFS_STEP_MV):
     """Output of an ideal channel: sensitivity scales with the bias code,
-    the offset code moves the output by 3.1 mV a step."""
+    the offset code moves the output by step_mv a step."""
 
     def read(field_mt, bias, ofs):
         if readings is not None:
             readings.append((field_mt, bias, ofs))
         sens = sens16 * procedure.bias_scale(bias) / procedure.bias_scale(16)
-        return VREF + 1e-3 * (offset_mv + sens * field_mt + procedure.OFS_STEP_MV * (ofs - 32))
+        return VREF + 1e-3 * (offset_mv + sens * field_mt + step_mv * (ofs - 32))
 
     return read
 
@@ -70,8 +70,40 @@ def test_codes_clamp_at_the_ends():
 def test_reading_order():
     readings = []
     procedure.trim(channel(10.0, 0.0, readings), VREF, SUPPLY)
-    assert [field for field, _, _ in readings] == [0.0, 20.0, 0.0]
+    assert [field for field, _, _ in readings] == [0.0, 20.0, 0.0, 0.0]
     assert readings[0][1:] == (16, 32)
+
+
+def test_gain_reading_shares_the_offset_code():
+    readings = []
+    procedure.trim(channel(10.0, 40.0, readings), VREF, SUPPLY)
+    assert [field for field, _, _ in readings] == [0.0, 0.0, 20.0, 0.0, 0.0]
+    assert readings[1][1:] == readings[2][1:] == (16, 19)
+
+
+def channel_with_errors(offset_steps, errors):
+    """Ideal channel whose offset codes in `errors` read that many steps off,
+    as a differential nonlinearity at a carry would."""
+    step = procedure.OFS_STEP_MV
+
+    def read(field_mt, bias, ofs):
+        error = errors.get(ofs, 0.0) * step
+        return VREF + 1e-3 * (offset_steps * step + 10.0 * field_mt + step * (ofs - 32) + error)
+
+    return read
+
+
+# The ideal code is 27 (or 37). It reads 0.8 steps off, so offset-again moves
+# one code on, where the verification finds 1.1 steps (go back) or 0.6 steps
+# (stay, since the neighbour's 0.8 is worse).
+@pytest.mark.parametrize("offset_steps, errors, code", [
+    (5, {27: 0.8, 26: -0.1}, 27),
+    (5, {27: 0.8, 26: 0.4}, 26),
+    (-5, {37: -0.8, 38: 0.1}, 37),
+    (-5, {37: -0.8, 38: -0.4}, 38),
+])
+def test_verification_keeps_the_better_neighbour(offset_steps, errors, code):
+    assert procedure.trim(channel_with_errors(offset_steps, errors), VREF, SUPPLY).ofs == code
 
 
 @pytest.mark.parametrize("bad", [math.nan, math.inf, None, "1.65", True, -0.1, 3.4])

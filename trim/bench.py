@@ -7,6 +7,9 @@ Each reading is one ngspice run of the whole channel with the choppers
 running, averaged over eight whole periods after 5 us of settling. Every
 run includes the same header and netlist, so it draws the same mismatch
 sample. Readings are kept by their conditions and reused within the run.
+
+After the trim, two checks move what the trim cannot see: the CLK duty by
+DUTY_SHIFT at 27 C, and IBIAS by IBIAS_DRIFT either way at the corner.
 """
 
 import os
@@ -20,6 +23,8 @@ TRIM_VDD = 3.3
 TRIM_TEMP = 27.0
 SETTLE = 5e-6
 AVERAGE = 2e-6
+DUTY_SHIFT = 0.0025
+IBIAS_DRIFT = 0.005
 
 DECK = """trim reading
 .include {header}
@@ -31,12 +36,14 @@ DECK = """trim reading
 .include {root}/benches/hall_plate.spice
 .include {root}/benches/fixture.spice
 
-.param bias_code = {bias}
-.param ofs_code  = {ofs}
+.param bias_code   = {bias}
+.param ofs_code    = {ofs}
+.param ibias_scale = {ibias_scale}
+.param duty        = {duty}
 
 Vdd     vdd    0 {{vdd}}
 Vrefsrc vrefin 0 {{vref}}
-Vclk    clkin  0 pulse(0 {{vdd}} 0 1n 1n 124n 250n)
+Vclk    clkin  0 pulse(0 {{vdd}} 0 1n 1n {{duty * 250n - 1n}} 250n)
 Vfield  bfield 0 dc {field}
 
 * thermometer: 1 V at 27 C, 10 mV per kelvin
@@ -69,19 +76,20 @@ class SpiceReadings:
         self.directory = directory
         self.cache = {}
 
-    def read(self, vdd, vref, temp, field_mt, bias, ofs):
-        key = (vdd, vref, temp, field_mt, bias, ofs)
+    def read(self, vdd, vref, temp, field_mt, bias, ofs, ibias_scale=1.0, duty=0.5):
+        key = (vdd, vref, temp, field_mt, bias, ofs, ibias_scale, duty)
         if key not in self.cache:
             self.cache[key] = self._simulate(*key)
         return self.cache[key]
 
-    def _simulate(self, vdd, vref, temp, field_mt, bias, ofs):
+    def _simulate(self, vdd, vref, temp, field_mt, bias, ofs, ibias_scale, duty):
         name = f"reading_{len(self.cache) + 1:02d}"
         deck = os.path.join(self.directory, name + ".sp")
         with open(deck, "w") as handle:
             handle.write(DECK.format(
                 header=self.header, netlist=self.netlist, root=self.root,
                 vdd=vdd, vref=vref, temp=temp, bias=bias, ofs=ofs,
+                ibias_scale=ibias_scale, duty=duty,
                 field=field_mt * 1e-3, settle=SETTLE, stop=SETTLE + AVERAGE))
         result = subprocess.run(["ngspice", "-b", deck], cwd=self.directory,
                                 capture_output=True, text=True, timeout=900)
@@ -125,6 +133,14 @@ def main():
         zero_default, sens_default = procedure.verify(
             at_corner, procedure.BIAS_DEFAULT, procedure.OFS_ZERO, vdd)
         zero, sens = procedure.verify(at_corner, codes.bias, codes.ofs, vdd)
+        zero_duty = procedure.check_reading(
+            readings.read(TRIM_VDD, trim_vref, TRIM_TEMP, 0.0, codes.bias, codes.ofs,
+                          duty=0.5 + DUTY_SHIFT), TRIM_VDD)
+        sens_drift = []
+        for scale in (1 - IBIAS_DRIFT, 1 + IBIAS_DRIFT):
+            def drifted(field, bias, ofs, scale=scale):
+                return readings.read(vdd, vref, temp, field, bias, ofs, ibias_scale=scale)
+            sens_drift.append(procedure.verify(drifted, codes.bias, codes.ofs, vdd)[1])
     except procedure.TrimError as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
@@ -137,10 +153,13 @@ def main():
         "offset_untrimmed_mt": 1000 * (zero_default - vref) / sens_default,
         "sens_mv_per_mt": sens,
         "offset_mt": 1000 * (zero - vref) / sens,
+        "offset_duty_mt": 1000 * (zero_duty - trim_vref) / procedure.TARGET_MV_PER_MT,
+        "sens_ibias_mv_per_mt": sens_drift,
         "readings": len(readings.cache),
     }
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    for name, values in figures.items():
+        for value in values if isinstance(values, list) else [values]:
+            print(f"{name} = {value:.6g}")
     return 0
 
 

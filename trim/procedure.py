@@ -6,10 +6,13 @@
 A reading is the output voltage averaged over whole chopping periods, for a
 field in mT and the two trim codes. Any callable read(field_mt, bias, ofs)
 serves as the source: the trim bench's transistor runs, the model, or a
-tester. The codes follow the design's nominal steps:
+tester. The codes follow the design's steps:
 
     stage current   I0 (0.84 + 0.01 bias)        bias 0..31, default 16
     offset step     3.1 mV at the output per code ofs 0..63, 32 is zero
+
+The offset step follows the feedback resistor's corner, so once the first
+offset correction is large enough it is measured rather than assumed.
 """
 
 import math
@@ -22,6 +25,7 @@ OFS_MAX = 63
 OFS_STEP_MV = 3.1
 TARGET_MV_PER_MT = 10.0
 GAIN_FIELD_MT = 20.0
+STEP_MEASURE_CODES = 4
 
 
 class TrimError(Exception):
@@ -34,6 +38,7 @@ class Trim:
     ofs: int
     offset_untrimmed_mv: float
     sens_untrimmed_mv_per_mt: float
+    ofs_step_mv: float
 
 
 def check_reading(value, supply):
@@ -57,9 +62,20 @@ def nearest_code(value, low, high):
     return max(low, min(high, code))
 
 
-def ofs_correction(offset_mv):
+def ofs_correction(offset_mv, step_mv=OFS_STEP_MV):
     """Codes that move the output by -offset_mv."""
-    return -offset_mv / OFS_STEP_MV
+    return -offset_mv / step_mv
+
+
+def measured_step(before, after, codes):
+    """Offset step in mV from two zero-field readings codes apart, or the
+    nominal step when the codes are too close to measure it."""
+    if abs(codes) < STEP_MEASURE_CODES:
+        return OFS_STEP_MV
+    step = 1000 * (after - before) / codes
+    if not 0.5 * OFS_STEP_MV < step < 2 * OFS_STEP_MV:
+        raise TrimError(f"offset step {step:.3g} mV is outside half to twice {OFS_STEP_MV} mV")
+    return step
 
 
 def bias_for(sens_mv_per_mt, bias):
@@ -81,18 +97,28 @@ def trim(read, vref, supply):
     offset_untrimmed = 1000 * (zero - vref)
     ofs = nearest_code(OFS_ZERO + ofs_correction(offset_untrimmed), 0, OFS_MAX)
 
-    # gain at +20 mT, against the zero reading moved by the offset codes
+    # gain at +20 mT against zero field, both at the new offset code
+    zero_ofs = reading(0.0, BIAS_DEFAULT, ofs) if ofs != OFS_ZERO else zero
+    step = measured_step(zero, zero_ofs, ofs - OFS_ZERO)
     high = reading(GAIN_FIELD_MT, BIAS_DEFAULT, ofs)
-    zero_moved = zero + 1e-3 * OFS_STEP_MV * (ofs - OFS_ZERO)
-    sens = 1000 * (high - zero_moved) / GAIN_FIELD_MT
+    sens = 1000 * (high - zero_ofs) / GAIN_FIELD_MT
     bias = bias_for(sens, BIAS_DEFAULT)
 
     # offset again, since the gain code moves it
     again = reading(0.0, bias, ofs)
-    ofs = nearest_code(ofs + ofs_correction(1000 * (again - vref)), 0, OFS_MAX)
+    ofs = nearest_code(ofs + ofs_correction(1000 * (again - vref), step), 0, OFS_MAX)
+
+    # verification, one code further where the step was not the DAC's own
+    residual = 1000 * (reading(0.0, bias, ofs) - vref)
+    if abs(residual) > 0.5 * step:
+        neighbour = max(0, min(OFS_MAX, ofs - (1 if residual > 0 else -1)))
+        if neighbour != ofs:
+            other = 1000 * (reading(0.0, bias, neighbour) - vref)
+            if abs(other) < abs(residual):
+                ofs = neighbour
 
     return Trim(bias=bias, ofs=ofs, offset_untrimmed_mv=offset_untrimmed,
-                sens_untrimmed_mv_per_mt=sens)
+                sens_untrimmed_mv_per_mt=sens, ofs_step_mv=step)
 
 
 def verify(read, bias, ofs, supply):

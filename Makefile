@@ -1,0 +1,41 @@
+# -----------------------------------------------------------------------------
+# Makefile : RIESH simulations, tests and sign-off
+# -----------------------------------------------------------------------------
+
+CONFIG  := signoff/riesh.toml
+VENV    := .venv
+PYTHON  := $(VENV)/bin/python
+TYPICAL := func ac dc idd step chop noise loop preamp filter
+
+.PHONY: all venv typical test unit signoff plots clean
+
+all: typical
+
+venv: $(PYTHON)
+
+$(PYTHON): requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
+	touch $(PYTHON)
+
+# channel at typical, schematic
+typical: venv
+	@for bench in $(TYPICAL); do \
+	  PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; \
+	done
+
+unit: venv
+	$(PYTHON) -m pytest -q tests
+
+signoff: venv
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run $(CONFIG)
+
+test: unit signoff
+	@echo "Pending items (signoff/pending):"
+	@grep -v '^\s*\(#\|$$\)' signoff/pending || true
+
+plots: venv
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" $(PYTHON) doc/plots.py
+
+clean:
+	rm -rf build
