@@ -35,7 +35,8 @@ test: unit signoff
 	@grep -v '^\s*\(#\|$$\)' signoff/pending || true
 
 plots: venv
-	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" $(PYTHON) doc/plots.py
+	$(PYTHON) doc/plots.py
+	$(PYTHON) doc/results.py
 
 clean:
 	rm -rf build

@@ -77,9 +77,23 @@ Every row of the specification and of the project's own configuration is listed 
 | chopper_skew | `chopdrv.skew_ns` | ≤ 1 ns | 0.321 ns | slow | 0.282 to 0.321 | met |
 <!-- end of results -->
 
-Rows that are not met are listed in `signoff/pending` with their best figure and reason, and CI prints that list.
+Rows that are not met are listed in `signoff/pending` with their best figure and reason, and CI prints that list. The noise row is a stretch row: its figure is an estimate from the unchopped .noise of phase A, because ngspice has no periodic noise analysis.
 
-## 4. Tools and use
+## 4. Figures
+
+The figures below are drawn by `doc/plots.py` from the same run, all from the schematic. The one-period average of OUT settles to 1% of a 10 mT step in 3.7 us at tt (5.0 us at slow).
+
+![10 mT step at tt](doc/step_tt.png)
+
+The field-to-OUT response with the choppers held in phase A shows the -3 dB point moving from 237 kHz (slow) to 438 kHz (fast).
+
+![Field to OUT response over the corners](doc/ac_corners.png)
+
+Each mismatch sample is trimmed at 27 C and 3.3 V with its own corner's process and then measured at the corner's supply and temperature; the shaded bands are the specification's limits.
+
+![Trimmed sensitivity and residual offset](doc/trim_samples.png)
+
+## 5. Tools and use
 
 RIESH needs `signoff`, the sign-off command installed on the project's machines, and ngspice 45. `signoff` runs every bench at every corner and holds each figure to the specification; only a last line of SIGNOFF PASS means signed off, and SIGNOFF OPEN means that everything that failed is on the pending list. Python 3 with numpy runs the measurement and trim scripts; `make` builds a virtual environment from `requirements.txt`.
 
@@ -87,10 +101,10 @@ RIESH needs `signoff`, the sign-off command installed on the project's machines,
 |---|---|
 | `make` | simulates the channel at typical and prints its figures |
 | `make test` | what CI runs: the unit tests, then `signoff run signoff/riesh.toml`, then the pending list |
-| `make plots` | redraws the PNG figures in `doc/` from the last sign-off run |
+| `make plots` | redraws the PNG figures in `doc/` and the README tables from the last sign-off run |
 | `signoff sim signoff/riesh.toml BENCH --corner tt` | one bench at one corner, while designing |
 
-## 5. Repository
+## 6. Repository
 
 | Path | Holds |
 |---|---|
@@ -101,7 +115,7 @@ RIESH needs `signoff`, the sign-off command installed on the project's machines,
 | `tests/` | unit tests, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | design review table, design notes, plots |
 
-## 6. Run times
+## 7. Run times
 
 The time of each bench's slowest typical run during the same sign-off run is listed below. All benches ran together on 8 cores, one ngspice thread each, so these are wall times under load; the whole spec check took about 18 minutes.
 
