@@ -55,7 +55,10 @@ RIESH design notes
    quarter of it at slow, as far as the 0.1 V crossing at the fast corner
    allows. The loss grows with the overlap in which both pair devices
    conduct, which points at the two pair drains sharing a source during the
-   overlap; it is not yet removed, and the headroom row still misses.
+   overlap; it is not yet removed, and the headroom row still misses. A
+   three times shorter delay (l 12) recovered 115.3 of the 116.1 V/AT held
+   value at slow, but its lines crossed 146 mV from the on level, so it was
+   not kept.
 
 1.8 Pair devices were the tightest stack element
    At slow and code 31 the PMOS pair had 73 mV above its saturation voltage
