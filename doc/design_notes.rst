@@ -67,6 +67,19 @@ RIESH design notes
    on every stack device at slow and slow_cold, and 72 mV on the source at
    fast.
 
+1.9 Plate current dip and S1 excursion through the edges
+   The plate current falls 7.3 to 9.5% for about 2 ns on each turn-on edge,
+   and S1 moves up to 12 mV at slow_cold, against 5% and 10 mV. The four
+   pair devices that turn on draw their channel charge from the stage
+   sources during the edge, and the PMOS and NMOS charges do not cancel on
+   the plate common mode. No fix has been tried yet; both rows are open.
+
+1.10 Duty cycle against the trimmed offset
+   With mismatch, moving CLK from 50 to 51% after trim moved the offset by
+   up to 0.28 mT, more than the 0.25 mT left at 27 C. The CLK port now asks
+   for a duty that moves at most 0.25% after trim, and the trim bench checks
+   it (at most 0.215 mT over the samples).
+
 2. Blocks
 =========
 
