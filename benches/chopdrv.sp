@@ -13,7 +13,6 @@ chopdrv bench
 
 * supply and bias
 Vdd      vdd          0        {vdd}
-Iibn     vdd          ibn      10u
 
 * clock
 Vclk     clk_source   0        pulse(0 {vdd} 10n 1n 1n 124n 250n)
@@ -30,7 +29,7 @@ Vnoff    vnoff_ideal  0        {vnoff}
 Rnoff    vnoff_ideal  vnoff    100
 
 * driver
-Xdut     clk pa pb na nb vpcas vpoff vncas vnoff ibn vdd 0 chopdrv
+Xdut     clk pa pb na nb vpcas vpoff vncas vnoff vdd 0 chopdrv
 
 * pair device bias
 Vpsource p_source     0        'vdd-0.55'

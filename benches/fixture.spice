@@ -4,16 +4,18 @@
 *
 * The deck supplies vdd, vrefin, clkin and bfield (the field in tesla), and
 * the parameters bias_code and ofs_code. ibias_scale moves IBIAS from its
-* nominal 10 uA; a deck that sets it does so after this file.
+* nominal 10 uA, and ibias_shunt is the reference's output resistance; a deck
+* that sets either does so after this file.
 
 .param ibias_scale = 1
+.param ibias_shunt = 10meg
 
 * -----------------------------------------------------------------------------
 * References
 * -----------------------------------------------------------------------------
-Rref vrefin vref 50
+Rref vrefin vref 100
 Ibias vdd ibias {10u * ibias_scale}
-Ribias vdd ibias 10meg
+Ribias vdd ibias {ibias_shunt}
 
 * -----------------------------------------------------------------------------
 * Code pins through 1 kohm
@@ -43,7 +45,7 @@ Ro4 ofs4in ofs4 1k
 Ro5 ofs5in ofs5 1k
 
 * -----------------------------------------------------------------------------
-* Clock through 50 ohm
+* Clock through 50 ohm, 5 ns edges from the deck
 * -----------------------------------------------------------------------------
 Rclk clkin clk 50
 

@@ -11,7 +11,7 @@ func bench
 
 Vdd     vdd    0 {vdd}
 Vrefsrc vrefin 0 {vref}
-Vclk    clkin  0 pulse(0 {vdd} 0 1n 1n 124n 250n)
+Vclk    clkin  0 pulse(0 {vdd} 0 5n 5n 120n 250n)
 Vfield  bfield 0 pwl(0 -10m 6u -10m 6.1u 10m)
 
 .options method=gear

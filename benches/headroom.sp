@@ -23,7 +23,7 @@ Vdd     vdd    0 pwl(0 {top}
 + 30u {top - 0.70} 30.05u {top - 0.75} 32u {top - 0.75} 32.05u {top - 0.80}
 + 34u {top - 0.80})
 Brefsrc vrefin 0 v = v(vdd) / 2
-Vclk    clkin  0 pulse(0 {vdd} 0 1n 1n 124n 250n)
+Vclk    clkin  0 pulse(0 {vdd} 0 5n 5n 120n 250n)
 Vfield  bfield 0 pulse(10m -10m 1u 10n 10n 0.99u 2u)
 
 .options method=gear

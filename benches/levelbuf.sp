@@ -13,11 +13,10 @@ Vddb   vddb   0      {vdd}
 Iib    vddb   ibias  10u
 Ibp    vdd    ibp    10u
 Ibn    vdd    ibn    10u
-Ibd    vdd    ibd    10u
 Vib    ibx    0      0.9
 
 * reference levels
-Xbg ibias ibx ibx ibx ibx ibx ibx vpref vpoff vnref vnoff vddb 0 biasgen
+Xbg ibias ibx ibx ibx ibx ibx vpref vpoff vnref vnoff vddb 0 biasgen
 * 20 kohm stands in for the replica diode that feeds each buffer
 Rsp    vpref  inp    20k
 Rsn    vnref  inn    20k
@@ -32,7 +31,7 @@ Iinjn  0      fbn    0      ac 0
 
 * driver held in phase A
 Vclk   clk    0      {vdd}
-Xdrv clk pa pb na nb outp vpoff outn vnoff ibd vdd 0 chopdrv
+Xdrv clk pa pb na nb outp vpoff outn vnoff vdd 0 chopdrv
 
 * PMOS pair gates, four outer stages and the centre cascode
 Vtop   top    0      'vref+0.3'

@@ -11,7 +11,7 @@ levels bench
 
 Vdd     vdd    0 {vdd}
 Vrefsrc vrefin 0 {vref}
-Vclk    clkin  0 pulse(0 {vdd} 4u 1n 1n 124n 250n)
+Vclk    clkin  0 pulse(0 {vdd} 4u 5n 5n 120n 250n)
 Vfield  bfield 0 dc 0
 
 .options method=gear

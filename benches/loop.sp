@@ -10,6 +10,7 @@ loop bench
 .include ../circuits/chopdrv.spice
 .include ../circuits/stages.spice
 .include ../circuits/ota.spice
+.include ../circuits/loopcomp.spice
 .include $ROOT/benches/hall_plate.spice
 
 .func bit(code, k) {floor(code / 2**k) - 2 * floor(code / 2**(k + 1))}
@@ -29,13 +30,14 @@ Vb2 bias2 0 {vdd * bit(bias_code, 2)}
 Vb3 bias3 0 {vdd * bit(bias_code, 3)}
 Vb4 bias4 0 {vdd * bit(bias_code, 4)}
 
-Xbias ibias ib_ota ib_pre ib_flt ib_drv ib_dac ib_ofs vpcas vpoff vncas vnoff
+Xbias ibias ib_ota ib_pre ib_flt ib_dac ib_ofs vpcas vpoff vncas vnoff
 + vdd 0 biasgen
 Xdac ib_dac bias0 bias1 bias2 bias3 bias4 vpsrc vpcas vdd 0 biasdac
-Xdrive clk pa pb na nb vpcas vpoff vncas vnoff ib_drv vdd 0 chopdrv
+Xdrive clk pa pb na nb vpcas vpoff vncas vnoff vdd 0 chopdrv
 Xstages t1 t2 t3 t4 t5 b1 b2 b3 b4 b5 vpsrc ng pa pb na nb vpcas vncas vdd 0
 + stages
 Xota s1 vref oa ib_ota vdd 0 ota
+Xcomp ng b3 0 loopcomp
 Xplate t1 t2 t3 t4 t5 b1 b2 b3 b4 b5 s1 s2 bfield 0 hall_plate
 
 * loads on the unused bias outputs and the preamplifier input

@@ -2,8 +2,8 @@
 * biasdac.spice : 5-bit plate current DAC
 * -----------------------------------------------------------------------------
 *
-* Sinks (84 + code) x 0.5 uA from a PMOS reference whose gate vpsrc sets every
-* stage source, so a stage carries I0 (0.84 + 0.01 code), 400 uA at code 16.
+* Sinks (84 + code) x 0.425 uA from a PMOS reference whose gate vpsrc sets every
+* stage source, so a stage carries I0 (0.84 + 0.01 code), 340 uA at code 16.
 * The reference is an eighth of a stage source with its own cascode at vpcas,
 * so both see the same drain voltage.
 *
@@ -16,11 +16,12 @@
 * -----------------------------------------------------------------------------
 * Unit mirrors
 * -----------------------------------------------------------------------------
-* NMOS unit W=2 L=8 at 0.5 uA, input diode 20 units
-XMd ibn ibn vss vss sky130_fd_pr__nfet_g5v0d10v5 W=40 L=8 nf=2 as=11.6 ad=11.6 ps=81.2 pd=81.2
+* NMOS unit W=2 L=8 at 0.425 uA, input diode 23.5 units
+* The plate current is set by headroom, 1.7 mA at code 16.
+XMd ibn ibn vss vss sky130_fd_pr__nfet_g5v0d10v5 W=47 L=8 nf=2 as=13.6 ad=13.6 ps=95.2 pd=95.2
 XMf vpsrc ibn vss vss sky130_fd_pr__nfet_g5v0d10v5 W=230 L=8 nf=12 as=66.7 ad=66.7 ps=467 pd=467
 
-* PMOS unit W=2 L=4 at 0.5 uA, diode 20 units fed by a 10 uA copy
+* PMOS unit W=2 L=4 at 0.425 uA, diode 20 units fed by an 8.5 uA copy
 XMn pd ibn vss vss sky130_fd_pr__nfet_g5v0d10v5 W=40 L=8 nf=2 as=11.6 ad=11.6 ps=81.2 pd=81.2
 XMpd pd pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=40 L=4 nf=2 as=11.6 ad=11.6 ps=81.2 pd=81.2
 

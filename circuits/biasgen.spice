@@ -2,7 +2,7 @@
 * biasgen.spice : bias currents and chopper gate levels
 * -----------------------------------------------------------------------------
 
-.subckt biasgen ibias ib_ota ib_pre ib_flt ib_drv ib_dac ib_ofs vpcas vpoff
+.subckt biasgen ibias ib_ota ib_pre ib_flt ib_dac ib_ofs vpcas vpoff
 + vncas vnoff vdd vss
 
 * -----------------------------------------------------------------------------
@@ -30,8 +30,6 @@ XMo2  po2    pg     vdd    vdd  sky130_fd_pr__pfet_g5v0d10v5 W=20  L=4   nf=1 as
 XMo2c ib_pre pc     po2    vdd  sky130_fd_pr__pfet_g5v0d10v5 W=20  L=1   nf=1 as=5.8   ad=5.8   ps=40.58 pd=40.58
 XMo3  po3    pg     vdd    vdd  sky130_fd_pr__pfet_g5v0d10v5 W=20  L=4   nf=1 as=5.8   ad=5.8   ps=40.58 pd=40.58
 XMo3c ib_flt pc     po3    vdd  sky130_fd_pr__pfet_g5v0d10v5 W=20  L=1   nf=1 as=5.8   ad=5.8   ps=40.58 pd=40.58
-XMo4  po4    pg     vdd    vdd  sky130_fd_pr__pfet_g5v0d10v5 W=20  L=4   nf=1 as=5.8   ad=5.8   ps=40.58 pd=40.58
-XMo4c ib_drv pc     po4    vdd  sky130_fd_pr__pfet_g5v0d10v5 W=20  L=1   nf=1 as=5.8   ad=5.8   ps=40.58 pd=40.58
 XMo5  po5    pg     vdd    vdd  sky130_fd_pr__pfet_g5v0d10v5 W=20  L=4   nf=1 as=5.8   ad=5.8   ps=40.58 pd=40.58
 XMo5c ib_dac pc     po5    vdd  sky130_fd_pr__pfet_g5v0d10v5 W=20  L=1   nf=1 as=5.8   ad=5.8   ps=40.58 pd=40.58
 XMo6  po6    pg     vdd    vdd  sky130_fd_pr__pfet_g5v0d10v5 W=20  L=4   nf=1 as=5.8   ad=5.8   ps=40.58 pd=40.58
@@ -94,7 +92,6 @@ Cwpd1  pd1   vss 2f
 Cwpo1  po1   vss 2f
 Cwpo2  po2   vss 2f
 Cwpo3  po3   vss 2f
-Cwpo4  po4   vss 2f
 Cwpo5  po5   vss 2f
 Cwpo6  po6   vss 2f
 Cwpo7  po7   vss 2f

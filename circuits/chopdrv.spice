@@ -61,11 +61,7 @@ Cwoff     sw_off    vss       5f
 * -----------------------------------------------------------------------------
 * Driver
 * -----------------------------------------------------------------------------
-.subckt chopdrv clk pa pb na nb vpcas vpoff vncas vnoff ibn vdd vss
-
-* bias sink
-* The driver needs no bias; the diode only takes the bias current.
-XMbias    ibn       ibn       vss       vss       sky130_fd_pr__nfet_g5v0d10v5 w=4   l=2   nf=1 as=1.16 ad=1.16 ps=8.58   pd=8.58
+.subckt chopdrv clk pa pb na nb vpcas vpoff vncas vnoff vdd vss
 
 * clock input
 * small, a light load on CLK

@@ -1,11 +1,19 @@
 * -----------------------------------------------------------------------------
-* gainnet.spice : feedback divider for gain 44
+* gainnet.spice : feedback divider for gain 51
 * -----------------------------------------------------------------------------
 
 .subckt gainnet out fb vref vss
 
-* R1, one unit
+* R1, one unit beside six in series, 6/7 of a unit
+* The gain follows the plate current down to 1.7 mA through R1 alone, so R2
+* and with it the offset DAC's step at the output stay.
 XR1    fb   vref vss sky130_fd_pr__res_high_po w=2.85 l=7.5   $ 1.0 kohm unit, 4 nV/rtHz with R2
+XR1_1  fb   q1   vss sky130_fd_pr__res_high_po w=2.85 l=7.5
+XR1_2  q1   q2   vss sky130_fd_pr__res_high_po w=2.85 l=7.5
+XR1_3  q2   q3   vss sky130_fd_pr__res_high_po w=2.85 l=7.5
+XR1_4  q3   q4   vss sky130_fd_pr__res_high_po w=2.85 l=7.5
+XR1_5  q4   q5   vss sky130_fd_pr__res_high_po w=2.85 l=7.5
+XR1_6  q5   vref vss sky130_fd_pr__res_high_po w=2.85 l=7.5
 
 * R2, 43 units
 XR2_01 out  r01  vss sky130_fd_pr__res_high_po w=2.85 l=7.5
@@ -53,6 +61,11 @@ XR2_42 r41  r42  vss sky130_fd_pr__res_high_po w=2.85 l=7.5
 XR2_43 r42  fb   vss sky130_fd_pr__res_high_po w=2.85 l=7.5
 
 * wire loads
+Cwq1   q1   vss  2f
+Cwq2   q2   vss  2f
+Cwq3   q3   vss  2f
+Cwq4   q4   vss  2f
+Cwq5   q5   vss  2f
 Cwr01  r01  vss  2f
 Cwr02  r02  vss  2f
 Cwr03  r03  vss  2f

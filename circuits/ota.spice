@@ -28,10 +28,10 @@ XRb7 rb7 vss vss sky130_fd_pr__res_high_po w=1 l=122
 * Input pair
 * -----------------------------------------------------------------------------
 * tail      40 uA, 4x the bias diode
-* pair      3000 um2 each for 0.21 mV offset sigma, weak inversion for low noise
+* pair      4200 um2 each for 0.18 mV offset sigma, weak inversion for low noise
 XMt tail ibn vss vss sky130_fd_pr__nfet_g5v0d10v5 W=40 L=4 nf=2 as=11.6 ad=11.6 ps=81.2 pd=81.2
-XMi1 folda inp tail vss sky130_fd_pr__nfet_g5v0d10v5 W=600 L=5 nf=30 as=174 ad=174 ps=1217.4 pd=1217.4
-XMi2 foldb inn tail vss sky130_fd_pr__nfet_g5v0d10v5 W=600 L=5 nf=30 as=174 ad=174 ps=1217.4 pd=1217.4
+XMi1 folda inp tail vss sky130_fd_pr__nfet_g5v0d10v5 W=840 L=5 nf=42 as=243.6 ad=243.6 ps=1704.4 pd=1704.4
+XMi2 foldb inn tail vss sky130_fd_pr__nfet_g5v0d10v5 W=840 L=5 nf=42 as=243.6 ad=243.6 ps=1704.4 pd=1704.4
 
 * -----------------------------------------------------------------------------
 * Folded cascode

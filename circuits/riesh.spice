@@ -8,10 +8,10 @@
 * -----------------------------------------------------------------------------
 * Bias and chopper drive
 * -----------------------------------------------------------------------------
-Xbias ibias ib_ota ib_pre ib_flt ib_drv ib_dac ib_ofs vpcas vpoff vncas vnoff
+Xbias ibias ib_ota ib_pre ib_flt ib_dac ib_ofs vpcas vpoff vncas vnoff
 + vdd vss biasgen
 Xdac ib_dac bias0 bias1 bias2 bias3 bias4 vpsrc vpcas vdd vss biasdac
-Xdrive clk pa pb na nb vpcas vpoff vncas vnoff ib_drv vdd vss chopdrv
+Xdrive clk pa pb na nb vpcas vpoff vncas vnoff vdd vss chopdrv
 
 * -----------------------------------------------------------------------------
 * Plate bias loop
@@ -19,6 +19,7 @@ Xdrive clk pa pb na nb vpcas vpoff vncas vnoff ib_drv vdd vss chopdrv
 Xstages t1 t2 t3 t4 t5 b1 b2 b3 b4 b5 vpsrc ng pa pb na nb vpcas vncas vdd vss
 + stages
 Xota s1 vref ng ib_ota vdd vss ota
+Xcomp ng b3 vss loopcomp
 
 * -----------------------------------------------------------------------------
 * Signal path

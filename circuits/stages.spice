@@ -72,51 +72,4 @@ XRn3 sn3 vss vss sky130_fd_pr__res_high_po w=20 l=29.6
 XRn4 sn4 vss vss sky130_fd_pr__res_high_po w=20 l=29.6
 XRn5 sn5 vss vss sky130_fd_pr__res_high_po w=20 l=29.6
 
-* -----------------------------------------------------------------------------
-* Loop compensation
-* -----------------------------------------------------------------------------
-* Miller capacitor across the centre sink, with a nulling resistor
-XCc ng mc sky130_fd_pr__cap_mim_m3_1 w=90 l=90
-XRz mc b3 vss sky130_fd_pr__res_high_po w=2 l=5
-
-* -----------------------------------------------------------------------------
-* Wire estimates
-* -----------------------------------------------------------------------------
-Cwsp1 sp1 vss 10f
-Cwsp2 sp2 vss 10f
-Cwsp3 sp3 vss 10f
-Cwsp4 sp4 vss 10f
-Cwsp5 sp5 vss 10f
-Cwcp1 cp1 vss 20f
-Cwcp2 cp2 vss 20f
-Cwcp3 cp3 vss 20f
-Cwcp4 cp4 vss 20f
-Cwcp5 cp5 vss 20f
-Cwcn1 cn1 vss 20f
-Cwcn2 cn2 vss 20f
-Cwcn3 cn3 vss 20f
-Cwcn4 cn4 vss 20f
-Cwcn5 cn5 vss 20f
-Cwsn1 sn1 vss 10f
-Cwsn2 sn2 vss 10f
-Cwsn3 sn3 vss 10f
-Cwsn4 sn4 vss 10f
-Cwsn5 sn5 vss 10f
-Cwt1 t1 vss 30f
-Cwt2 t2 vss 30f
-Cwt3 t3 vss 30f
-Cwt4 t4 vss 30f
-Cwt5 t5 vss 30f
-Cwb1 b1 vss 30f
-Cwb2 b2 vss 30f
-Cwb3 b3 vss 30f
-Cwb4 b4 vss 30f
-Cwb5 b5 vss 30f
-Cwng ng vss 60f
-Cwvp vpsrc vss 60f
-Cwpa pa vss 50f
-Cwpb pb vss 50f
-Cwna na vss 50f
-Cwnb nb vss 50f
-
 .ends stages

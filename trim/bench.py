@@ -43,7 +43,7 @@ DECK = """trim reading
 
 Vdd     vdd    0 {{vdd}}
 Vrefsrc vrefin 0 {{vref}}
-Vclk    clkin  0 pulse(0 {{vdd}} 0 1n 1n {{duty * 250n - 1n}} 250n)
+Vclk    clkin  0 pulse(0 {{vdd}} 0 5n 5n {{duty * 250n - 5n}} 250n)
 Vfield  bfield 0 dc {field}
 
 * thermometer: 1 V at 27 C, 10 mV per kelvin
