@@ -4,6 +4,8 @@ headroom bench
 * -----------------------------------------------------------------------------
 * The supply falls from 0.3 V above the corner's to 0.5 V below it in 50 mV
 * steps of 2 us. Each step holds +10 mT, then -10 mT, for 1 us.
+* IBIAS is held stiff, because the reference's own drift is judged by the
+* sensitivity rows and would otherwise read as lost headroom.
 .include ../circuits/riesh.spice
 .include $ROOT/benches/hall_plate.spice
 .include $ROOT/benches/fixture.spice
@@ -11,6 +13,7 @@ headroom bench
 .param bias_code = 31
 .param ofs_code  = 32
 .param top = {vdd + 0.3}
+.param ibias_shunt = 1e12
 
 Vdd     vdd    0 pwl(0 {top}
 + 2u {top}       2.05u {top - 0.05}  4u {top - 0.05}  4.05u {top - 0.10}

@@ -1,6 +1,6 @@
 loop bench
 * -----------------------------------------------------------------------------
-* loop.sp : plate bias loop gain with the choppers held in each phase
+* loop.sp : plate bias loop gain in each held phase at codes 0, 16, 31
 * -----------------------------------------------------------------------------
 * Middlebrook double injection between the OTA output and the sink gate line.
 * The loop is built from the blocks that riesh wires, so the probe can sit
@@ -46,37 +46,52 @@ Rflt ib_flt 0 80k
 Rofs ib_ofs 0 80k
 Cs2  s2     0 2p
 
+* top level wire loads
+Cws1 s1 0 30f
+Cws2 s2 0 30f
+Cwng ng 0 50f
+
 * probe
 Vprobe oa ng dc 0 ac 0
 Iprobe 0 ng dc 0 ac 0
 
 .control
-alter vprobe acmag = 1
-ac dec 20 1k 1g
-alter vprobe acmag = 0
-alter iprobe acmag = 1
-ac dec 20 1k 1g
-let tv = -ac1.v(oa) / ac1.v(ng)
-let ti = -i(vprobe) / (1 + i(vprobe))
-let tvre = real(tv)
-let tvim = imag(tv)
-let tire = real(ti)
-let tiim = imag(ti)
-wrdata loop_a.txt tvre tvim tire tiim
+foreach code 0 16 31
+  alterparam bias_code = $code
+  reset
 
-alter vclk dc = 0
-alter iprobe acmag = 0
-alter vprobe acmag = 1
-ac dec 20 1k 1g
-alter vprobe acmag = 0
-alter iprobe acmag = 1
-ac dec 20 1k 1g
-let tv = -ac3.v(oa) / ac3.v(ng)
-let ti = -i(vprobe) / (1 + i(vprobe))
-let tvre = real(tv)
-let tvim = imag(tv)
-let tire = real(ti)
-let tiim = imag(ti)
-wrdata loop_b.txt tvre tvim tire tiim
+  alter iprobe acmag = 0
+  alter vprobe acmag = 1
+  ac dec 20 1m 1g
+  set voltage_plot = $curplot
+  let tv = -v(oa) / v(ng)
+  alter vprobe acmag = 0
+  alter iprobe acmag = 1
+  ac dec 20 1m 1g
+  let tv = {$voltage_plot}.tv
+  let ti = -i(vprobe) / (1 + i(vprobe))
+  let tvre = real(tv)
+  let tvim = imag(tv)
+  let tire = real(ti)
+  let tiim = imag(ti)
+  wrdata loop_a_{$code}.txt tvre tvim tire tiim
+
+  alter vclk dc = 0
+  alter iprobe acmag = 0
+  alter vprobe acmag = 1
+  ac dec 20 1m 1g
+  set voltage_plot = $curplot
+  let tv = -v(oa) / v(ng)
+  alter vprobe acmag = 0
+  alter iprobe acmag = 1
+  ac dec 20 1m 1g
+  let tv = {$voltage_plot}.tv
+  let ti = -i(vprobe) / (1 + i(vprobe))
+  let tvre = real(tv)
+  let tvim = imag(tv)
+  let tire = real(ti)
+  let tiim = imag(ti)
+  wrdata loop_b_{$code}.txt tvre tvim tire tiim
+end
 .endc
 .end

@@ -40,7 +40,7 @@ save v(ld) v(ao) v(vref) v(sig) i(vinj) i(vdd) inoise_spectrum
 * quiescent point
 op
 let idd_ua    = -i(vdd)*1e6
-let offset_uv = (v(ld)-v(vref))/44*1e6
+let offset_uv = (v(ld)-v(vref))/51.2*1e6
 echo "idd_ua = $&idd_ua"
 echo "offset_uv = $&offset_uv"
 

@@ -30,8 +30,8 @@ XMB6  ndiode    ndiode    vss   vss   sky130_fd_pr__nfet_g5v0d10v5 w=20   l=1   
 
 * NMOS pair
 XMT   tailn     ibn       vss   vss   sky130_fd_pr__nfet_g5v0d10v5 w=10   l=2    nf=1 as=2.9  ad=2.9  ps=20.58  pd=20.58  $ 5 uA
-XMN1  foldl     inn       tailn vss   sky130_fd_pr__nfet_g5v0d10v5 w=40   l=1    nf=4 as=11.6 ad=11.6 ps=82.32  pd=82.32  $ weak inversion, low input floor
-XMN2  foldr     inp       tailn vss   sky130_fd_pr__nfet_g5v0d10v5 w=40   l=1    nf=4 as=11.6 ad=11.6 ps=82.32  pd=82.32
+XMN1  foldl     inn       tailn vss   sky130_fd_pr__nfet_g5v0d10v5 w=80   l=2    nf=8 as=23.2 ad=23.2 ps=164.64 pd=164.64 $ weak inversion, 160 um2 for offset
+XMN2  foldr     inp       tailn vss   sky130_fd_pr__nfet_g5v0d10v5 w=80   l=2    nf=8 as=23.2 ad=23.2 ps=164.64 pd=164.64
 
 * PMOS pair for the low end of the range
 * The switch takes the PMOS tail once the input rises about 0.15 V above the
@@ -46,14 +46,14 @@ XMSW  vss       switchref tailp tailp sky130_fd_pr__pfet_g5v0d10v5 w=80   l=1   
 * -----------------------------------------------------------------------------
 
 * PMOS sources and cascodes
-XM5   foldl     biasp     vdd   vdd   sky130_fd_pr__pfet_g5v0d10v5 w=10   l=1    nf=1 as=2.9  ad=2.9  ps=20.58  pd=20.58
-XM6   foldr     biasp     vdd   vdd   sky130_fd_pr__pfet_g5v0d10v5 w=10   l=1    nf=1 as=2.9  ad=2.9  ps=20.58  pd=20.58
+XM5   foldl     biasp     vdd   vdd   sky130_fd_pr__pfet_g5v0d10v5 w=20   l=2    nf=2 as=5.8  ad=5.8  ps=41.16  pd=41.16  $ 40 um2, the largest offset share
+XM6   foldr     biasp     vdd   vdd   sky130_fd_pr__pfet_g5v0d10v5 w=20   l=2    nf=2 as=5.8  ad=5.8  ps=41.16  pd=41.16
 XM7   mirror    cascp     foldl vdd   sky130_fd_pr__pfet_g5v0d10v5 w=10   l=1    nf=1 as=2.9  ad=2.9  ps=20.58  pd=20.58
 XM8   stage1    cascp     foldr vdd   sky130_fd_pr__pfet_g5v0d10v5 w=10   l=1    nf=1 as=2.9  ad=2.9  ps=20.58  pd=20.58
 
 * NMOS cascoded mirror
-XM9   sinkl     mirror    vss   vss   sky130_fd_pr__nfet_g5v0d10v5 w=20   l=2    nf=1 as=5.8  ad=5.8  ps=40.58  pd=40.58  $ low saturation voltage
-XM10  sinkr     mirror    vss   vss   sky130_fd_pr__nfet_g5v0d10v5 w=20   l=2    nf=1 as=5.8  ad=5.8  ps=40.58  pd=40.58
+XM9   sinkl     mirror    vss   vss   sky130_fd_pr__nfet_g5v0d10v5 w=40   l=4    nf=2 as=11.6 ad=11.6 ps=81.16  pd=81.16  $ low saturation voltage, 160 um2
+XM10  sinkr     mirror    vss   vss   sky130_fd_pr__nfet_g5v0d10v5 w=40   l=4    nf=2 as=11.6 ad=11.6 ps=81.16  pd=81.16
 XM11  mirror    cascn     sinkl vss   sky130_fd_pr__nfet_g5v0d10v5 w=10   l=1    nf=1 as=2.9  ad=2.9  ps=20.58  pd=20.58
 XM12  stage1    cascn     sinkr vss   sky130_fd_pr__nfet_g5v0d10v5 w=10   l=1    nf=1 as=2.9  ad=2.9  ps=20.58  pd=20.58
 

@@ -12,7 +12,7 @@
 * -----------------------------------------------------------------------------
 XMb1 ibn ibn vss vss sky130_fd_pr__nfet_g5v0d10v5 W=10 L=4 as=2.9 ad=2.9 ps=20.6 pd=20.6
 XMb2 pbias ibn vss vss sky130_fd_pr__nfet_g5v0d10v5 W=10 L=4 as=2.9 ad=2.9 ps=20.6 pd=20.6
-XMb3 pbias pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=40 L=10 nf=2 as=11.6 ad=11.6 ps=81.2 pd=81.2
+XMb3 pbias pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=80 L=20 nf=4 as=23.2 ad=23.2 ps=162.3 pd=162.3
 
 * PMOS cascode gate 0.55 V plus one cascode Vsg below VDD
 XRb4 vdd rb4 vss sky130_fd_pr__res_high_po w=1 l=168
@@ -20,7 +20,7 @@ XMb4 vbpc vbpc rb4 vdd sky130_fd_pr__pfet_g5v0d10v5 W=20 L=1 as=5.8 ad=5.8 ps=40
 XMb5 vbpc ibn vss vss sky130_fd_pr__nfet_g5v0d10v5 W=10 L=4 as=2.9 ad=2.9 ps=20.6 pd=20.6
 
 * NMOS cascode gate 0.4 V plus one cascode Vgs above VSS
-XMb6 vbnc pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=40 L=10 nf=2 as=11.6 ad=11.6 ps=81.2 pd=81.2
+XMb6 vbnc pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=80 L=20 nf=4 as=23.2 ad=23.2 ps=162.3 pd=162.3
 XMb7 vbnc vbnc rb7 vss sky130_fd_pr__nfet_g5v0d10v5 W=10 L=1 as=2.9 ad=2.9 ps=20.6 pd=20.6
 XRb7 rb7 vss vss sky130_fd_pr__res_high_po w=1 l=122
 
@@ -36,16 +36,16 @@ XMi2 foldb inn tail vss sky130_fd_pr__nfet_g5v0d10v5 W=840 L=5 nf=42 as=243.6 ad
 * -----------------------------------------------------------------------------
 * Folded cascode
 * -----------------------------------------------------------------------------
-* top       30 uA each, 0.35 V overdrive, 1200 um2 so its offset share is 0.14 mV
-* bottom    10 uA each, 150 um2, 0.1 mV share
-XMp1 folda pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=120 L=10 nf=6 as=34.8 ad=34.8 ps=243.5 pd=243.5
-XMp2 foldb pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=120 L=10 nf=6 as=34.8 ad=34.8 ps=243.5 pd=243.5
+* top       30 uA each, 0.35 V overdrive, 4800 um2 for a 0.07 mV offset share
+* bottom    10 uA each, 600 um2, 0.05 mV share
+XMp1 folda pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=240 L=20 nf=12 as=69.6 ad=69.6 ps=487 pd=487
+XMp2 foldb pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=240 L=20 nf=12 as=69.6 ad=69.6 ps=487 pd=487
 XMc1 mirror vbpc folda vdd sky130_fd_pr__pfet_g5v0d10v5 W=20 L=1 as=5.8 ad=5.8 ps=40.6 pd=40.6
 XMc2 out vbpc foldb vdd sky130_fd_pr__pfet_g5v0d10v5 W=20 L=1 as=5.8 ad=5.8 ps=40.6 pd=40.6
 XMc3 mirror vbnc bota vss sky130_fd_pr__nfet_g5v0d10v5 W=10 L=1 as=2.9 ad=2.9 ps=20.6 pd=20.6
 XMc4 out vbnc botb vss sky130_fd_pr__nfet_g5v0d10v5 W=10 L=1 as=2.9 ad=2.9 ps=20.6 pd=20.6
-XMm1 bota mirror vss vss sky130_fd_pr__nfet_g5v0d10v5 W=15 L=10 as=4.4 ad=4.4 ps=30.6 pd=30.6
-XMm2 botb mirror vss vss sky130_fd_pr__nfet_g5v0d10v5 W=15 L=10 as=4.4 ad=4.4 ps=30.6 pd=30.6
+XMm1 bota mirror vss vss sky130_fd_pr__nfet_g5v0d10v5 W=30 L=20 nf=2 as=8.7 ad=8.7 ps=61.2 pd=61.2
+XMm2 botb mirror vss vss sky130_fd_pr__nfet_g5v0d10v5 W=30 L=20 nf=2 as=8.7 ad=8.7 ps=61.2 pd=61.2
 
 * -----------------------------------------------------------------------------
 * Wire estimates
