@@ -4,17 +4,19 @@
 *
 * The deck supplies vdd, vrefin, clkin and bfield (the field in tesla), and
 * the parameters bias_code and ofs_code. ibias_scale moves IBIAS from its
-* nominal 10 uA, and ibias_shunt is the reference's output resistance; a deck
-* that sets either does so after this file.
+* nominal 10 uA, ibias_shunt is the reference's output resistance, and
+* ibias_start is the share of IBIAS present at time zero, which rises to the
+* whole over 2 us. A deck that sets any of them does so after this file.
 
 .param ibias_scale = 1
 .param ibias_shunt = 10meg
+.param ibias_start = 1
 
 * -----------------------------------------------------------------------------
 * References
 * -----------------------------------------------------------------------------
 Rref vrefin vref 100
-Ibias vdd ibias {10u * ibias_scale}
+Ibias vdd ibias dc {10u * ibias_scale} pwl(0 {10u * ibias_scale * ibias_start} 2u {10u * ibias_scale})
 Ribias vdd ibias {ibias_shunt}
 
 * -----------------------------------------------------------------------------

@@ -58,6 +58,23 @@ def read_table(path, names):
     return table
 
 
+def read_values(path, count):
+    """Read one line of count numbers, as a deck's echo writes them."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    with open(path) as handle:
+        lines = [line.split() for line in handle if line.strip()]
+    if len(lines) != 1 or len(lines[0]) != count:
+        raise MeasureError(f"{path}: expected one line of {count} numbers")
+    try:
+        values = [float(field) for field in lines[0]]
+    except ValueError:
+        raise MeasureError(f"{path}: not a number") from None
+    if not all(math.isfinite(value) for value in values):
+        raise MeasureError(f"{path}: not finite")
+    return values
+
+
 # -----------------------------------------------------------------------------
 # Time domain
 # -----------------------------------------------------------------------------
@@ -203,6 +220,19 @@ def startup_time(t, v, band, drift_limit, period=CHOP_PERIOD):
     return float(times[min(outside[-1] + 1, len(times) - 1)])
 
 
+def at_operating_point(t, out, current, out_op, current_op, band,
+                       current_share=0.02, period=CHOP_PERIOD):
+    """True when the last period's average of OUT lies within band of the
+    held-phase operating point and the plate current within current_share
+    of its own."""
+    if current_op == 0:
+        raise MeasureError("zero plate current at the operating point")
+    out_end = window_average(t, out, t[-1] - period, t[-1])
+    current_end = window_average(t, current, t[-1] - period, t[-1])
+    return (abs(out_end - out_op) <= band
+            and abs(current_end - current_op) <= current_share * abs(current_op))
+
+
 def headroom_margins(supply, field, current, hall, corner_vdd, step=2e-6, t=None):
     """Supply margins below corner_vdd before the plate current, or the Hall
     gain at S2, falls 1% below its value at the top of the staircase."""
@@ -287,10 +317,14 @@ def figures_loop(directory, prefix):
 
 
 def figures_startup(directory):
-    table = read_table(os.path.join(directory, "startup.txt"), ["out"])
+    table = read_table(os.path.join(directory, "startup.txt"), ["out", "iplate"])
+    out_op, iplate_op = read_values(os.path.join(directory, "startup_op.txt"), 2)
     band = 1e-3 * SENSITIVITY_MV_PER_MT * 1.0
     drift = 1e-3 * SENSITIVITY_MV_PER_MT * 0.1
-    return {"settle_us": startup_time(table["x"], table["out"], band, drift) * 1e6}
+    t = table["x"]
+    if not at_operating_point(t, table["out"], table["iplate"], out_op, iplate_op, band):
+        return {"settle_us": float(t[-1]) * 1e6}
+    return {"settle_us": startup_time(t, table["out"], band, drift) * 1e6}
 
 
 def figures_headroom(directory):

@@ -214,6 +214,51 @@ def test_startup_still_drifting_reports_the_record():
     assert measure.startup_time(t, v, band=10e-3, drift_limit=1e-3) == pytest.approx(25e-6)
 
 
+def startup_record(tmp_path, out, iplate, op_line):
+    t = np.linspace(0, 25e-6, 25001)
+    write_table(tmp_path / "startup.txt", t, out(t), iplate(t))
+    (tmp_path / "startup_op.txt").write_text(op_line)
+    return measure.figures_startup(str(tmp_path))["settle_us"]
+
+
+def test_startup_settles_onto_the_operating_point(tmp_path):
+    settled = startup_record(tmp_path, lambda t: 1.65 + 0.2 * np.exp(-t / 2e-6),
+                             lambda t: 1.7e-3 * (1 - np.exp(-t / 1e-6)), "1.65 1.7e-3")
+    # 0.2 exp(-t/tau) < 10 mV after tau ln 20, plus half a period of averaging
+    assert settled == pytest.approx(2 * math.log(20) + 0.125, rel=0.03)
+
+
+def test_startup_flat_at_vref_fails(tmp_path):
+    # a channel that never started: OUT held at VREF by its load, no plate current
+    settled = startup_record(tmp_path, lambda t: 1.65 + 0 * t, lambda t: 0 * t, "1.72 1.7e-3")
+    assert settled == pytest.approx(25.0)
+
+
+def test_startup_current_off_by_three_percent_fails(tmp_path):
+    settled = startup_record(tmp_path, lambda t: 1.65 + 0 * t, lambda t: 1.75e-3 + 0 * t, "1.65 1.7e-3")
+    assert settled == pytest.approx(25.0)
+
+
+def test_startup_out_off_by_two_mt_fails_either_side(tmp_path):
+    for out_op in ("1.67", "1.63"):
+        settled = startup_record(tmp_path, lambda t: 1.65 + 0 * t, lambda t: 1.7e-3 + 0 * t,
+                                 f"{out_op} 1.7e-3")
+        assert settled == pytest.approx(25.0)
+
+
+def test_startup_operating_point_garbled(tmp_path):
+    for line in ("1.65", "1.65 abc", "1.65 nan", ""):
+        with pytest.raises(measure.MeasureError):
+            startup_record(tmp_path, lambda t: 1.65 + 0 * t, lambda t: 1.7e-3 + 0 * t, line)
+
+
+def test_startup_operating_point_missing(tmp_path):
+    t = np.linspace(0, 25e-6, 101)
+    write_table(tmp_path / "startup.txt", t, 1.65 + 0 * t, 1.7e-3 + 0 * t)
+    with pytest.raises(measure.MeasureError):
+        measure.figures_startup(str(tmp_path))
+
+
 def staircase(knee_current, knee_gain, corner=3.0):
     step = 2e-6
     t = np.linspace(0, 34e-6, 68001)

@@ -9,7 +9,8 @@ run includes the same header and netlist, so it draws the same mismatch
 sample. Readings are kept by their conditions and reused within the run.
 
 After the trim, two checks move what the trim cannot see: the CLK duty by
-DUTY_SHIFT at 27 C, and IBIAS by IBIAS_DRIFT either way at the corner.
+DUTY_SHIFT either way at 27 C, and IBIAS by IBIAS_DRIFT either way at the
+corner.
 """
 
 import os
@@ -50,9 +51,11 @@ Vfield  bfield 0 dc {field}
 Itemp 0 thermo 1m
 Rtemp thermo 0 1k tc1=0.01
 
-.options method=gear
+* Trapezoidal steps of at most 4 ns read within 0.1 mV of gear's at 1 ns,
+* in less than half the time.
+.options method=trap
 .save v(out) v(vdd) v(thermo)
-.tran 1n {stop}
+.tran 1n {stop} 0 4n
 
 .control
 run
@@ -133,9 +136,9 @@ def main():
         zero_default, sens_default = procedure.verify(
             at_corner, procedure.BIAS_DEFAULT, procedure.OFS_ZERO, vdd)
         zero, sens = procedure.verify(at_corner, codes.bias, codes.ofs, vdd)
-        zero_duty = procedure.check_reading(
+        zero_duty = [procedure.check_reading(
             readings.read(TRIM_VDD, trim_vref, TRIM_TEMP, 0.0, codes.bias, codes.ofs,
-                          duty=0.5 + DUTY_SHIFT), TRIM_VDD)
+                          duty=0.5 + shift), TRIM_VDD) for shift in (-DUTY_SHIFT, DUTY_SHIFT)]
         sens_drift = []
         for scale in (1 - IBIAS_DRIFT, 1 + IBIAS_DRIFT):
             def drifted(field, bias, ofs, scale=scale):
@@ -153,7 +156,8 @@ def main():
         "offset_untrimmed_mt": 1000 * (zero_default - vref) / sens_default,
         "sens_mv_per_mt": sens,
         "offset_mt": 1000 * (zero - vref) / sens,
-        "offset_duty_mt": 1000 * (zero_duty - trim_vref) / procedure.TARGET_MV_PER_MT,
+        "offset_duty_mt": [1000 * (moved - trim_vref) / procedure.TARGET_MV_PER_MT
+                           for moved in zero_duty],
         "sens_ibias_mv_per_mt": sens_drift,
         "readings": len(readings.cache),
     }
