@@ -75,6 +75,29 @@ def read_values(path, count):
     return values
 
 
+def read_raw(path):
+    """First point of every vector in an ASCII raw file, by name."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such raw file")
+    with open(path) as handle:
+        lines = handle.read().splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        stop = lines.index("Values:")
+    except (StopIteration, ValueError):
+        raise MeasureError(f"{path}: not an ASCII raw file") from None
+    names = [line.split()[1] for line in lines[start:stop] if line.strip()]
+    fields = " ".join(lines[stop + 1:]).split()
+    if len(names) != count or len(fields) < count + 1:
+        raise MeasureError(f"{path}: {len(names)} names and {len(fields)} values for {count} vectors")
+    try:
+        values = [float(field) for field in fields[1:count + 1]]
+    except ValueError:
+        raise MeasureError(f"{path}: not a number") from None
+    return dict(zip(names, values))
+
+
 # -----------------------------------------------------------------------------
 # Time domain
 # -----------------------------------------------------------------------------
@@ -184,6 +207,35 @@ def phase_margin(f, loop):
     phase = np.degrees(np.unwrap(np.angle(loop)))
     at_ugf = float(np.interp(math.log10(ugf), np.log10(f), phase))
     return ugf, 180.0 + at_ugf
+
+
+def noise_contributors(vectors, out_gain, s2_gain, count=5):
+    """Largest device noise shares at the output, referred to S2, in V/rtHz.
+
+    A device of the kit is a subcircuit holding one element (m...) or a body
+    and heads (r...), so shares are summed in power over the last level of
+    the name. Partial sources (a suffix after a device's own name) are not
+    counted twice."""
+    if out_gain <= 0 or s2_gain <= 0:
+        raise MeasureError("gains to OUT and S2 must be positive")
+    shares = {name[len("onoise."):]: value for name, value in vectors.items()
+              if name.startswith(("onoise.", "onoise_")) and name != "onoise_spectrum"}
+    devices = {}
+    for device, value in shares.items():
+        cuts = [index for index, char in enumerate(device) if char in "._"]
+        if not any(device[:cut] in shares for cut in cuts):
+            devices[device] = value
+    if not devices:
+        raise MeasureError("no device noise in the table")
+    groups = {}
+    for device, value in devices.items():
+        path = device.split(".")
+        if len(path) > 1 and len(path[0]) == 1:
+            path = path[1:]
+        instance = ".".join(path[:-1]) if len(path) > 1 else path[0]
+        groups[instance] = groups.get(instance, 0.0) + value ** 2
+    ranked = sorted(groups.items(), key=lambda pair: pair[1], reverse=True)[:count]
+    return [(instance, math.sqrt(power) * s2_gain / out_gain) for instance, power in ranked]
 
 
 # -----------------------------------------------------------------------------
@@ -316,6 +368,18 @@ def figures_loop(directory, prefix):
     return {"pm_deg": margin, "ugf_mhz": ugf / 1e6}
 
 
+def figures_noise(directory):
+    vectors = read_raw(os.path.join(directory, "noise.raw"))
+    out_gain, s2_gain = read_values(os.path.join(directory, "noise_gain.txt"), 2)
+    ranked = noise_contributors(vectors, out_gain, s2_gain)
+    with open(os.path.join(directory, "noise_contributors.txt"), "w") as handle:
+        for instance, density in ranked:
+            handle.write(f"{instance} {density * 1e9:.4g}\n")
+    for instance, density in ranked:
+        print(f"contributor {instance}: {density * 1e9:.3g} nV/rtHz at S2")
+    return {"contributor_nv": [density * 1e9 for _, density in ranked]}
+
+
 def figures_startup(directory):
     table = read_table(os.path.join(directory, "startup.txt"), ["out", "iplate"])
     out_op, iplate_op = read_values(os.path.join(directory, "startup_op.txt"), 2)
@@ -343,6 +407,7 @@ KINDS = {
     "dc": figures_dc,
     "ac": figures_ac,
     "startup": figures_startup,
+    "noise": figures_noise,
     "headroom": figures_headroom,
     "loop": lambda directory: figures_loop(directory, "loop"),
     "levelbuf": lambda directory: figures_loop(directory, "levelbuf"),

@@ -295,3 +295,64 @@ def test_headroom_without_field_steps_fails():
     t, supply, _, current, hall = staircase(2.8, 2.8)
     with pytest.raises(measure.MeasureError):
         measure.headroom_margins(supply, np.zeros_like(t), current, hall, 3.0, t=t)
+
+
+# -----------------------------------------------------------------------------
+# Noise contributors
+# -----------------------------------------------------------------------------
+
+def write_raw(path, vectors):
+    lines = ["Title: test", "Plotname: Noise Spectral Density Curves", "Flags: real",
+             f"No. Variables: {len(vectors) + 1}", "No. Points: 1", "Variables:",
+             "\t0\tfrequency\tfrequency"]
+    lines += [f"\t{index}\t{name}\tvoltage-density" for index, name in enumerate(vectors, 1)]
+    lines += ["Values:", " 0\t1.0e+05"] + [f"\t{value:.9e}" for value in vectors.values()]
+    path.write_text("\n".join(lines) + "\n")
+
+
+NOISE = {
+    "onoise_spectrum": 1e-6,
+    "onoise.m.xdut.xa.xm1.msky130_fd_pr__nfet_g5v0d10v5": 3e-9,
+    "onoise.m.xdut.xa.xm1.msky130_fd_pr__nfet_g5v0d10v5.1overf": 2.9e-9,
+    "onoise_r.xdut.xr1.rbody": 3e-9,
+    "onoise_r.xdut.xr1.rbody_thermal": 3e-9,
+    "onoise_r.xdut.xr1.rhead": 4e-9,
+    "onoise_rb0": 1e-9,
+}
+
+
+def test_raw_round_trip(tmp_path):
+    write_raw(tmp_path / "n.raw", NOISE)
+    vectors = measure.read_raw(str(tmp_path / "n.raw"))
+    assert vectors["onoise_r.xdut.xr1.rhead"] == pytest.approx(4e-9)
+    assert vectors["frequency"] == pytest.approx(1e5)
+
+
+def test_raw_garbled_and_missing(tmp_path):
+    (tmp_path / "bad.raw").write_text("Title: test\nNo. Variables: 2\nVariables:\n\t0\tfrequency\tfrequency\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_raw(str(tmp_path / "bad.raw"))
+    with pytest.raises(measure.MeasureError):
+        measure.read_raw(str(tmp_path / "none.raw"))
+
+
+def test_noise_contributors_sum_a_resistor_and_skip_partials():
+    ranked = measure.noise_contributors(NOISE, out_gain=10.0, s2_gain=1.0, count=3)
+    # body and head of one resistor add in power: 5 nV, a tenth at S2
+    assert ranked[0] == ("xdut.xr1", pytest.approx(0.5e-9))
+    assert ranked[1] == ("xdut.xa.xm1", pytest.approx(0.3e-9))
+    assert ranked[2] == ("rb0", pytest.approx(0.1e-9))
+
+
+def test_noise_contributors_other_order():
+    vectors = dict(NOISE)
+    vectors["onoise.m.xdut.xa.xm1.msky130_fd_pr__nfet_g5v0d10v5"] = 6e-9
+    ranked = measure.noise_contributors(vectors, out_gain=10.0, s2_gain=1.0, count=2)
+    assert [name for name, _ in ranked] == ["xdut.xa.xm1", "xdut.xr1"]
+
+
+def test_noise_contributors_refuse_bad_gain_or_no_devices():
+    with pytest.raises(measure.MeasureError):
+        measure.noise_contributors(NOISE, out_gain=0.0, s2_gain=1.0)
+    with pytest.raises(measure.MeasureError):
+        measure.noise_contributors({"onoise_spectrum": 1e-6}, out_gain=1.0, s2_gain=1.0)
