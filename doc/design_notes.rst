@@ -80,6 +80,41 @@ RIESH design notes
    for a duty that moves at most 0.25% after trim, and the trim bench checks
    it (at most 0.215 mT over the samples).
 
+1.11 Plate current set by headroom
+   At 2.0 mA the Hall gain at S2 fell 1% below its 3.3 V value 56 mV above
+   the 3.0 V corner at slow, and 2 mV with IBIAS held stiff. The plate
+   current moved to 1.7 mA (the bias DAC's input diode grew from 20 to 23.5
+   units), and the preamplifier gain rose from 44 to 51 through R1 alone (one
+   unit beside six in series), so R2 and the offset DAC's step stay. The
+   headroom bench at slow now reads 93 mV on the schematic with 5 ns CLK
+   edges and IBIAS held stiff.
+
+1.12 Untrimmed offset over its budget
+   With the gain at 51 the untrimmed offset at tt was 1.91 mT sigma over 30
+   samples (3 sigma -6.6 mT against 5.6 mT). The offset bench split it into
+   the OTA (1.84 mT), the preamplifier with the offset DAC at code 32
+   (1.0 mT), the filter's follower (0.77 mT) and the array (0.19 mT). The
+   OTA's folded-cascode loads went to four times their area at the same W/L
+   (L 20 and 20 um), which took its share to 1.33 mT, and the filter
+   amplifier's input pair, folding sources and mirror to four times theirs
+   (0.33 mT). Three sigma is then within 5.4 mT at every corner.
+   Two other levers were tried and not kept. Returning R1 to S1 puts the
+   OTA's error at OUT at unity gain (0.78 mT sigma), but the current of the
+   Hall voltage over R1 then flows through the sense contact's 2.6 kohm, and
+   the sensitivity fell from 10.1 to 2.5 mV/mT. An OTA input pair of
+   6300 um2 in place of 4200 um2 moved the OTA's share only from 1.33 to
+   1.17 mT, while the larger gate capacitance at S1 took the bias loop's
+   phase margin at tt from 64 to 50 deg.
+
+1.13 Noise contributors
+   The unchopped .noise at tt reads 157 nT/rtHz at 1.7 mA. Its largest
+   contributors at S2 are the outer NMOS sinks (12.6 nV/rtHz each, mostly
+   flicker noise), the plate (11.5 nV/rtHz) and the outer NMOS degeneration
+   resistors (10.5 nV/rtHz each). Sinks of four times the area (W 800, L 4)
+   lowered the total to 150 nT/rtHz, but the larger gate capacitance on ng
+   took the bias loop's phase margin at fast to 45 deg, so the sinks were
+   left as drawn. The row stays a stretch row.
+
 2. Blocks
 =========
 
@@ -143,3 +178,25 @@ RIESH design notes
    A new .ac run opens a new plot, so ratios from the voltage-injection run
    are read back as ``{$voltage_plot}.tv`` or ``ac1.v(...)`` before the
    tables are written.
+
+3.4 Loop gain read from 1 mHz
+   With the OTA's longer loads its DC gain rose until the loop's dominant
+   pole fell below 1 kHz, where the sweep began. The current-injection ratio
+   then read 90 deg late at the first point, and the margin measurement
+   refused the loop as not positive. The loop bench now sweeps from 1 mHz.
+
+3.5 Trim run time
+   A trim reading is a 7 us chopped transient. With gear steps of at most
+   1 ns it took 18.6 s; trapezoidal steps of at most 4 ns took 8.0 s and
+   read within 0.02 mV at zero field and 0.1 mV at +20 mT, so the trim
+   readings use them. A trim at slow (15 readings) takes 108 s.
+
+3.6 Start-up against the operating point
+   The start-up figure asked only when OUT stopped moving, so a channel
+   whose loop never started, with OUT held at VREF by its load, passed in
+   about 2 us. The deck now finds the operating point in each held phase
+   after the ramp, and the figure counts as never settled unless the last
+   period's OUT lies within 1 mT of the phases' average and the plate
+   current within 2% of theirs. IBIAS ramps with the supply. At slow the
+   channel settles in 12.3 us, against 8.1 us with IBIAS present from the
+   start.
