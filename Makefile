@@ -5,9 +5,10 @@
 CONFIG  := signoff/riesh.toml
 VENV    := .venv
 PYTHON  := $(VENV)/bin/python
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 TYPICAL := func ac dc idd step chop noise loop preamp filter
 
-.PHONY: all venv typical test unit signoff plots clean
+.PHONY: all venv typical test unit signoff plots layout gds extracted clean
 
 all: typical
 
@@ -37,6 +38,18 @@ test: unit signoff
 plots: venv
 	$(PYTHON) doc/plots.py
 	$(PYTHON) doc/results.py
+
+# drawn array: GDS and its picture, then Magic's extraction with the fingers merged
+layout: gds
+	$(KLAYOUT_PYTHON) layout/snapshot.py build/layout/stages.gds doc/stages_layout.png
+
+gds:
+	$(KLAYOUT_PYTHON) layout/stages.py build/layout/stages.gds
+
+extracted: gds
+	signoff extract signoff/stages.toml stages -D merged=
+	python3 layout/merge_fingers.py build/extracted/stages.spice circuits/stages.spice \
+	  build/extracted/stages_merged.spice
 
 clean:
 	rm -rf build
