@@ -143,3 +143,28 @@ RIESH design notes
    A new .ac run opens a new plot, so ratios from the voltage-injection run
    are read back as ``{$voltage_plot}.tv`` or ``ac1.v(...)`` before the
    tables are written.
+
+4. Layout
+=========
+
+4.1 Latch-up distance across 20 um fingers
+   A first test cell with one tap strip below a row of W 20 um fingers
+   failed Magic's LU.2 and LU.3, because the far edge of the diffusion lay
+   more than 15 um from a tap. Every row of the array now has a tap strip
+   both above and below it, so no diffusion is more than about 11 um from a
+   tap.
+
+4.2 Magic's netlist once the extracted key is set
+   With ``extracted`` set in the array's configuration, ``signoff extract``
+   wrote the project's netlist to ``build/extracted/stages.spice`` instead of
+   Magic's, and failed when that file was missing, so the finger merge had
+   nothing to read. The key now takes its path from a variable, and
+   ``make extracted`` runs the extraction with ``-D merged=``, which leaves
+   the key empty and writes Magic's own netlist.
+
+4.3 Dummy resistor strips in the finger merge
+   The first merge took a device as a dummy only when all its terminals
+   shared one net, and stopped at the PMOS dummy strips, whose ends sit on
+   VDD while their body is the substrate (VSS). A dummy is now a device whose
+   conducting terminals and gate share one net; any other device that the
+   schematic lacks still stops the merge.

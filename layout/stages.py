@@ -12,7 +12,8 @@ import klayout.db as db
 # -----------------------------------------------------------------------------
 STAGES = 5
 
-PSRC_W, PSRC_L, PSRC_NF = 20.0, 2.0, 50     # per stage, finger W and L
+# finger width, length and fingers of one device
+PSRC_W, PSRC_L, PSRC_NF = 20.0, 2.0, 50
 PPAIR_W, PPAIR_L, PPAIR_NF = 20.0, 0.5, 8
 NPAIR_W, NPAIR_L, NPAIR_NF = 15.0, 0.5, 4
 NSNK_W, NSNK_L, NSNK_NF = 20.0, 2.0, 20
@@ -21,7 +22,6 @@ SRC_UNIT_NF = 5                             # fingers of one source or sink isla
 RES_W, RES_L = 20.0, 29.6                   # degeneration, per stage
 RES_SEGMENTS = 4
 
-STAGE_CURRENT = 340e-6
 STAGE_CURRENT_MAX = 400e-6                  # code 31, hot
 RAIL_DROP_LIMIT = 0.3e-3
 
