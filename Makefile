@@ -8,7 +8,7 @@ PYTHON  := $(VENV)/bin/python
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 TYPICAL := func ac dc idd step chop noise loop preamp filter
 
-.PHONY: all venv typical test unit signoff plots layout gds extracted clean
+.PHONY: all venv typical test unit signoff plots layout gds extracted crossings clean
 
 all: typical
 
@@ -20,7 +20,7 @@ $(PYTHON): requirements.txt
 	touch $(PYTHON)
 
 # channel at typical, schematic
-typical: venv
+typical: venv extracted
 	@for bench in $(TYPICAL); do \
 	  PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; \
 	done
@@ -28,8 +28,10 @@ typical: venv
 unit: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: venv
+# the channel on the extracted array, then the array in its own configuration
+signoff: venv extracted
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run $(CONFIG)
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run signoff/stages.toml
 
 test: unit signoff
 	@echo "Pending items (signoff/pending):"
@@ -50,6 +52,15 @@ extracted: gds
 	signoff extract signoff/stages.toml stages -D merged=
 	python3 layout/merge_fingers.py build/extracted/stages.spice circuits/stages.spice \
 	  build/extracted/stages_merged.spice
+
+# each block's shortest bench at the corner crossings, outside CI
+CROSSINGS := fast_hot_low,fast_hot,slow_low_rc,fast_high_rc
+CROSSING_BENCHES := loop preamp filter levelbuf chopdrv levels stack offset ofsdac biasdac ac dc
+
+crossings: venv
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim signoff/crossings.toml $(CROSSING_BENCHES) \
+	  --corner $(CROSSINGS) --samples 0 --schematic --out build/signoff/crossings
+	$(PYTHON) doc/crossings.py
 
 clean:
 	rm -rf build
