@@ -20,24 +20,87 @@
 * The plate current is set by headroom, 1.7 mA at code 16.
 XMd ibn ibn vss vss sky130_fd_pr__nfet_g5v0d10v5 W=47 L=8 nf=2 as=13.6 ad=13.6 ps=95.2 pd=95.2
 XMf vpsrc ibn vss vss sky130_fd_pr__nfet_g5v0d10v5 W=230 L=8 nf=12 as=66.7 ad=66.7 ps=467 pd=467
-
-* PMOS unit W=2 L=4 at 0.425 uA, diode 20 units fed by an 8.5 uA copy
 XMn pd ibn vss vss sky130_fd_pr__nfet_g5v0d10v5 W=40 L=8 nf=2 as=11.6 ad=11.6 ps=81.2 pd=81.2
-XMpd pd pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=40 L=4 nf=2 as=11.6 ad=11.6 ps=81.2 pd=81.2
+
+* PMOS unit W=1 L=20 at 0.425 uA, at most 0.9% sigma. A long narrow unit
+* stays in strong inversion, where the current's sigma falls with length
+* alone. Every unit is its own instance, because the kit scales the corner
+* threshold shift with an instance's total width.
+
+* PMOS diode, 20 units fed by an 8.5 uA copy
+XMpd01    pd  pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 as=0.29 ad=0.29 ps=2.6 pd=2.6
+XMpd02    pd  pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 as=0.29 ad=0.29 ps=2.6 pd=2.6
+XMpd03    pd  pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 as=0.29 ad=0.29 ps=2.6 pd=2.6
+XMpd04    pd  pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 as=0.29 ad=0.29 ps=2.6 pd=2.6
+XMpd05    pd  pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 as=0.29 ad=0.29 ps=2.6 pd=2.6
+XMpd06    pd  pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 as=0.29 ad=0.29 ps=2.6 pd=2.6
+XMpd07    pd  pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 as=0.29 ad=0.29 ps=2.6 pd=2.6
+XMpd08    pd  pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 as=0.29 ad=0.29 ps=2.6 pd=2.6
+XMpd09    pd  pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 as=0.29 ad=0.29 ps=2.6 pd=2.6
+XMpd10    pd  pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 as=0.29 ad=0.29 ps=2.6 pd=2.6
+XMpd11    pd  pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 as=0.29 ad=0.29 ps=2.6 pd=2.6
+XMpd12    pd  pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 as=0.29 ad=0.29 ps=2.6 pd=2.6
+XMpd13    pd  pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 as=0.29 ad=0.29 ps=2.6 pd=2.6
+XMpd14    pd  pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 as=0.29 ad=0.29 ps=2.6 pd=2.6
+XMpd15    pd  pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 as=0.29 ad=0.29 ps=2.6 pd=2.6
+XMpd16    pd  pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 as=0.29 ad=0.29 ps=2.6 pd=2.6
+XMpd17    pd  pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 as=0.29 ad=0.29 ps=2.6 pd=2.6
+XMpd18    pd  pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 as=0.29 ad=0.29 ps=2.6 pd=2.6
+XMpd19    pd  pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 as=0.29 ad=0.29 ps=2.6 pd=2.6
+XMpd20    pd  pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 as=0.29 ad=0.29 ps=2.6 pd=2.6
 
 * -----------------------------------------------------------------------------
 * Code bits
 * -----------------------------------------------------------------------------
-XMu0 u0 pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=2 L=4 as=0.6 ad=0.6 ps=4.6 pd=4.6
-XMu1 u1 pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=4 L=4 as=1.2 ad=1.2 ps=8.6 pd=8.6
-XMu2 u2 pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=8 L=4 as=2.3 ad=2.3 ps=16.6 pd=16.6
-XMu3 u3 pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=16 L=4 as=4.6 ad=4.6 ps=32.6 pd=32.6
-XMu4 u4 pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=32 L=4 nf=2 as=9.3 ad=9.3 ps=65.2 pd=65.2
-XMs0 vpsrc bias0 u0 vdd sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 as=1.2 ad=1.2 ps=8.6 pd=8.6
-XMs1 vpsrc bias1 u1 vdd sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 as=1.2 ad=1.2 ps=8.6 pd=8.6
-XMs2 vpsrc bias2 u2 vdd sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 as=1.2 ad=1.2 ps=8.6 pd=8.6
-XMs3 vpsrc bias3 u3 vdd sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 as=1.2 ad=1.2 ps=8.6 pd=8.6
-XMs4 vpsrc bias4 u4 vdd sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 as=1.2 ad=1.2 ps=8.6 pd=8.6
+* The 15/16 carry compares 31 units.
+
+* bit 0, 1 unit
+XMu0_01   u0  pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 as=0.29 ad=0.29 ps=2.6 pd=2.6
+
+* bit 1, 2 units
+XMu1_01   u1  pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 as=0.29 ad=0.29 ps=2.6 pd=2.6
+XMu1_02   u1  pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 as=0.29 ad=0.29 ps=2.6 pd=2.6
+
+* bit 2, 4 units
+XMu2_01   u2  pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 as=0.29 ad=0.29 ps=2.6 pd=2.6
+XMu2_02   u2  pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 as=0.29 ad=0.29 ps=2.6 pd=2.6
+XMu2_03   u2  pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 as=0.29 ad=0.29 ps=2.6 pd=2.6
+XMu2_04   u2  pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 as=0.29 ad=0.29 ps=2.6 pd=2.6
+
+* bit 3, 8 units
+XMu3_01   u3  pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 as=0.29 ad=0.29 ps=2.6 pd=2.6
+XMu3_02   u3  pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 as=0.29 ad=0.29 ps=2.6 pd=2.6
+XMu3_03   u3  pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 as=0.29 ad=0.29 ps=2.6 pd=2.6
+XMu3_04   u3  pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 as=0.29 ad=0.29 ps=2.6 pd=2.6
+XMu3_05   u3  pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 as=0.29 ad=0.29 ps=2.6 pd=2.6
+XMu3_06   u3  pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 as=0.29 ad=0.29 ps=2.6 pd=2.6
+XMu3_07   u3  pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 as=0.29 ad=0.29 ps=2.6 pd=2.6
+XMu3_08   u3  pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 as=0.29 ad=0.29 ps=2.6 pd=2.6
+
+* bit 4, 16 units
+XMu4_01   u4  pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 as=0.29 ad=0.29 ps=2.6 pd=2.6
+XMu4_02   u4  pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 as=0.29 ad=0.29 ps=2.6 pd=2.6
+XMu4_03   u4  pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 as=0.29 ad=0.29 ps=2.6 pd=2.6
+XMu4_04   u4  pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 as=0.29 ad=0.29 ps=2.6 pd=2.6
+XMu4_05   u4  pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 as=0.29 ad=0.29 ps=2.6 pd=2.6
+XMu4_06   u4  pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 as=0.29 ad=0.29 ps=2.6 pd=2.6
+XMu4_07   u4  pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 as=0.29 ad=0.29 ps=2.6 pd=2.6
+XMu4_08   u4  pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 as=0.29 ad=0.29 ps=2.6 pd=2.6
+XMu4_09   u4  pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 as=0.29 ad=0.29 ps=2.6 pd=2.6
+XMu4_10   u4  pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 as=0.29 ad=0.29 ps=2.6 pd=2.6
+XMu4_11   u4  pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 as=0.29 ad=0.29 ps=2.6 pd=2.6
+XMu4_12   u4  pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 as=0.29 ad=0.29 ps=2.6 pd=2.6
+XMu4_13   u4  pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 as=0.29 ad=0.29 ps=2.6 pd=2.6
+XMu4_14   u4  pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 as=0.29 ad=0.29 ps=2.6 pd=2.6
+XMu4_15   u4  pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 as=0.29 ad=0.29 ps=2.6 pd=2.6
+XMu4_16   u4  pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 as=0.29 ad=0.29 ps=2.6 pd=2.6
+
+* switches scale with their bits, so every unit sees the same drain voltage
+XMs0      vpsrc bias0 u0 vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 as=0.29 ad=0.29 ps=2.6 pd=2.6
+XMs1      vpsrc bias1 u1 vdd sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 as=0.58 ad=0.58 ps=4.6 pd=4.6
+XMs2      vpsrc bias2 u2 vdd sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 as=1.16 ad=1.16 ps=8.6 pd=8.6
+XMs3      vpsrc bias3 u3 vdd sky130_fd_pr__pfet_g5v0d10v5 W=8 L=0.5 nf=2 as=2.32 ad=2.32 ps=17.2 pd=17.2
+XMs4      vpsrc bias4 u4 vdd sky130_fd_pr__pfet_g5v0d10v5 W=16 L=0.5 nf=4 as=4.64 ad=4.64 ps=34.3 pd=34.3
 
 * -----------------------------------------------------------------------------
 * Stage replica
@@ -51,13 +114,13 @@ XMrc vpsrc vpcas cr vdd sky130_fd_pr__pfet_g5v0d10v5 W=20 L=0.5 as=5.8 ad=5.8 ps
 * Wire estimates
 * -----------------------------------------------------------------------------
 Cwvp vpsrc vss 20f
-Cwpd pd vss 5f
+Cwpd pd vss 10f
 Cwsr sr vss 5f
 Cwcr cr vss 5f
 Cwu0 u0 vss 2f
 Cwu1 u1 vss 2f
 Cwu2 u2 vss 2f
-Cwu3 u3 vss 2f
-Cwu4 u4 vss 2f
+Cwu3 u3 vss 3f
+Cwu4 u4 vss 5f
 
 .ends biasdac

@@ -127,6 +127,35 @@ RIESH design notes
    different drain voltages. Stacked input diodes and a resistor-biased
    cascode mirror hold them within 0.1%.
 
+2.9 Offset DAC gap at the midscale carry
+   The first offset unit (PMOS W 0.5, L 3.5 at 72 nA) matched to 9.7%, and
+   the 31/32 carry compares 63 units. Its ofsdac bench at tt (schematic,
+   30 samples) gave a signed worst DNL of -0.22 +- 0.89 LSB, and 7 of the 30
+   samples were not monotonic. A unit is now three W 0.5, L 20 devices in
+   series. Narrow and long keeps it in strong inversion, where the current's
+   sigma falls with length alone, so 0.56 to 0.87% costs 30 um2 a unit
+   (2,850 um2 of PMOS gate for the DAC) instead of the 65-fold area that the
+   first unit's density would need. The same bench now reads 0.012 +- 0.057
+   LSB at tt and at most 0.22 LSB at 3 sigma (fast).
+
+2.10 Bias DAC DNL without mismatch
+   The first bias DAC read -0.62 LSB at the 15/16 carry at tt with no
+   mismatch at all, and 3 of 30 samples were not monotonic. Its W 2 unit
+   sat beside a W 16 bit and W 20 diode fingers, so narrow-width effects
+   gave the bits different current densities. Every unit, bit and diode
+   device is now W 1, L 20 (0.60 to 0.90% sigma, against 3.9% for the W 2,
+   L 4 unit), and the systematic DNL is below 0.01 LSB at every corner.
+
+2.11 Corner threshold shift scales with instance width
+   With each bit drawn as one multi-finger instance, the offset DAC read
+   -0.065 LSB (slow) and -0.095 LSB (slow_cold) at the 31/32 carry with no
+   mismatch. The kit multiplies its ss and ff threshold shift by a factor
+   of the instance's total width, so a W 16 bit and a W 0.5 bit shift by
+   different amounts although their fingers are alike. Every unit device is
+   now its own instance, which brings both DACs to within 0.007 LSB at
+   every corner. The code switches also scale with their bits, so every
+   unit sees the same drain voltage.
+
 3. Benches
 ==========
 
@@ -143,3 +172,11 @@ RIESH design notes
    A new .ac run opens a new plot, so ratios from the voltage-injection run
    are read back as ``{$voltage_plot}.tv`` or ``ac1.v(...)`` before the
    tables are written.
+
+3.4 Operating points of the offset DAC bench
+   With one instance per unit, each of the 64 operating points fell back to
+   gmin stepping and took 0.5 s. The preamplifier loop was the cause (the
+   DAC alone converges directly), and nodesets on its nodes and the DAC's
+   diode stack let Newton converge at every corner, 4 s a run. The
+   Sallen-Key filter was left out of that bench, because it draws no DC
+   current from pout and its amplifier does not converge from a nodeset.
