@@ -112,3 +112,111 @@ that ``signoff`` prints (bench.figure).
        temperature, which fits the 0.9% left in the sensitivity budget.
      - ``trim.sens_ibias_mv_per_mt``: the trimmed sensitivity is read at
        the corner with IBIAS 0.5% low and 0.5% high, six samples.
+   * - R6
+     - Raising the preamplifier gain for a lower plate current through R2
+       moves the offset DAC's step, and through R1 alone it raises the
+       OTA's and preamplifier's offsets at the field.
+     - Serious
+     - The gain rose from 44 to 51 through R1 (one unit beside six in
+       series), and the OTA and preamplifier input pairs grew to 4200 um2.
+     - ``offset.untrimmed_mt`` and the offset DAC's ``ofsdac.step_mt`` at
+       every corner.
+   * - R7
+     - The offset DAC's first unit (about 10% sigma) leaves a 3 sigma gap of
+       3.4 steps at the 31/32 carry, up to 0.6 mT after trim.
+     - Serious
+     - Both DACs resized for a DNL within 0.3 LSB at 3 sigma.
+     - ``ofsdac.dnl_lsb`` and ``biasdac.dnl_lsb`` over 30 samples at every
+       corner, 3 sigma, and their monotonic rows.
+   * - R8
+     - The untrimmed offset was 2.1 mT sigma at 2.0 mA and 1.9 mT at
+       1.7 mA, so three sigma overran two thirds of the offset DAC's
+       smallest range.
+     - Serious
+     - The offset bench splits the offset into the OTA, array, preamplifier
+       and filter shares. The OTA's loads and the filter amplifier's
+       matching devices grew to four times their area.
+     - ``offset.untrimmed_mt`` within 5.6 mT at 3 sigma over 30 samples at
+       every corner; the shares are printed beside it.
+   * - R9
+     - A DC array figure does not see the drawing, and rail drop is not
+       extracted.
+     - Serious
+     - The array row holds 3 sigma within 8 mV, the channel's edge rows run
+       on the extracted array, and the layout script prints its largest
+       rail-drop difference between stages.
+     - ``array.offset_mv`` in the array's own configuration; the rail-drop
+       figure of ``make layout`` (at most 0.3 mV).
+   * - R10
+     - Magic's finger-per-device netlist would make every channel transient
+       four times slower.
+     - Serious
+     - The array is signed off on its own extraction with the fingers of
+       each device merged and every capacitor kept.
+     - LVS of the merged netlist in the array's configuration; CI's run
+       time in the README.
+   * - R11
+     - The driver and level buffer benches loaded their lines with copies of
+       the pair devices, so the drawn array's bus capacitance was never
+       seen.
+     - Serious
+     - Both benches instantiate the array with the plate and the bias chain.
+     - The chopper edge, crossing, skew and level buffer rows on the
+       extracted array.
+   * - R12
+     - The start-up row passed a channel that never started, because a
+       loop that stays off leaves OUT at VREF.
+     - Serious
+     - The deck finds the held-phase operating point after the ramp, and
+       the figure fails unless OUT and the plate current end within 1 mT
+       and 2% of it. IBIAS ramps with the supply.
+     - ``startup.settle_us`` at every corner; a unit test in which a record
+       flat at VREF fails.
+   * - R13
+     - The duty row tried only 50.25%.
+     - Minor
+     - The trim bench reads the trimmed offset at 49.75% and at 50.25%.
+     - ``trim.offset_duty_mt``, both values, six samples at every corner.
+   * - R14
+     - Driver rows used levels that are not the channel's, and benches ran
+       with 1 ns CLK edges, VREF through 50 ohm, the loop at code 16 only,
+       and func read before settling at slow.
+     - Serious
+     - Channel benches use 5 ns CLK edges and VREF through 100 ohm, the
+       driver bench runs at 1 and 5 ns, the loop bench runs at codes 0, 16
+       and 31 with the top level's wire loads, and func reads each field
+       from 6 us after it was set.
+     - The driver, level, loop and function rows at every corner.
+   * - R15
+     - One small replica device sets every stack's margin.
+     - Serious
+     - The replicas were scaled in W and L at the same W/L.
+     - ``stack.margin_mv`` at code 31 in each held phase, 30 samples at
+       every corner, 3 sigma at or above zero.
+   * - R16
+     - The vpcas buffer's tail sat in triode at slow_cold.
+     - Minor
+     - The buffer's bias current density was lowered.
+     - ``levels.shift_mv`` and ``levelbuf.pm_deg`` at every corner, and the
+       crossings run.
+   * - R17
+     - The loop compensation sat inside the core to be drawn.
+     - Serious
+     - The Miller capacitor and its nulling resistor form the loopcomp
+       cell, instanced in the top level and in the benches that instance
+       the array alone. The planted fault patches loopcomp.
+     - ``loop.pm_deg`` on the extracted array, and the fault check.
+   * - R18
+     - The headroom figure counted the bench reference's drift as lost
+       headroom.
+     - Serious
+     - The headroom bench holds IBIAS stiff, and the plate current fell to
+       1.7 mA.
+     - ``headroom.margin_mv`` at every corner on the extracted array.
+   * - M8
+     - The IBIAS pin read within 4 mV of its stated range, which mismatch
+       crosses.
+     - Minor
+     - The stated range widens to 1.94 to 2.33 V, which holds the 30
+       samples of each corner (1.950 to 2.321 V).
+     - ``offset.ibias_v`` over 30 samples at every corner.
