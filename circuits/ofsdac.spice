@@ -16,13 +16,13 @@
 * -----------------------------------------------------------------------------
 * Unit mirrors
 * -----------------------------------------------------------------------------
-* Every NMOS has L 3.5 and 7.8 um fingers, so the 1:139 ratio is a width
+* Every NMOS has L 7 and 7.8 um fingers, so the 1:139 ratio is a width
 * ratio at every corner.
-XMd ibn ibn vss vss sky130_fd_pr__nfet_g5v0d10v5 W=70 L=3.5 nf=9 as=20.3 ad=20.3 ps=145.2 pd=145.2
-XMn pd ibn vss vss sky130_fd_pr__nfet_g5v0d10v5 W=15.6 L=3.5 nf=2 as=4.5 ad=4.5 ps=32.4 pd=32.4
+XMd ibn ibn vss vss sky130_fd_pr__nfet_g5v0d10v5 W=140 L=7 nf=18 as=40.6 ad=40.6 ps=290.4 pd=290.4
+XMn pd ibn vss vss sky130_fd_pr__nfet_g5v0d10v5 W=31.2 L=7 nf=4 as=9 ad=9 ps=64.8 pd=64.8
 
 * fixed sink, 31 units of 72 nA
-XMf fb ibn vss vss sky130_fd_pr__nfet_g5v0d10v5 W=15.6 L=3.5 nf=2 as=4.5 ad=4.5 ps=32.4 pd=32.4
+XMf fb ibn vss vss sky130_fd_pr__nfet_g5v0d10v5 W=31.2 L=7 nf=4 as=9 ad=9 ps=64.8 pd=64.8
 
 * A unit is three W 0.5, L 20 devices in series, at most 0.9% sigma at
 * 72 nA. Narrow and long keeps it in strong inversion, where the current's
