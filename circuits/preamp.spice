@@ -10,8 +10,8 @@ XM5  tail ibn  vss  vss  sky130_fd_pr__nfet_g5v0d10v5 w=200  l=2 nf=20 as=58    
 XM7  out  ibn  vss  vss  sky130_fd_pr__nfet_g5v0d10v5 w=150  l=2 nf=15 as=43.5  ad=43.5  ps=308.7   pd=308.7    $ 15 units, 150 uA
 
 * input stage
-XM1  mg   inn  tail vss  sky130_fd_pr__nfet_g5v0d10v5 w=2800 l=3 nf=140 as=812  ad=812   ps=5681.2  pd=5681.2   $ 8400 um2 for 0.13 mV sigma
-XM2  n1   inp  tail vss  sky130_fd_pr__nfet_g5v0d10v5 w=2800 l=3 nf=140 as=812  ad=812   ps=5681.2  pd=5681.2   $ 8400 um2 for 0.13 mV sigma
+XM1  mg   inn  tail vss  sky130_fd_pr__nfet_g5v0d10v5 w=1400 l=3 nf=70 as=406   ad=406   ps=2840.6  pd=2840.6   $ 4200 um2 for 0.18 mV sigma
+XM2  n1   inp  tail vss  sky130_fd_pr__nfet_g5v0d10v5 w=1400 l=3 nf=70 as=406   ad=406   ps=2840.6  pd=2840.6   $ 4200 um2 for 0.18 mV sigma
 XM3  mg   mg   vdd  vdd  sky130_fd_pr__pfet_g5v0d10v5 w=160  l=8 nf=8  as=46.4  ad=46.4  ps=324.64  pd=324.64   $ long, gm a fifth of the pair's
 XM4  n1   mg   vdd  vdd  sky130_fd_pr__pfet_g5v0d10v5 w=160  l=8 nf=8  as=46.4  ad=46.4  ps=324.64  pd=324.64   $ long, gm a fifth of the pair's
 
