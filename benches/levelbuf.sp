@@ -1,79 +1,91 @@
 levelbuf loop gain
 * -----------------------------------------------------------------------------
-* levelbuf.sp : level buffer loop gain, output impedance and load
+* levelbuf.sp : level buffer loop gain on the bias chain and the array
 * -----------------------------------------------------------------------------
 
 .include ../circuits/biasgen.spice
+.include ../circuits/biasdac.spice
 .include ../circuits/levelbuf.spice
 .include ../circuits/chopdrv.spice
+.include ../circuits/stages.spice
+.include ../circuits/ota.spice
+.include ../circuits/loopcomp.spice
+.include $ROOT/benches/hall_plate.spice
 
-* supplies and bias
-Vdd    vdd    0      {vdd}
-Vddb   vddb   0      {vdd}
-Iib    vddb   ibias  10u
-Ibp    vdd    ibp    10u
-Ibn    vdd    ibn    10u
-Vib    ibx    0      0.9
+.param bias_code = 31
 
-* reference levels
-Xbg ibias ibx ibx ibx ibx ibx vpref vpoff vnref vnoff vddb 0 biasgen
+* -----------------------------------------------------------------------------
+* Supplies and references
+* -----------------------------------------------------------------------------
+Vdd      vdd          0        {vdd}
+Vddb     vdd          vddb     0
+Ibias    vdd          ibias    10u
+Ribias   vdd          ibias    10meg
+Vrefsrc  vrefin       0        {vref}
+Rref     vrefin       vref     100
+Vfield   bfield       0        0
+
+* -----------------------------------------------------------------------------
+* Code pins through 1 kohm
+* -----------------------------------------------------------------------------
+.func bit(code, k) {floor(code / 2**k) - 2 * floor(code / 2**(k + 1))}
+Vb0      bias0in      0        {vdd * bit(bias_code, 0)}
+Vb1      bias1in      0        {vdd * bit(bias_code, 1)}
+Vb2      bias2in      0        {vdd * bit(bias_code, 2)}
+Vb3      bias3in      0        {vdd * bit(bias_code, 3)}
+Vb4      bias4in      0        {vdd * bit(bias_code, 4)}
+Rb0      bias0in      bias0    1k
+Rb1      bias1in      bias1    1k
+Rb2      bias2in      bias2    1k
+Rb3      bias3in      bias3    1k
+Rb4      bias4in      bias4    1k
+
+* -----------------------------------------------------------------------------
+* Bias chain
+* -----------------------------------------------------------------------------
+* Biasgen's own buffers set the reference levels and drive only their
+* decoupling. The buffers under test copy them onto the array, biased from
+* the preamplifier and filter copies, which this bench does not load.
+Xbias    ibias ib_ota ib_pre ib_flt ib_dac ib_ofs vpref vpoff vnref vnoff vddb 0
++        biasgen
 * 20 kohm stands in for the replica diode that feeds each buffer
-Rsp    vpref  inp    20k
-Rsn    vnref  inn    20k
+Rsp      vpref        inp      20k
+Rsn      vnref        inn      20k
 
-* buffers and loop breaks
-Xbp    inp    fbp    outp   ibp    vdd    0      levelbuf
-Vinjp  outp   fbp    0      ac 0
-Iinjp  0      fbp    0      ac 0
-Xbn    inn    fbn    outn   ibn    vdd    0      levelbuf
-Vinjn  outn   fbn    0      ac 0
-Iinjn  0      fbn    0      ac 0
+* -----------------------------------------------------------------------------
+* Buffers and loop breaks
+* -----------------------------------------------------------------------------
+Xbp      inp fbp outp ib_pre vdd 0 levelbuf
+Vinjp    outp         fbp      0        ac 0
+Iinjp    0            fbp      0        ac 0
+Xbn      inn fbn outn ib_flt vdd 0 levelbuf
+Vinjn    outn         fbn      0        ac 0
+Iinjn    0            fbn      0        ac 0
 
-* driver held in phase A
-Vclk   clk    0      {vdd}
-Xdrv clk pa pb na nb outp vpoff outn vnoff vdd 0 chopdrv
+* -----------------------------------------------------------------------------
+* Loads: driver held in phase A, bias DAC cascode, array, plate, bias loop
+* -----------------------------------------------------------------------------
+Vclk     clkin        0        {vdd}
+Rclk     clkin        clk      50
+Xdrv     clk pa pb na nb outp vpoff outn vnoff vdd 0 chopdrv
+Xdac     ib_dac bias0 bias1 bias2 bias3 bias4 vpsrc outp vdd 0 biasdac
+Xstages  t1 t2 t3 t4 t5 b1 b2 b3 b4 b5 vpsrc ng pa pb na nb outp outn vdd 0 stages
+Xota     s1 vref ng ib_ota vdd 0 ota
+Xcomp    ng b3 0 loopcomp
+Xplate   t1 t2 t3 t4 t5 b1 b2 b3 b4 b5 s1 s2 bfield 0 hall_plate
 
-* PMOS pair gates, four outer stages and the centre cascode
-Vtop   top    0      'vref+0.3'
-Ip1    vdd    cp1    400u
-Ip2    vdd    cp2    400u
-Ip3    vdd    cp3    400u
-Ip4    vdd    cp4    400u
-Ip5    vdd    cp5    400u
-XPa1 top pa   cp1 vdd sky130_fd_pr__pfet_g5v0d10v5 W=160 L=0.5 nf=8 as=46.4 ad=46.4 ps=324.64 pd=324.64
-XPb1 top pb   cp1 vdd sky130_fd_pr__pfet_g5v0d10v5 W=160 L=0.5 nf=8 as=46.4 ad=46.4 ps=324.64 pd=324.64
-XPa2 top pa   cp2 vdd sky130_fd_pr__pfet_g5v0d10v5 W=160 L=0.5 nf=8 as=46.4 ad=46.4 ps=324.64 pd=324.64
-XPb2 top pb   cp2 vdd sky130_fd_pr__pfet_g5v0d10v5 W=160 L=0.5 nf=8 as=46.4 ad=46.4 ps=324.64 pd=324.64
-XPa4 top pa   cp4 vdd sky130_fd_pr__pfet_g5v0d10v5 W=160 L=0.5 nf=8 as=46.4 ad=46.4 ps=324.64 pd=324.64
-XPb4 top pb   cp4 vdd sky130_fd_pr__pfet_g5v0d10v5 W=160 L=0.5 nf=8 as=46.4 ad=46.4 ps=324.64 pd=324.64
-XPa5 top pa   cp5 vdd sky130_fd_pr__pfet_g5v0d10v5 W=160 L=0.5 nf=8 as=46.4 ad=46.4 ps=324.64 pd=324.64
-XPb5 top pb   cp5 vdd sky130_fd_pr__pfet_g5v0d10v5 W=160 L=0.5 nf=8 as=46.4 ad=46.4 ps=324.64 pd=324.64
-XPc3 top outp cp3 vdd sky130_fd_pr__pfet_g5v0d10v5 W=160 L=0.5 nf=8 as=46.4 ad=46.4 ps=324.64 pd=324.64
-
-* bias DAC replica cascode
-Ipr    vdd    cpr    50u
-XPr  top outp cpr vdd sky130_fd_pr__pfet_g5v0d10v5 W=20 L=0.5 nf=1 as=5.8 ad=5.8 ps=40.58 pd=40.58
-
-* NMOS pair gates, four outer stages and the centre cascode
-Vbot   bot    0      'vref-0.3'
-In1    cn1    0      400u
-In2    cn2    0      400u
-In3    cn3    0      400u
-In4    cn4    0      400u
-In5    cn5    0      400u
-XNa1 bot na   cn1 0 sky130_fd_pr__nfet_g5v0d10v5 W=60 L=0.5 nf=4 as=17.4 ad=17.4 ps=122.32 pd=122.32
-XNb1 bot nb   cn1 0 sky130_fd_pr__nfet_g5v0d10v5 W=60 L=0.5 nf=4 as=17.4 ad=17.4 ps=122.32 pd=122.32
-XNa2 bot na   cn2 0 sky130_fd_pr__nfet_g5v0d10v5 W=60 L=0.5 nf=4 as=17.4 ad=17.4 ps=122.32 pd=122.32
-XNb2 bot nb   cn2 0 sky130_fd_pr__nfet_g5v0d10v5 W=60 L=0.5 nf=4 as=17.4 ad=17.4 ps=122.32 pd=122.32
-XNa4 bot na   cn4 0 sky130_fd_pr__nfet_g5v0d10v5 W=60 L=0.5 nf=4 as=17.4 ad=17.4 ps=122.32 pd=122.32
-XNb4 bot nb   cn4 0 sky130_fd_pr__nfet_g5v0d10v5 W=60 L=0.5 nf=4 as=17.4 ad=17.4 ps=122.32 pd=122.32
-XNa5 bot na   cn5 0 sky130_fd_pr__nfet_g5v0d10v5 W=60 L=0.5 nf=4 as=17.4 ad=17.4 ps=122.32 pd=122.32
-XNb5 bot nb   cn5 0 sky130_fd_pr__nfet_g5v0d10v5 W=60 L=0.5 nf=4 as=17.4 ad=17.4 ps=122.32 pd=122.32
-XNc3 bot outn cn3 0 sky130_fd_pr__nfet_g5v0d10v5 W=60 L=0.5 nf=4 as=17.4 ad=17.4 ps=122.32 pd=122.32
-
-* level wiring
-Cwoutp outp   0      100f
-Cwoutn outn   0      100f
+* -----------------------------------------------------------------------------
+* Wire estimates
+* -----------------------------------------------------------------------------
+Cwoutp   outp         0        100f
+Cwoutn   outn         0        100f
+Cwpa     pa           0        50f
+Cwpb     pb           0        50f
+Cwna     na           0        50f
+Cwnb     nb           0        50f
+Cws1     s1           0        30f
+Cwng     ng           0        50f
+Cwvref   vref         0        100f
 
 .control
 save v(outp) v(fbp) v(outn) v(fbn) v(inp) v(inn) i(vinjp) i(vinjn) i(vddb)
@@ -82,7 +94,7 @@ save v(outp) v(fbp) v(outn) v(fbn) v(inp) v(inn) i(vinjp) i(vinjn) i(vddb)
 op
 let offset_p_mv = (v(outp)-v(inp))*1e3
 let offset_n_mv = (v(outn)-v(inn))*1e3
-let biasgen_ua  = -i(vddb)*1e6
+let biasgen_ua  = i(vddb)*1e6
 let level_p     = v(outp)
 let level_n     = v(outn)
 set level_p     = $&level_p

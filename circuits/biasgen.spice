@@ -43,22 +43,24 @@ XMo8c ib_bn  pc     po8    vdd  sky130_fd_pr__pfet_g5v0d10v5 W=20  L=1   nf=1 as
 * PMOS on level
 * -----------------------------------------------------------------------------
 * Rp      20 times the stage degeneration at a twentieth of its current
-* Rpm     0.135 V more source drain margin, for code 31
-* Mpr     pair device over 100 in W/L, five times its current density
+* Rpm     balances source and pair margin between slow and slow_cold
+* Mpr     pair device over 100 in W/L, five times its current density,
+*         L 2 for 3.4 mV threshold sigma, common to all five stacks
 XRp   vdd    rp     vss    sky130_fd_pr__res_high_po w=1 l=29.6
-XRpm  rp     rpm    vss    sky130_fd_pr__res_high_po w=1 l=19.6
-XMpr  pref   pref   rpm    vdd  sky130_fd_pr__pfet_g5v0d10v5 W=1.6 L=0.5 nf=1 as=0.464 ad=0.464 ps=3.78  pd=3.78
+XRpm  rp     rpm    vss    sky130_fd_pr__res_high_po w=1 l=1.8
+XMpr  pref   pref   rpm    vdd  sky130_fd_pr__pfet_g5v0d10v5 W=6.4 L=2   nf=1 as=1.86  ad=1.86  ps=13.38 pd=13.38
 XMps  pref   nin    vss    vss  sky130_fd_pr__nfet_g5v0d10v5 W=40  L=4   nf=2 as=11.6  ad=11.6  ps=81.16 pd=81.16
 
 * -----------------------------------------------------------------------------
 * NMOS on level
 * -----------------------------------------------------------------------------
 * Rn      20 times the stage degeneration at a twentieth of its current
-* Rnm     0.09 V more sink drain margin, for code 31
-* Mnr     pair device over 100 in W/L, five times its current density
+* Rnm     balances sink and pair margin between slow and slow_cold
+* Mnr     pair device over 100 in W/L, five times its current density,
+*         L 2.2 for 3.5 mV threshold sigma, common to all five stacks
 XMns  nref   pg     vdd    vdd  sky130_fd_pr__pfet_g5v0d10v5 W=40  L=4   nf=2 as=11.6  ad=11.6  ps=81.16 pd=81.16
-XMnr  nref   nref   rnm    vss  sky130_fd_pr__nfet_g5v0d10v5 W=0.6 L=0.5 nf=1 as=0.174 ad=0.174 ps=1.78  pd=1.78
-XRnm  rnm    rn     vss    sky130_fd_pr__res_high_po w=1 l=12.7
+XMnr  nref   nref   rnm    vss  sky130_fd_pr__nfet_g5v0d10v5 W=2.64 L=2.2 nf=1 as=0.77  ad=0.77  ps=5.86  pd=5.86
+XRnm  rnm    rn     vss    sky130_fd_pr__res_high_po w=1 l=3.5
 XRn   rn     vss    vss    sky130_fd_pr__res_high_po w=1 l=29.6
 
 * -----------------------------------------------------------------------------
@@ -71,15 +73,15 @@ Xbn   nref   vncas  vncas  ib_bn  vdd    vss    levelbuf
 * Off levels
 * -----------------------------------------------------------------------------
 * Rpo, Rno  a share of the replica drop, about 0.7 V of swing at 27 C
-* diodes    20 uA, 5 pF each for the turn-off charge
+* diodes    20 uA, 10 pF each for the turn-off charge
 XRpo  vdd    rpo    vss    sky130_fd_pr__res_high_po w=1 l=17.2
 XMpo  vpoff  vpoff  rpo    vdd  sky130_fd_pr__pfet_g5v0d10v5 W=40  L=0.5 nf=2 as=11.6  ad=11.6  ps=81.16 pd=81.16
 XMpos vpoff  nin    vss    vss  sky130_fd_pr__nfet_g5v0d10v5 W=40  L=4   nf=2 as=11.6  ad=11.6  ps=81.16 pd=81.16
-XCpo  vpoff  vss         sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XCpo  vpoff  vss         sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 XMno  vnoff  vnoff  rno    vss  sky130_fd_pr__nfet_g5v0d10v5 W=20  L=0.5 nf=1 as=5.8   ad=5.8   ps=40.58 pd=40.58
 XRno  rno    vss    vss    sky130_fd_pr__res_high_po w=1 l=13.5
 XMnos vnoff  pg     vdd    vdd  sky130_fd_pr__pfet_g5v0d10v5 W=40  L=4   nf=2 as=11.6  ad=11.6  ps=81.16 pd=81.16
-XCno  vnoff  vss         sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XCno  vnoff  vss         sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 
 * -----------------------------------------------------------------------------
 * Wire estimates

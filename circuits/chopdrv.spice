@@ -37,9 +37,10 @@ Cwoff     sw_off    vss       5f
 .subckt chopdrv_nline line on on_n vcas voff vdd vss
 
 * on leg to vcas
-* 20 um, small beside the 4.4 kohm leg
+* The NMOS switch has no overdrive at vncas near 1.8 V and 3.0 V, so the
+* 60 um PMOS carries the end of the edge.
 XMon_n    sw_on     on        vcas      vss       sky130_fd_pr__nfet_g5v0d10v5 w=20  l=0.5 nf=1 as=5.8  ad=5.8  ps=40.58  pd=40.58
-XMon_p    sw_on     on_n      vcas      vdd       sky130_fd_pr__pfet_g5v0d10v5 w=20  l=0.5 nf=1 as=5.8  ad=5.8  ps=40.58  pd=40.58
+XMon_p    sw_on     on_n      vcas      vdd       sky130_fd_pr__pfet_g5v0d10v5 w=60  l=0.5 nf=3 as=17.4 ad=17.4 ps=121.74 pd=121.74
 * 0.35 um segments, heads carry half as in the PMOS line
 XRon1     sw_on     on_mid1   vss       sky130_fd_pr__res_high_po w=0.35 l=0.5
 XRon2     on_mid1   on_mid2   vss       sky130_fd_pr__res_high_po w=0.35 l=0.5

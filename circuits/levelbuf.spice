@@ -7,11 +7,12 @@
 * -----------------------------------------------------------------------------
 * Bias
 * -----------------------------------------------------------------------------
-* tail    wide, still saturated at 80 mV
+* bias, tail and sink at a quarter of the first density, so the tail keeps
+* 58 mV above saturation at 1.0 V input (slow_cold)
 * sink    40 uA, the most the output can sink
-XMb   ibn   ibn   vss   vss   sky130_fd_pr__nfet_g5v0d10v5 W=20  L=2 nf=1 as=5.8  ad=5.8  ps=40.58  pd=40.58
-XMt   tail  ibn   vss   vss   sky130_fd_pr__nfet_g5v0d10v5 W=20  L=2 nf=1 as=5.8  ad=5.8  ps=40.58  pd=40.58
-XMs   out   ibn   vss   vss   sky130_fd_pr__nfet_g5v0d10v5 W=80  L=2 nf=4 as=23.2 ad=23.2 ps=162.32 pd=162.32
+XMb   ibn   ibn   vss   vss   sky130_fd_pr__nfet_g5v0d10v5 W=80  L=2 nf=4 as=23.2 ad=23.2 ps=162.32 pd=162.32
+XMt   tail  ibn   vss   vss   sky130_fd_pr__nfet_g5v0d10v5 W=80  L=2 nf=4 as=23.2 ad=23.2 ps=162.32 pd=162.32
+XMs   out   ibn   vss   vss   sky130_fd_pr__nfet_g5v0d10v5 W=320 L=2 nf=16 as=92.8 ad=92.8 ps=649.28 pd=649.28
 
 * -----------------------------------------------------------------------------
 * Input stage

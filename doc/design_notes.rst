@@ -80,6 +80,39 @@ RIESH design notes
    for a duty that moves at most 0.25% after trim, and the trim bench checks
    it (at most 0.215 mT over the samples).
 
+1.11 Replica mismatch against the stack margins
+   The replicas that set vpcas and vncas (W 1.6, L 0.5 and W 0.6, L 0.5)
+   had 13 to 15 mV of threshold sigma, common to all five stacks. They are
+   now W 6.4, L 2 and W 2.64, L 2.2 (3.4 and 3.5 mV). The longer replicas
+   need about 0.15 V more gate voltage and follow the L 0.5 pair devices less
+   closely over the corners, so Rpm and Rnm were shortened to l 1.8 and l 3.5
+   to balance the source and pair margins between slow and slow_cold. The
+   stack bench (schematic, code 31, no samples) reads 207, 174, 171 and
+   199 mV at tt, slow, slow_cold and fast, against 163, 187, 175 and 129 mV
+   before. With 30 samples the smallest margin at 3 sigma is 142 mV (slow).
+   The change costs about 10 mV of the headroom bench's Hall-gain margin at
+   slow.
+
+1.12 Driver edges on the chain's own levels
+   Once the chopdrv bench took its levels from biasgen and its load from
+   stages with the plate, the edges at tt spread from 4.4 to 16.4 ns. Each
+   turn-off edge drew about 0.4 pC from vpoff, a diode of about 7 kohm with
+   5 pF, and each turn-on edge put about 0.45 pC on vpcas, whose buffer
+   takes some 50 ns to restore it. The lines then settled with the levels.
+   The off-level capacitors went to 10 pF. The NMOS on switch of the NMOS
+   lines has no overdrive near vncas at 3.0 V and -40 C, so its PMOS partner
+   was widened to 60 um, which took the slow_cold NMOS turn-on edge from 7.1
+   to 4.7 ns. The edge rows still miss (4.5 to 7.4 ns over tt, slow,
+   slow_cold and fast, worst at tt) and the crossings reach 117 mV (PMOS)
+   and 106 mV (NMOS) at fast. Two further changes were tried and not kept.
+   Tying each off level to its on level with another 10 pF brought the
+   edges to 3.6 to 6.1 ns, the dip to 9.2 to 10.9% and S1 to 7.3 mV at
+   most, but took the Hall-gain margin of the headroom bench at slow (IBIAS
+   held stiff) from 61 to 45 mV. Wider off switches (PMOS 120 um, NMOS
+   60 um) raised the crossings to 109 mV at tt and 122 mV at fast. With
+   1.11, 1.12 and 2.9 the chop bench's plate current dip is 9.4 to 11.7%,
+   up from 7.7 to 9.8%, and S1 moves 5.8 to 9.8 mV.
+
 2. Blocks
 =========
 
@@ -126,6 +159,13 @@ RIESH design notes
    The first copies were 2.4 to 3.5% high because input and copies saw
    different drain voltages. Stacked input diodes and a resistor-biased
    cascode mirror hold them within 0.1%.
+
+2.9 Level buffer tail in triode at slow_cold
+   With vpcas at 1.0 V (slow_cold) the vpcas buffer's tail had 116 mV
+   across it against 95 mV of saturation voltage. The bias, tail and sink
+   devices are now four times wider at the same currents, which drops the
+   saturation voltage to 56 mV and leaves 58 mV of margin. The phase margin
+   is 63.7 to 73.6 deg on the chain and the array.
 
 3. Benches
 ==========
