@@ -46,14 +46,14 @@ XMSW  vss       switchref tailp tailp sky130_fd_pr__pfet_g5v0d10v5 w=80   l=1   
 * -----------------------------------------------------------------------------
 
 * PMOS sources and cascodes
-XM5   foldl     biasp     vdd   vdd   sky130_fd_pr__pfet_g5v0d10v5 w=20   l=2    nf=2 as=5.8  ad=5.8  ps=41.16  pd=41.16  $ 40 um2, the largest offset share
-XM6   foldr     biasp     vdd   vdd   sky130_fd_pr__pfet_g5v0d10v5 w=20   l=2    nf=2 as=5.8  ad=5.8  ps=41.16  pd=41.16
+XM5   foldl     biasp     vdd   vdd   sky130_fd_pr__pfet_g5v0d10v5 w=40   l=4    nf=4 as=11.6 ad=11.6 ps=82.32  pd=82.32  $ 160 um2, the largest offset share
+XM6   foldr     biasp     vdd   vdd   sky130_fd_pr__pfet_g5v0d10v5 w=40   l=4    nf=4 as=11.6 ad=11.6 ps=82.32  pd=82.32
 XM7   mirror    cascp     foldl vdd   sky130_fd_pr__pfet_g5v0d10v5 w=10   l=1    nf=1 as=2.9  ad=2.9  ps=20.58  pd=20.58
 XM8   stage1    cascp     foldr vdd   sky130_fd_pr__pfet_g5v0d10v5 w=10   l=1    nf=1 as=2.9  ad=2.9  ps=20.58  pd=20.58
 
 * NMOS cascoded mirror
-XM9   sinkl     mirror    vss   vss   sky130_fd_pr__nfet_g5v0d10v5 w=40   l=4    nf=2 as=11.6 ad=11.6 ps=81.16  pd=81.16  $ low saturation voltage, 160 um2
-XM10  sinkr     mirror    vss   vss   sky130_fd_pr__nfet_g5v0d10v5 w=40   l=4    nf=2 as=11.6 ad=11.6 ps=81.16  pd=81.16
+XM9   sinkl     mirror    vss   vss   sky130_fd_pr__nfet_g5v0d10v5 w=80   l=8    nf=4 as=23.2 ad=23.2 ps=162.32 pd=162.32 $ low saturation voltage, 640 um2
+XM10  sinkr     mirror    vss   vss   sky130_fd_pr__nfet_g5v0d10v5 w=80   l=8    nf=4 as=23.2 ad=23.2 ps=162.32 pd=162.32
 XM11  mirror    cascn     sinkl vss   sky130_fd_pr__nfet_g5v0d10v5 w=10   l=1    nf=1 as=2.9  ad=2.9  ps=20.58  pd=20.58
 XM12  stage1    cascn     sinkr vss   sky130_fd_pr__nfet_g5v0d10v5 w=10   l=1    nf=1 as=2.9  ad=2.9  ps=20.58  pd=20.58
 
