@@ -95,16 +95,22 @@ RIESH design notes
    the OTA (1.84 mT), the preamplifier with the offset DAC at code 32
    (1.0 mT), the filter's follower (0.77 mT) and the array (0.19 mT). The
    OTA's folded-cascode loads went to four times their area at the same W/L
-   (L 20 and 20 um), which took its share to 1.33 mT, and the filter
-   amplifier's input pair, folding sources and mirror to four times theirs
-   (0.33 mT). Three sigma is then within 5.4 mT at every corner.
-   Two other levers were tried and not kept. Returning R1 to S1 puts the
+   (L 20 um), and the filter amplifier's folding sources and mirror to
+   sixteen times theirs. With the resized DACs of 2.9 and 2.10 in place the
+   bench reads 1.70 mT sigma at slow (OTA 1.04, preamplifier 1.19, filter
+   0.26, array 0.15 mT), and 3 sigma lies within 5.4 mT.
+   Four other levers were tried and not kept. Returning R1 to S1 puts the
    OTA's error at OUT at unity gain (0.78 mT sigma), but the current of the
    Hall voltage over R1 then flows through the sense contact's 2.6 kohm, and
    the sensitivity fell from 10.1 to 2.5 mV/mT. An OTA input pair of
    6300 um2 in place of 4200 um2 moved the OTA's share only from 1.33 to
    1.17 mT, while the larger gate capacitance at S1 took the bias loop's
-   phase margin at tt from 64 to 50 deg.
+   phase margin at tt from 64 to 50 deg. A preamplifier input pair of
+   8400 um2 took its share from 1.15 to 0.87 mT, but its capacitance at S2
+   took the headroom bench's Hall-gain margin at slow from +12 to -200 mV.
+   A filter amplifier input pair of four times the area loads the
+   Sallen-Key's own node and took the channel's bandwidth at slow to
+   194 kHz.
 
 1.13 Noise contributors
    The unchopped .noise at tt reads 157 nT/rtHz at 1.7 mA. Its largest
@@ -147,6 +153,19 @@ RIESH design notes
    60 um) raised the crossings to 109 mV at tt and 122 mV at fast. With
    1.14, 1.15 and 2.12 the chop bench's plate current dip is 9.4 to 11.7%,
    up from 7.7 to 9.8%, and S1 moves 5.8 to 9.8 mV.
+
+1.16 Edge attempts against headroom
+   Stiffer levels were tried once more on the chain: 20 pF on vpoff and
+   vnoff, 30 pF of decoupling in each level buffer (its nulling resistor
+   tripled to keep 55 to 69 deg), shorter line segments and a 60 um PMOS on
+   switch in the NMOS lines. The driver rows then met at tt and fast (edges
+   3.5 to 4.9 ns, crossings within 81 mV), missed by 0.1 ns at slow and
+   reached 6.2 ns at slow_cold, where the PMOS off switch passes vpoff at
+   1.6 V with little overdrive. The chop bench read a plate current dip of
+   6.7% at slow_cold and 9.5 to 9.7% at tt and fast with that set. The
+   30 pF in the level buffers alone took the headroom bench's Hall-gain
+   margin at slow from 89 to 12 mV, so none of it was kept. A wider PMOS off
+   switch (90 and 140 um) slowed the tt edges to 5.9 and 6.1 ns.
 
 2. Blocks
 =========
