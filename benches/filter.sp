@@ -42,12 +42,12 @@ foreach offset -0.6 -0.45 -0.3 0 0.6
   alter vin dc = $offset
   alter vx acmag = 1
   alter ix acmag = 0
-  ac dec 20 1k 1g
+  ac dec 20 1m 1g
   let tv = -v(ampout) / v(out)
   set voltage_plot = $curplot
   alter vx acmag = 0
   alter ix acmag = 1
-  ac dec 20 1k 1g
+  ac dec 20 1m 1g
   let ti = -i(vx) / (1 + i(vx))
   let tv = {$voltage_plot}.tv
   let tvre = real(tv)

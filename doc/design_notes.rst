@@ -272,6 +272,8 @@ RIESH design notes
    pole fell below 1 kHz, where the sweep began. The current-injection ratio
    then read 90 deg late at the first point, and the margin measurement
    refused the loop as not positive. The loop bench now sweeps from 1 mHz.
+   The filter amplifier met the same at fast_high_rc once its folding
+   sources and mirror grew, and its loop sweep also starts at 1 mHz.
 
 3.5 Trim run time
    A trim reading is a 7 us chopped transient. With gear steps of at most
