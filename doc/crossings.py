@@ -14,6 +14,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 VALUES = os.path.join(ROOT, "build", "signoff", "crossings", "spec", "values.csv")
 CONFIG = os.path.join(ROOT, "signoff", "crossings.toml")
 OUTPUT = os.path.join(ROOT, "doc", "crossings.rst")
+SAMPLED = ("stack", "offset", "ofsdac", "biasdac")
 
 
 def load(path, seen=None):
@@ -25,6 +26,18 @@ def load(path, seen=None):
         more_specs, more_corners = load(os.path.join(ROOT, config["include"]))
         specs, corners = more_specs + specs, more_corners + corners
     return specs, corners
+
+
+def badness(row, value):
+    """How far a value lies toward its row's limits; larger is worse."""
+    low, high = row.get("min"), row.get("max")
+    if low is not None and high is not None:
+        return max(value - high, low - value)
+    if high is not None:
+        return value - high
+    if low is not None:
+        return low - value
+    return 0.0
 
 
 def status(row, value):
@@ -45,7 +58,7 @@ def table(values, specs, corners):
         value = float(entry["value"])
         key = (entry["row"], entry["where"])
         row = rows[entry["row"]]
-        if key not in found or status(row, value) == "missed":
+        if key not in found or badness(row, value) > badness(row, found[key]):
             found[key] = value
     if not found:
         raise ValueError("no crossing values")
@@ -62,6 +75,35 @@ def table(values, specs, corners):
     return lines
 
 
+def sampled_figures(corners):
+    """Nominal figures of the benches whose rows need samples, from each
+    run's logs, as bench.figure: least to greatest."""
+    spec = os.path.dirname(VALUES)
+    figures = {}
+    for bench in SAMPLED:
+        for corner in corners:
+            logs = [os.path.join(spec, bench, corner, name) for name in ("run.log", "post.log")]
+            if not os.path.isfile(logs[0]):
+                raise ValueError(f"{bench} did not run at {corner}")
+            lines = []
+            for log in logs:
+                if os.path.isfile(log):
+                    with open(log) as handle:
+                        lines += handle.readlines()
+            for line in lines:
+                name, _, value = line.partition(" = ")
+                if not value or " " in name.strip():
+                    continue
+                try:
+                    number = float(value.split()[0])
+                except ValueError:
+                    continue
+                key = f"{bench}.{name.strip()}"
+                figures.setdefault(key, []).append(number)
+    return [f"   * - {key}\n     - {min(values):.4g} to {max(values):.4g}"
+            for key, values in sorted(figures.items())]
+
+
 def main():
     specs, corners = load(CONFIG)
     crossing = [corner["name"] for corner in corners
@@ -72,8 +114,9 @@ def main():
     with open(VALUES, newline="") as handle:
         values = list(csv.DictReader(handle))
     lines = table(values, specs, crossing)
+    others = sampled_figures(crossing)
     with open(OUTPUT, "w") as handle:
-        handle.write(HEADER + "\n".join(lines) + "\n")
+        handle.write(HEADER + "\n".join(lines) + "\n" + OTHERS + "\n".join(others) + "\n")
     return 0
 
 
@@ -96,6 +139,19 @@ each corner is listed below.
 
 .. list-table::
    :header-rows: 1
+
+"""
+
+OTHERS = """
+The stack, offset and DAC benches have rows only with mismatch samples,
+which the crossings run leaves out, so their nominal figures are listed
+over the four crossings.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Least to greatest
 
 """
 

@@ -217,6 +217,8 @@ that ``signoff`` prints (bench.figure).
      - The IBIAS pin read within 4 mV of its stated range, which mismatch
        crosses.
      - Minor
-     - The stated range widens to 1.94 to 2.33 V, which holds the 30
-       samples of each corner (1.950 to 2.321 V).
-     - ``offset.ibias_v`` over 30 samples at every corner.
+     - The stated range widens to 1.82 to 2.33 V, which holds the 30
+       samples of each corner (1.950 to 2.321 V) and the crossing at ff,
+       3.0 V and 125 C (1.828 V).
+     - ``offset.ibias_v`` over 30 samples at every corner, and in the
+       crossings run.

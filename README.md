@@ -1,8 +1,8 @@
 # RIESH
 
-RIESH is a five-strip horizontal Hall front end for inverter-current sensing, built as a hard macro on SKY130 at 3.3 V. A Hall plate of five strips is biased by distributed current sources, one PMOS source and one NMOS sink per strip, as in Horizontal Hall Effect Sensor with High Maximum Absolute Sensitivity (sections I-C and II). A folded-cascode OTA holds sensing contact S1 at VREF through the NMOS sinks, the outer four stages are chopped in pairs around the unswitched centre stage, and the Hall voltage at S2 passes through a gain-44 preamplifier and a unity-gain Sallen-Key low-pass to OUT. After a production trim at 27 C the output is VREF + 10 mV/mT with at least 200 kHz of bandwidth.
+RIESH is a five-strip horizontal Hall front end for inverter-current sensing, built as a hard macro on SKY130 at 3.3 V. A Hall plate of five strips is biased by distributed current sources, one PMOS source and one NMOS sink per strip, as in Horizontal Hall Effect Sensor with High Maximum Absolute Sensitivity (sections I-C and II). A folded-cascode OTA holds sensing contact S1 at VREF through the NMOS sinks, the outer four stages are chopped in pairs around the unswitched centre stage, and the Hall voltage at S2 passes through a gain-51 preamplifier and a unity-gain Sallen-Key low-pass to OUT. After a production trim at 27 C the output is VREF + 10 mV/mT with at least 200 kHz of bandwidth.
 
-Only nfet_g5v0d10v5, pfet_g5v0d10v5, res_high_po and cap_mim_m3_1 are used. Every block is a hand-written SPICE subcircuit in `circuits/`; the plate is a bench model in `benches/`. This release is the schematic channel: nothing is drawn yet, and every figure below comes from schematic simulation with junction areas and estimated wire loads.
+Only nfet_g5v0d10v5, pfet_g5v0d10v5, res_high_po and cap_mim_m3_1 are used. Every block is a hand-written SPICE subcircuit in `circuits/`; the plate is a bench model in `benches/`. The core, the output-stage array `stages`, is drawn by `layout/stages.py` and extracted, and every channel bench simulates that extraction. The other blocks are simulated as schematics with junction areas and estimated wire loads. The plate current is 1.7 mA at the default bias code, set by headroom at 3.0 V, 125 C and the slow corner.
 
 ## 1. Block diagram
 
@@ -15,11 +15,12 @@ The signal and bias paths are drawn below.
  BIAS[4:0] --> biasdac --> vpsrc (PMOS source gates)
  CLK --> chopdrv --> pa pb (PMOS pairs)  na nb (NMOS pairs)
 
-            +------ stages: 5 PMOS sources, 4 chopped pairs, centre cascode ------+
- VREF --> ota(-)          T1..T5                                                  |
-   S1 --> ota(+)   hall_plate (bench model)   S2 --> preamp --> sallenkey --> OUT |
- ota out = ng ----+       B1..B5                 fb <-- gainnet, ofsdac <-- OFS[5:0]
-            +------ stages: 5 NMOS sinks, 4 chopped pairs, centre cascode --------+
+            +------ stages (drawn): 5 PMOS sources, 4 chopped pairs, centre cascode ---+
+ VREF --> ota(-)          T1..T5                                                       |
+   S1 --> ota(+)   hall_plate (bench model)   S2 --> preamp --> sallenkey --> OUT      |
+ ota out = ng --+--       B1..B5                 fb <-- gainnet, ofsdac <-- OFS[5:0]    |
+                |   +------ stages (drawn): 5 NMOS sinks, 4 chopped pairs, centre cascode -+
+                +-- loopcomp (Miller capacitor and nulling resistor, ng to B3)
 ```
 
 ## 2. Ports
@@ -30,7 +31,7 @@ The macro's ports are listed in the following table. The plate contacts are port
 |---|---|---|
 | VDD, VSS | supply | 3.0 to 3.6 V |
 | VREF | input | VDD/2, source resistance at most 100 ohm |
-| IBIAS | input | 10 uA sourced into the pin, drift at most 0.5% over supply and temperature from its 27 C, 3.3 V value; the pin sits at 1.95 to 2.32 V |
+| IBIAS | input | 10 uA sourced into the pin, drift at most 0.5% over supply and temperature from its 27 C, 3.3 V value; the pin sits at 1.82 to 2.33 V (1.950 to 2.321 V over 30 samples at the four corners, and 1.828 V at ff, 3.0 V, 125 C in the crossings run; offset bench, schematic) |
 | CLK | input | 4 MHz, 3.3 V CMOS, edges at most 5 ns, 50% duty that moves at most 0.25% after trim; high is chopper phase A |
 | BIAS[4:0] | input | plate current trim, static, stage current I0 (0.84 + 0.01 code), default 16 |
 | OFS[5:0] | input | offset trim, static, offset-binary, 32 is zero, 3.1 mV (0.31 mT) a step |
@@ -40,7 +41,7 @@ The macro's ports are listed in the following table. The plate contacts are port
 
 ## 3. Results
 
-Every row of the specification and of the project's own configuration is listed in the table below. The values come from one run of `signoff run signoff/riesh.toml` on the schematic (no row is extracted or from a model yet), at the corners tt (3.3 V, 27 C), slow (ss, 3.0 V, 125 C, high R and C), slow_cold (ss, 3.0 V, -40 C, high R and C) and fast (ff, 3.6 V, -40 C, low R and C). Worst is the value furthest toward the limit over the corners and the six fixed-seed mismatch samples where the row has them, and spread is the range of all values. `doc/results.py` writes the table from that run's report.
+Every row of the specification, of the project's own configuration and of the array's configuration is listed in the table below. The values come from one run of `make test` (@@RUN@@), that is `signoff run signoff/riesh.toml` and `signoff run signoff/stages.toml`, at the corners tt (3.3 V, 27 C), slow (ss, 3.0 V, 125 C, high R and C), slow_cold (ss, 3.0 V, -40 C, high R and C) and fast (ff, 3.6 V, -40 C, low R and C). In the channel's configuration the array is simulated on its own extraction (Magic's netlist with each device's fingers merged and every capacitor kept) and every other block on its schematic; `signoff` labels such rows "schematic" because most of the netlist is. No figure comes from a model yet. Typical is the value at tt, or the mean over the tt samples. Worst is the value furthest toward the limit over the corners and the fixed-seed mismatch samples where the row has them (3 sigma about the mean where the row says so), and spread is the range of all values. `doc/results.py` writes the table from the two runs' reports.
 
 <!-- results: generated by doc/results.py -->
 | Row | Figure | Limit | Worst | Where | Spread | Status |
@@ -81,11 +82,11 @@ Rows that are not met are listed in `signoff/pending` with their best figure and
 
 ## 4. Figures
 
-The figures below are drawn by `doc/plots.py` from the same run, all from the schematic. The one-period average of OUT settles to 1% of a 10 mT step in 3.7 us at tt (5.0 us at slow).
+The figures below are drawn by `doc/plots.py` from the same run, with the array extracted. The one-period average of OUT settles to 1% of a 10 mT step in @@STEP_TT@@ us at tt (@@STEP_SLOW@@ us at slow).
 
 ![10 mT step at tt](doc/step_tt.png)
 
-The field-to-OUT response with the choppers held in phase A shows the -3 dB point moving from 237 kHz (slow) to 438 kHz (fast).
+The field-to-OUT response with the choppers held in phase A shows the -3 dB point moving from @@BW_SLOW@@ kHz (slow) to @@BW_FAST@@ kHz (fast).
 
 ![Field to OUT response over the corners](doc/ac_corners.png)
 
@@ -93,31 +94,51 @@ Each mismatch sample is trimmed at 27 C and 3.3 V with its own corner's process 
 
 ![Trimmed sensitivity and residual offset](doc/trim_samples.png)
 
-## 5. Tools and use
+The drawn array is shown below (`doc/stages_layout.png`, drawn by `layout/snapshot.py` from the GDS that `layout/stages.py` writes). It is 143 by 311 um (@@AREA@@ um2), with the PMOS half in one n-well above the NMOS half. The sources and sinks are interleaved in rows ABCDE EDCBA, each row shifted by one stage, the degeneration resistors are split into four interleaved segments, and the chopper pairs of stages 1 and 5 (2 and 4) are mirrored about the centre stage. The script estimates the largest rail-drop difference between stages from its own drawn rails as 0.097 mV (at most 0.3 mV), its own check, since the extraction holds capacitance only.
 
-RIESH needs `signoff`, the sign-off command installed on the project's machines, and ngspice 45. `signoff` runs every bench at every corner and holds each figure to the specification; only a last line of SIGNOFF PASS means signed off, and SIGNOFF OPEN means that everything that failed is on the pending list. Python 3 with numpy runs the measurement and trim scripts; `make` builds a virtual environment from `requirements.txt`.
+![Drawn output-stage array](doc/stages_layout.png)
+
+## 5. Offset, noise and crossings
+
+The untrimmed offset and each block's share of it come from the offset bench (DC, zero field, default codes, both held phases averaged, 30 samples at each corner, array extracted). The shares at the slow corner of the same run are listed below.
+
+@@OFFSET_TABLE@@
+
+The noise stretch row is an estimate from the unchopped .noise of phase A, because ngspice has no periodic noise analysis. Its five largest contributors at 100 kHz at tt, referred to S2, are listed below (noise bench of the same run).
+
+@@NOISE_TABLE@@
+
+Each block's shortest bench was also run once on the schematic at the crossings of the specification's ranges that the four corners do not hold (`make crossings`, outside CI). The table is in `doc/crossings.rst`, generated by `doc/crossings.py`.
+
+## 6. Tools and use
+
+RIESH needs `signoff`, the sign-off command installed on the project's machines, ngspice 45, Magic and Netgen (which `signoff` runs for DRC, LVS and extraction), and KLayout's Python module (`$PYTHON_EXE`) for the layout script. `signoff` runs every bench at every corner and holds each figure to the specification; only a last line of SIGNOFF PASS means signed off, and SIGNOFF OPEN means that everything that failed is on the pending list. Python 3 with numpy runs the measurement and trim scripts; `make` builds a virtual environment from `requirements.txt`.
 
 | Command | Does |
 |---|---|
 | `make` | simulates the channel at typical and prints its figures |
-| `make test` | what CI runs: the unit tests, then `signoff run signoff/riesh.toml`, then the pending list |
-| `make plots` | redraws the PNG figures in `doc/` and the README tables from the last sign-off run |
+| `make layout` | draws `build/layout/stages.gds` and `doc/stages_layout.png` |
+| `make extracted` | draws the array, extracts it with `signoff extract` and merges each device's fingers into `build/extracted/stages_merged.spice` |
+| `make test` | what CI runs: the unit tests, the extracted array, `signoff run` on `signoff/riesh.toml` and `signoff/stages.toml`, then the pending list |
+| `make crossings` | each block's shortest bench at the corner crossings, then `doc/crossings.rst` |
+| `make plots` | redraws the PNG figures in `doc/` and the README tables from the last sign-off runs |
 | `signoff sim signoff/riesh.toml BENCH --corner tt` | one bench at one corner, while designing |
 
-## 6. Repository
+## 7. Repository
 
 | Path | Holds |
 |---|---|
-| `circuits/` | one block a file: `stages`, `ota`, `biasdac`, `biasgen`, `levelbuf`, `chopdrv`, `preamp`, `gainnet`, `ofsdac`, `sallenkey`, `filteramp`, and the top level `riesh` |
-| `benches/` | the plate model, the common fixture, one deck per bench, and `measure.py` for the figures that decks leave as tables |
+| `circuits/` | one block a file: `stages`, `loopcomp`, `ota`, `biasdac`, `biasgen`, `levelbuf`, `chopdrv`, `preamp`, `gainnet`, `ofsdac`, `sallenkey`, `filteramp`, and the top level `riesh` |
+| `layout/` | the array's layout script, its snapshot and the finger merge of its extraction |
+| `benches/` | the plate model, the common fixture, one deck per bench, `measure.py` and `dnl.py` for the figures that decks leave as tables |
 | `trim/` | the trim procedure (`procedure.py`) and the trim bench that drives it with transistor readings (`bench.py`) |
-| `signoff/` | the configuration, the locked limits (an unchanged copy) and the pending list |
+| `signoff/` | the channel's, the array's and the crossings' configurations, the locked limits (unchanged copies) and the pending list |
 | `tests/` | unit tests, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | design review table, design notes, plots |
+| `doc/` | design review table, design notes, crossings table, plots |
 
-## 7. Run times
+## 8. Run times
 
-The time of each bench's slowest typical run during the same sign-off run is listed below. All benches ran together on 8 cores, one ngspice thread each, so these are wall times under load; the whole spec check took about 18 minutes.
+The time of each bench's slowest typical run during the same sign-off run is listed below. All benches ran together on @@CORES@@ cores, one ngspice thread each, so these are wall times under load. The whole of CI (`.ci/run` on a clean clone) took @@CI_WALL@@ minutes of wall time and @@CI_CORE@@ core-minutes (user and system time of every process).
 
 <!-- run times: generated by doc/results.py -->
 | Bench | Run time at tt (s) |
