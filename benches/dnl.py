@@ -9,11 +9,13 @@ The DNL is signed: the step furthest from the mean step keeps its sign, so a
 row holds it between -0.3 and +0.3 LSB.
 """
 
-import math
 import os
 import sys
 
 import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import measure  # noqa: E402
 
 SENSITIVITY_MV_PER_MT = 10.0
 BIAS_DEFAULT = 16
@@ -29,29 +31,13 @@ class DnlError(Exception):
 
 def read_codes(path, columns, codes):
     """Read a wrdata table of `columns` vectors over the scale 0..codes-1."""
-    if not os.path.isfile(path):
-        raise DnlError(f"{path}: no such table")
-    rows = []
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            fields = line.split()
-            if not fields:
-                continue
-            if len(fields) != 2 * columns:
-                raise DnlError(f"{path}:{number}: {len(fields)} fields, expected {2 * columns}")
-            try:
-                values = [float(field) for field in fields]
-            except ValueError:
-                raise DnlError(f"{path}:{number}: not a number") from None
-            if not all(math.isfinite(value) for value in values):
-                raise DnlError(f"{path}:{number}: not finite")
-            code = len(rows)
-            if any(values[2 * index] != code for index in range(columns)):
-                raise DnlError(f"{path}:{number}: expected code {code}")
-            rows.append(values[1::2])
-    if len(rows) != codes:
-        raise DnlError(f"{path}: {len(rows)} codes, expected {codes}")
-    return np.array(rows)
+    try:
+        table = measure.read_table(path, [f"column{index}" for index in range(columns)])
+    except measure.MeasureError as error:
+        raise DnlError(str(error)) from None
+    if len(table["x"]) != codes or np.any(table["x"] != np.arange(codes)):
+        raise DnlError(f"{path}: expected codes 0 to {codes - 1}")
+    return np.column_stack([table[f"column{index}"] for index in range(columns)])
 
 
 # -----------------------------------------------------------------------------

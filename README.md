@@ -94,7 +94,7 @@ Each mismatch sample is trimmed at 27 C and 3.3 V with its own corner's process 
 
 ![Trimmed sensitivity and residual offset](doc/trim_samples.png)
 
-The drawn array is shown below (`doc/stages_layout.png`, drawn by `layout/snapshot.py` from the GDS that `layout/stages.py` writes). It is 143 by 311 um (@@AREA@@ um2), with the PMOS half in one n-well above the NMOS half. The sources and sinks are interleaved in rows ABCDE EDCBA, each row shifted by one stage, the degeneration resistors are split into four interleaved segments, and the chopper pairs of stages 1 and 5 (2 and 4) are mirrored about the centre stage. The script estimates the largest rail-drop difference between stages from its own drawn rails as 0.097 mV (at most 0.3 mV), its own check, since the extraction holds capacitance only.
+The drawn array is shown below (`doc/stages_layout.png`, drawn by `layout/snapshot.py` from the GDS that `layout/stages.py` writes). It is 143 by 311 um (44,493 um2, the `stages.area_um2` figure of the array's run), with the PMOS half in one n-well above the NMOS half. The sources and sinks are interleaved in rows ABCDE EDCBA, each row shifted by one stage, the degeneration resistors are split into four interleaved segments, and the chopper pairs of stages 1 and 5 (2 and 4) are mirrored about the centre stage. The script estimates the largest rail-drop difference between stages from its own drawn rails as 0.097 mV (at most 0.3 mV), its own check, since the extraction holds capacitance only.
 
 ![Drawn output-stage array](doc/stages_layout.png)
 
