@@ -215,7 +215,8 @@ def noise_contributors(vectors, out_gain, s2_gain, count=5):
     A device of the kit is a subcircuit holding one element (m...) or a body
     and heads (r...), so shares are summed in power over the last level of
     the name. Partial sources (a suffix after a device's own name) are not
-    counted twice."""
+    counted twice. The kit gives a fully-on nfet_g5v0d10v5 no finite noise,
+    so such devices are returned apart, by name, for the bench to print."""
     if out_gain <= 0 or s2_gain <= 0:
         raise MeasureError("gains to OUT and S2 must be positive")
     shares = {name[len("onoise."):]: value for name, value in vectors.items()
@@ -234,8 +235,12 @@ def noise_contributors(vectors, out_gain, s2_gain, count=5):
             path = path[1:]
         instance = ".".join(path[:-1]) if len(path) > 1 else path[0]
         groups[instance] = groups.get(instance, 0.0) + value ** 2
-    ranked = sorted(groups.items(), key=lambda pair: pair[1], reverse=True)[:count]
-    return [(instance, math.sqrt(power) * s2_gain / out_gain) for instance, power in ranked]
+    finite = {instance: power for instance, power in groups.items() if math.isfinite(power)}
+    if not finite:
+        raise MeasureError("no device has a finite noise")
+    ranked = sorted(finite.items(), key=lambda pair: pair[1], reverse=True)[:count]
+    shares = [(instance, math.sqrt(power) * s2_gain / out_gain) for instance, power in ranked]
+    return shares, sorted(set(groups) - set(finite))
 
 
 # -----------------------------------------------------------------------------
@@ -371,12 +376,14 @@ def figures_loop(directory, prefix):
 def figures_noise(directory):
     vectors = read_raw(os.path.join(directory, "noise.raw"))
     out_gain, s2_gain = read_values(os.path.join(directory, "noise_gain.txt"), 2)
-    ranked = noise_contributors(vectors, out_gain, s2_gain)
+    ranked, not_finite = noise_contributors(vectors, out_gain, s2_gain)
     with open(os.path.join(directory, "noise_contributors.txt"), "w") as handle:
         for instance, density in ranked:
             handle.write(f"{instance} {density * 1e9:.4g}\n")
     for instance, density in ranked:
         print(f"contributor {instance}: {density * 1e9:.3g} nV/rtHz at S2")
+    if not_finite:
+        print(f"no finite noise, not ranked: {', '.join(not_finite)}")
     return {"contributor_nv": [density * 1e9 for _, density in ranked]}
 
 

@@ -299,6 +299,23 @@ RIESH design notes
    Sallen-Key filter was left out of that bench, because it draws no DC
    current from pout and its amplifier does not converge from a nodeset.
 
+3.8 Noise contributors ranked behind a NaN
+   With the array extracted the ranking listed bias devices of 4.6 nV/rtHz
+   first and none of the array's. The kit gives the driver's fully-on NMOS
+   devices no finite noise, and one NaN in the list stopped the sort from
+   ordering it. Devices without a finite noise are now set apart and printed
+   by name, and the array's outer sinks rank first at 12.9 nV/rtHz.
+
+3.9 CI run time
+   The first whole CI run on the extracted array took 41.8 minutes and 327
+   core-minutes on 8 cores, over the 150 core-minutes that a 2-core machine
+   needs. A trim reading had grown from 8 s to 25 s, because the resized
+   DACs put about 300 unit devices into every channel transient. Running 1,
+   4 or 8 readings at once gave the same 24 s each, so the time is the
+   simulation's own and not contention. The KLU solver reads the same
+   figures 30% faster and is now used by every transient deck; the DAC
+   units' count is the larger lever and is not yet changed.
+
 4. Layout
 =========
 

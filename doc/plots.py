@@ -2,7 +2,8 @@
 # plots.py : datasheet figures from the last sign-off run
 # -----------------------------------------------------------------------------
 """Draws doc/*.png from the tables that `signoff run signoff/riesh.toml`
-leaves in build/signoff/riesh/spec. Every figure is from the schematic."""
+leaves in build/signoff/riesh/spec. Every figure has the array extracted and
+the other blocks on their schematics."""
 
 import os
 import re
@@ -20,7 +21,7 @@ import measure  # noqa: E402
 
 RUN = os.path.join(ROOT, "build", "signoff", "riesh", "spec")
 CORNERS = ["tt", "slow", "slow_cold", "fast"]
-SOURCE = "schematic, signoff run signoff/riesh.toml"
+SOURCE = "array extracted, signoff run signoff/riesh.toml"
 
 
 def step_figure(path):

@@ -337,7 +337,7 @@ def test_raw_garbled_and_missing(tmp_path):
 
 
 def test_noise_contributors_sum_a_resistor_and_skip_partials():
-    ranked = measure.noise_contributors(NOISE, out_gain=10.0, s2_gain=1.0, count=3)
+    ranked, _ = measure.noise_contributors(NOISE, out_gain=10.0, s2_gain=1.0, count=3)
     # body and head of one resistor add in power: 5 nV, a tenth at S2
     assert ranked[0] == ("xdut.xr1", pytest.approx(0.5e-9))
     assert ranked[1] == ("xdut.xa.xm1", pytest.approx(0.3e-9))
@@ -347,8 +347,18 @@ def test_noise_contributors_sum_a_resistor_and_skip_partials():
 def test_noise_contributors_other_order():
     vectors = dict(NOISE)
     vectors["onoise.m.xdut.xa.xm1.msky130_fd_pr__nfet_g5v0d10v5"] = 6e-9
-    ranked = measure.noise_contributors(vectors, out_gain=10.0, s2_gain=1.0, count=2)
+    ranked, _ = measure.noise_contributors(vectors, out_gain=10.0, s2_gain=1.0, count=2)
     assert [name for name, _ in ranked] == ["xdut.xa.xm1", "xdut.xr1"]
+
+
+def test_noise_contributors_set_a_nan_device_apart():
+    vectors = dict(NOISE)
+    vectors["onoise.m.xdut.xsw.msky130_fd_pr__nfet_g5v0d10v5"] = float("nan")
+    ranked, not_finite = measure.noise_contributors(vectors, out_gain=10.0, s2_gain=1.0, count=2)
+    assert [name for name, _ in ranked] == ["xdut.xr1", "xdut.xa.xm1"]
+    assert not_finite == ["xdut.xsw"]
+    with pytest.raises(measure.MeasureError):
+        measure.noise_contributors({"onoise_rb0": float("nan")}, out_gain=1.0, s2_gain=1.0)
 
 
 def test_noise_contributors_refuse_bad_gain_or_no_devices():
