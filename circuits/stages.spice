@@ -15,7 +15,7 @@
 * -----------------------------------------------------------------------------
 * PMOS sources
 * -----------------------------------------------------------------------------
-* degeneration  500 ohm, 0.2 V at 400 uA, 592 um2 for 0.1% matching
+* degeneration  500 ohm, 0.17 V at 340 uA, 592 um2 for 0.1% matching
 * source        W/L 500, 2000 um2 for 0.1% current matching
 XRp1 vdd sp1 vss sky130_fd_pr__res_high_po w=20 l=29.6
 XRp2 vdd sp2 vss sky130_fd_pr__res_high_po w=20 l=29.6

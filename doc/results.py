@@ -13,6 +13,9 @@ import statistics
 import sys
 import tomllib
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import crossings  # noqa: E402
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 README = os.path.join(ROOT, "README.md")
 CONFIGS = {
@@ -56,18 +59,6 @@ def limit_text(row):
     return " and ".join(parts) if parts else "printed"
 
 
-def toward_limit(row, value):
-    """How far a value lies toward its row's limits; larger is worse."""
-    low, high = row.get("min"), row.get("max")
-    if low is not None and high is not None:
-        return max(value - high, low - value)
-    if high is not None:
-        return value - high
-    if low is not None:
-        return low - value
-    return 0.0
-
-
 def typical_values(name):
     """Each row's value at tt: the mean over the samples where the row has
     them, else the worst of the values that tt prints (headroom prints one
@@ -86,7 +77,7 @@ def typical_values(name):
         if row.get("samples"):
             typical[row["name"]] = statistics.fmean(values)
         else:
-            typical[row["name"]] = max(values, key=lambda value: toward_limit(row, value))
+            typical[row["name"]] = max(values, key=lambda value: crossings.badness(row, value))
     return typical
 
 
