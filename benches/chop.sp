@@ -14,7 +14,7 @@ Vrefsrc vrefin 0 {vref}
 Vclk    clkin  0 pulse(0 {vdd} 0 5n 5n 120n 250n)
 Vfield  bfield 0 dc 0
 
-.options method=gear klu
+.options method=gear
 .save v(out) v(s1) v(vref) i(vt1) i(vt2) i(vt3) i(vt4) i(vt5)
 .tran 0.2n 8u
 

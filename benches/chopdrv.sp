@@ -79,7 +79,7 @@ Cws1     s1           0        30f
 Cwng     ng           0        50f
 Cwvref   vref         0        100f
 
-.options method=gear klu
+.options method=gear
 
 .control
 save v(pa) v(pb) v(na) v(nb) i(vdrv) i(vmpcas) i(vmpoff) i(vmncas) i(vmnoff)

@@ -16,7 +16,7 @@ Vrefsrc vrefin 0 {vref}
 Vclk    clkin  0 pulse(0 {vdd} 0 5n 5n 120n 250n)
 Vfield  bfield 0 pwl(0 -10m 8u -10m 8.1u 10m)
 
-.options method=gear klu
+.options method=gear
 .save v(out)
 .tran 1n 16u
 

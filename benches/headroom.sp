@@ -29,7 +29,7 @@ Brefsrc vrefin 0 v = v(vdd) / 2
 Vclk    clkin  0 pulse(0 {vdd} 0 5n 5n 120n 250n)
 Vfield  bfield 0 pulse(10m -10m 1u 10n 10n 0.99u 2u)
 
-.options method=gear klu
+.options method=gear
 .save v(vdd) v(s1) v(s2) v(bfield) i(vt1) i(vt2) i(vt3) i(vt4) i(vt5)
 .tran 1n 34u
 

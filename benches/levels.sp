@@ -14,7 +14,7 @@ Vrefsrc vrefin 0 {vref}
 Vclk    clkin  0 pulse(0 {vdd} 4u 5n 5n 120n 250n)
 Vfield  bfield 0 dc 0
 
-.options method=gear klu
+.options method=gear
 .save v(xdut.vpcas) v(xdut.vncas)
 .tran 1n 10u
 

@@ -18,7 +18,7 @@ Brefsrc vrefin 0 v = v(vdd) / 2
 Vclk    clkin  0 dc 0 pulse(0 {vdd} 0 5n 5n 120n 250n)
 Vfield  bfield 0 dc 0
 
-.options method=gear klu
+.options method=gear
 .save v(out) v(vdd) i(vt1) i(vt2) i(vt3) i(vt4) i(vt5)
 .tran 1n 25u uic
 

@@ -312,9 +312,12 @@ RIESH design notes
    needs. A trim reading had grown from 8 s to 25 s, because the resized
    DACs put about 300 unit devices into every channel transient. Running 1,
    4 or 8 readings at once gave the same 24 s each, so the time is the
-   simulation's own and not contention. The KLU solver reads the same
-   figures 30% faster and is now used by every transient deck; the DAC
-   units' count is the larger lever and is not yet changed.
+   simulation's own and not contention. The KLU solver read the same
+   figures 30% faster in single runs, and a whole CI run with it took 36.4
+   minutes and 285 core-minutes, but one trim reading at slow, the start-up
+   run at slow and the driver bench at fast then failed to converge, so the
+   decks keep the default solver. The DAC units' count is the larger lever
+   and is not yet changed.
 
 4. Layout
 =========

@@ -53,7 +53,7 @@ Rtemp thermo 0 1k tc1=0.01
 
 * Trapezoidal steps of at most 4 ns read within 0.1 mV of gear's at 1 ns,
 * in less than half the time.
-.options method=trap klu
+.options method=trap
 .save v(out) v(vdd) v(thermo)
 .tran 1n {stop} 0 4n
 
