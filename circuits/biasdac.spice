@@ -24,30 +24,12 @@ XMn pd ibn vss vss sky130_fd_pr__nfet_g5v0d10v5 W=40 L=8 nf=2 as=11.6 ad=11.6 ps
 
 * PMOS unit W=1 L=20 at 0.425 uA, at most 0.9% sigma. A long narrow unit
 * stays in strong inversion, where the current's sigma falls with length
-* alone. Every unit is its own instance, because the kit scales the corner
-* threshold shift with an instance's total width.
+* alone. Each bit is one kit instance with m and mult set to its unit
+* count, so its mismatch draw has the area of all its units and its corner
+* threshold shift follows the unit's own width, not the bit's total.
 
 * PMOS diode, 20 units fed by an 8.5 uA copy
-XMpd01    pd  pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 as=0.29 ad=0.29 ps=2.6 pd=2.6
-XMpd02    pd  pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 as=0.29 ad=0.29 ps=2.6 pd=2.6
-XMpd03    pd  pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 as=0.29 ad=0.29 ps=2.6 pd=2.6
-XMpd04    pd  pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 as=0.29 ad=0.29 ps=2.6 pd=2.6
-XMpd05    pd  pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 as=0.29 ad=0.29 ps=2.6 pd=2.6
-XMpd06    pd  pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 as=0.29 ad=0.29 ps=2.6 pd=2.6
-XMpd07    pd  pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 as=0.29 ad=0.29 ps=2.6 pd=2.6
-XMpd08    pd  pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 as=0.29 ad=0.29 ps=2.6 pd=2.6
-XMpd09    pd  pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 as=0.29 ad=0.29 ps=2.6 pd=2.6
-XMpd10    pd  pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 as=0.29 ad=0.29 ps=2.6 pd=2.6
-XMpd11    pd  pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 as=0.29 ad=0.29 ps=2.6 pd=2.6
-XMpd12    pd  pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 as=0.29 ad=0.29 ps=2.6 pd=2.6
-XMpd13    pd  pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 as=0.29 ad=0.29 ps=2.6 pd=2.6
-XMpd14    pd  pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 as=0.29 ad=0.29 ps=2.6 pd=2.6
-XMpd15    pd  pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 as=0.29 ad=0.29 ps=2.6 pd=2.6
-XMpd16    pd  pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 as=0.29 ad=0.29 ps=2.6 pd=2.6
-XMpd17    pd  pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 as=0.29 ad=0.29 ps=2.6 pd=2.6
-XMpd18    pd  pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 as=0.29 ad=0.29 ps=2.6 pd=2.6
-XMpd19    pd  pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 as=0.29 ad=0.29 ps=2.6 pd=2.6
-XMpd20    pd  pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 as=0.29 ad=0.29 ps=2.6 pd=2.6
+XMpd       pd  pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 as=0.29 ad=0.29 ps=2.6 pd=2.6 m=20 mult=20
 
 * -----------------------------------------------------------------------------
 * Code bits
@@ -55,45 +37,19 @@ XMpd20    pd  pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 as=0.29 ad=0.29 p
 * The 15/16 carry compares 31 units.
 
 * bit 0, 1 unit
-XMu0_01   u0  pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 as=0.29 ad=0.29 ps=2.6 pd=2.6
+XMu0       u0  pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 as=0.29 ad=0.29 ps=2.6 pd=2.6
 
 * bit 1, 2 units
-XMu1_01   u1  pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 as=0.29 ad=0.29 ps=2.6 pd=2.6
-XMu1_02   u1  pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 as=0.29 ad=0.29 ps=2.6 pd=2.6
+XMu1       u1  pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 as=0.29 ad=0.29 ps=2.6 pd=2.6 m=2 mult=2
 
 * bit 2, 4 units
-XMu2_01   u2  pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 as=0.29 ad=0.29 ps=2.6 pd=2.6
-XMu2_02   u2  pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 as=0.29 ad=0.29 ps=2.6 pd=2.6
-XMu2_03   u2  pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 as=0.29 ad=0.29 ps=2.6 pd=2.6
-XMu2_04   u2  pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 as=0.29 ad=0.29 ps=2.6 pd=2.6
+XMu2       u2  pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 as=0.29 ad=0.29 ps=2.6 pd=2.6 m=4 mult=4
 
 * bit 3, 8 units
-XMu3_01   u3  pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 as=0.29 ad=0.29 ps=2.6 pd=2.6
-XMu3_02   u3  pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 as=0.29 ad=0.29 ps=2.6 pd=2.6
-XMu3_03   u3  pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 as=0.29 ad=0.29 ps=2.6 pd=2.6
-XMu3_04   u3  pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 as=0.29 ad=0.29 ps=2.6 pd=2.6
-XMu3_05   u3  pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 as=0.29 ad=0.29 ps=2.6 pd=2.6
-XMu3_06   u3  pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 as=0.29 ad=0.29 ps=2.6 pd=2.6
-XMu3_07   u3  pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 as=0.29 ad=0.29 ps=2.6 pd=2.6
-XMu3_08   u3  pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 as=0.29 ad=0.29 ps=2.6 pd=2.6
+XMu3       u3  pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 as=0.29 ad=0.29 ps=2.6 pd=2.6 m=8 mult=8
 
 * bit 4, 16 units
-XMu4_01   u4  pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 as=0.29 ad=0.29 ps=2.6 pd=2.6
-XMu4_02   u4  pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 as=0.29 ad=0.29 ps=2.6 pd=2.6
-XMu4_03   u4  pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 as=0.29 ad=0.29 ps=2.6 pd=2.6
-XMu4_04   u4  pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 as=0.29 ad=0.29 ps=2.6 pd=2.6
-XMu4_05   u4  pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 as=0.29 ad=0.29 ps=2.6 pd=2.6
-XMu4_06   u4  pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 as=0.29 ad=0.29 ps=2.6 pd=2.6
-XMu4_07   u4  pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 as=0.29 ad=0.29 ps=2.6 pd=2.6
-XMu4_08   u4  pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 as=0.29 ad=0.29 ps=2.6 pd=2.6
-XMu4_09   u4  pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 as=0.29 ad=0.29 ps=2.6 pd=2.6
-XMu4_10   u4  pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 as=0.29 ad=0.29 ps=2.6 pd=2.6
-XMu4_11   u4  pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 as=0.29 ad=0.29 ps=2.6 pd=2.6
-XMu4_12   u4  pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 as=0.29 ad=0.29 ps=2.6 pd=2.6
-XMu4_13   u4  pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 as=0.29 ad=0.29 ps=2.6 pd=2.6
-XMu4_14   u4  pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 as=0.29 ad=0.29 ps=2.6 pd=2.6
-XMu4_15   u4  pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 as=0.29 ad=0.29 ps=2.6 pd=2.6
-XMu4_16   u4  pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 as=0.29 ad=0.29 ps=2.6 pd=2.6
+XMu4       u4  pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 as=0.29 ad=0.29 ps=2.6 pd=2.6 m=16 mult=16
 
 * switches scale with their bits, so every unit sees the same drain voltage
 XMs0      vpsrc bias0 u0 vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 as=0.29 ad=0.29 ps=2.6 pd=2.6

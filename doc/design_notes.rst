@@ -250,6 +250,20 @@ RIESH design notes
    saturation voltage to 56 mV and leaves 58 mV of margin. The phase margin
    is 63.7 to 73.6 deg on the chain and the array.
 
+2.13 Unit arrays as multiplied kit instances
+   With every DAC unit its own instance (2.11), the two DACs put about 340
+   devices into every channel transient and tripled its cost (3.9). Each
+   series position of a bit is now one kit instance with m and mult set to
+   its unit count. m repeats the unit device, mult gives the kit's mismatch
+   draw (its only one, on the threshold, scaled by 1/sqrt(l w mult)) the
+   area of all the units, and the corner threshold shift still follows the
+   unit's own width. ``benches/unit_mult.py`` (outside CI, schematic, tt,
+   2000 seeds) read 0.2265% sigma for a bit of 32 separate units and
+   0.2285% for the multiplied one, a ratio of 1.009. The offset DAC bench
+   at slow (schematic, 30 samples, one run by hand) then read a DNL of
+   -0.175 LSB at 3 sigma, against -0.128 to 0.147 LSB in the CI run before,
+   and stayed monotonic in every sample.
+
 3. Benches
 ==========
 
@@ -316,8 +330,22 @@ RIESH design notes
    figures 30% faster in single runs, and a whole CI run with it took 36.4
    minutes and 285 core-minutes, but one trim reading at slow, the start-up
    run at slow and the driver bench at fast then failed to converge, so the
-   decks keep the default solver. The DAC units' count is the larger lever
-   and is not yet changed.
+   decks keep the default solver. The DAC units' count is the larger lever,
+   and 2.13 and 3.10 take it up.
+
+3.10 Shorter chopped transients
+   A trim reading ran 7 us and the chop bench 8 us. Readings of one 11 us
+   run at tt and at ss (27 C and -40 C, zero field and +20 mT, schematic)
+   moved by at most 0.07 mV between the average over 3 to 5 us and the
+   one over 9 to 11 us, and the zero-field readings by at most 0.013 mV.
+   A reading is now 3.5 us of settling and six periods (1.5 us) of average,
+   and the chop bench stops at 5.5 us and still reads its last eight
+   periods. A tmax of 8 ns in place of 4 ns saved nothing, as the edges set
+   the step. At tt a trim (10 readings) went from 106 s to 79 s with the
+   multiplied DAC units of 2.13 in place (readings of about 25 s each before
+   them, 3.9), and the chop
+   bench read the same dip and S1 figures and a ripple of 0.2308 against
+   0.2297 mT.
 
 4. Layout
 =========
