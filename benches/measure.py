@@ -136,6 +136,20 @@ def settle_time(t, v, step_time, tolerance=0.01, period=CHOP_PERIOD):
     return float(times[last + 1] - step_time)
 
 
+def fundamental(t, v, start, stop, frequency):
+    """Amplitude of the component at frequency over [start, stop], which
+    should hold whole periods. Samples may be unevenly spaced."""
+    inside = (t >= start) & (t <= stop)
+    if inside.sum() < 8:
+        raise MeasureError("too few samples for a Fourier component")
+    t, v = t[inside], v[inside]
+    span = t[-1] - t[0]
+    phase = 2 * math.pi * frequency * t
+    cosine = np.trapezoid(v * np.cos(phase), t) * 2 / span
+    sine = np.trapezoid(v * np.sin(phase), t) * 2 / span
+    return float(math.hypot(cosine, sine))
+
+
 def peak_to_peak(t, v, start, stop):
     inside = (t >= start) & (t <= stop)
     if inside.sum() < 2:
@@ -190,6 +204,40 @@ def bandwidth(f, magnitude):
     """-3 dB frequency relative to the first point."""
     db = 20 * np.log10(np.abs(magnitude))
     return _crossing(f, db, db[0] - 3.0)
+
+
+def second_order_fit(f, response, reach=1.2):
+    """f0 and Q of 1 / (1 + s/(Q w0) + s^2/w0^2) fitted to the magnitude of a
+    response up to reach times its -3 dB frequency. 1/|H|^2 is linear in 1,
+    f^2 and f^4, so the fit is one least-squares solve. The magnitude and not
+    the phase is matched, because the chain's further poles add phase that a
+    second-order section cannot hold without losing the bandwidth."""
+    f = np.asarray(f, dtype=float)
+    h = np.asarray(response, dtype=complex)
+    if len(f) < 3 or len(f) != len(h) or not np.all(np.isfinite(h)) or np.any(h == 0):
+        raise MeasureError("no usable response to fit")
+    h = h / h[0]
+    corner = bandwidth(f, h)
+    inside = f <= reach * corner
+    if inside.sum() < 3:
+        raise MeasureError("too few points below the -3 dB frequency")
+    x, h = f[inside] / corner, h[inside]
+    columns = np.column_stack([np.ones_like(x), x ** 2, x ** 4])
+    (level, square, quartic), *_ = np.linalg.lstsq(columns, 1 / np.abs(h) ** 2, rcond=None)
+    square, quartic = square / level, quartic / level
+    if quartic <= 0:
+        raise MeasureError("response is not a second-order low-pass")
+    damping = square / math.sqrt(quartic) + 2
+    f0 = corner * quartic ** -0.25
+    if damping <= 0:
+        raise MeasureError("response peaks beyond a second-order section")
+    return float(f0), float(1 / math.sqrt(damping))
+
+
+def section_bandwidth(f0, q):
+    """-3 dB frequency of the second-order low-pass."""
+    a = 1 / q ** 2 - 2
+    return f0 * math.sqrt((-a + math.sqrt(a * a + 4)) / 2)
 
 
 def middlebrook(tv, ti):
@@ -342,6 +390,18 @@ def figures_chop(directory):
     }
 
 
+def figures_section(directory):
+    table = read_table(os.path.join(directory, "section.txt"), ["re", "im"])
+    response = table["re"] + 1j * table["im"]
+    f0, q = second_order_fit(table["x"], response)
+    return {
+        "f0_khz": f0 / 1e3,
+        "q": q,
+        "fit_bw_khz": section_bandwidth(f0, q) / 1e3,
+        "bw_khz": bandwidth(table["x"], response) / 1e3,
+    }
+
+
 def figures_dc(directory):
     phase_a = read_table(os.path.join(directory, "dc_a.txt"), ["out"])
     phase_b = read_table(os.path.join(directory, "dc_b.txt"), ["out"])
@@ -412,6 +472,7 @@ KINDS = {
     "step": figures_step,
     "chop": figures_chop,
     "dc": figures_dc,
+    "section": figures_section,
     "ac": figures_ac,
     "startup": figures_startup,
     "noise": figures_noise,

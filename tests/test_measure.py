@@ -366,3 +366,77 @@ def test_noise_contributors_refuse_bad_gain_or_no_devices():
         measure.noise_contributors(NOISE, out_gain=0.0, s2_gain=1.0)
     with pytest.raises(measure.MeasureError):
         measure.noise_contributors({"onoise_spectrum": 1e-6}, out_gain=1.0, s2_gain=1.0)
+
+
+# -----------------------------------------------------------------------------
+# Second-order section and Fourier component
+# -----------------------------------------------------------------------------
+
+def low_pass(f, f0, q):
+    s = 1j * f / f0
+    return 51.0 / (1 + s / q + s ** 2)
+
+
+def test_section_fit_known():
+    f = np.logspace(3, 7, 161)
+    f0, q = measure.second_order_fit(f, low_pass(f, 300e3, 0.72))
+    assert f0 == pytest.approx(300e3, rel=1e-3)
+    assert q == pytest.approx(0.72, rel=1e-3)
+
+
+def test_section_fit_low_q():
+    f = np.logspace(3, 7, 161)
+    f0, q = measure.second_order_fit(f, low_pass(f, 300e3, 0.36))
+    assert q == pytest.approx(0.36, rel=1e-3)
+
+
+def test_section_fit_rejects_high_pass():
+    f = np.logspace(3, 7, 161)
+    with pytest.raises(measure.MeasureError):
+        measure.second_order_fit(f, 1j * f / 300e3 / (1 + 1j * f / 300e3))
+
+
+def test_section_fit_rejects_nan():
+    f = np.logspace(3, 7, 161)
+    response = low_pass(f, 300e3, 0.72)
+    response[40] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.second_order_fit(f, response)
+
+
+def test_section_bandwidth():
+    assert measure.section_bandwidth(300e3, 1 / math.sqrt(2)) == pytest.approx(300e3)
+    assert measure.section_bandwidth(300e3, 0.5) < measure.section_bandwidth(300e3, 0.7)
+
+
+def test_section_figures(tmp_path):
+    f = np.logspace(3, 7, 161)
+    response = low_pass(f, 250e3, 0.8)
+    write_table(tmp_path / "section.txt", f, response.real, response.imag)
+    figures = measure.figures_section(str(tmp_path))
+    assert figures["f0_khz"] == pytest.approx(250, rel=1e-3)
+    assert figures["fit_bw_khz"] == pytest.approx(figures["bw_khz"], rel=2e-3)
+
+
+def test_section_figures_missing(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.figures_section(str(tmp_path))
+
+
+def test_fundamental_of_sine_uneven():
+    t = np.sort(np.random.default_rng(1).uniform(0, 500e-9, 4000))
+    t = np.concatenate([[0.0], t, [500e-9]])
+    v = 1.0 + 2.0 * np.sin(2 * math.pi * 4e6 * t + 0.3)
+    assert measure.fundamental(t, v, 0, 500e-9, 4e6) == pytest.approx(2.0, rel=1e-3)
+
+
+def test_fundamental_of_square():
+    t = np.linspace(0, 1e-6, 20001)
+    v = np.where((t * 4e6) % 1 < 0.5, 1.0, -1.0)
+    assert measure.fundamental(t, v, 0, 1e-6, 4e6) == pytest.approx(4 / math.pi, rel=1e-3)
+
+
+def test_fundamental_empty_window():
+    t = np.linspace(0, 1e-6, 101)
+    with pytest.raises(measure.MeasureError):
+        measure.fundamental(t, t, 2e-6, 3e-6, 4e6)
