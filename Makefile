@@ -37,9 +37,13 @@ test: unit signoff
 	@echo "Pending items (signoff/pending):"
 	@grep -v '^\s*\(#\|$$\)' signoff/pending || true
 
+# datasheet curves and tables from a run's spec folder, COMMIT where it is not
+# the newest commit holding the run's inputs
+RUN    ?= build/signoff/riesh/spec
+COMMIT ?=
 plots: venv
-	$(PYTHON) doc/plots.py
-	$(PYTHON) doc/results.py
+	$(PYTHON) doc/plots.py $(RUN) $(if $(COMMIT),--commit $(COMMIT))
+	$(PYTHON) doc/results.py $(RUN) $(if $(COMMIT),--commit $(COMMIT))
 
 # drawn array: GDS and its picture, then Magic's extraction with the fingers merged
 layout: gds

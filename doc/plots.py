@@ -1,10 +1,11 @@
 # -----------------------------------------------------------------------------
-# plots.py : datasheet figures from the last sign-off run
+# plots.py : datasheet curves from one sign-off run
 # -----------------------------------------------------------------------------
-"""Draws doc/*.png from the tables that `signoff run signoff/riesh.toml`
-leaves in build/signoff/riesh/spec. Every figure has the array extracted and
-the other blocks on their schematics."""
+"""Draws the datasheet's curves from the tables that a run of signoff/riesh.toml
+leaves in its spec folder. Every table is read before the first curve is
+drawn, so a missing or garbled one leaves the old figures in place."""
 
+import argparse
 import os
 import re
 import sys
@@ -15,85 +16,398 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+DOC = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(DOC)
 sys.path.insert(0, os.path.join(ROOT, "benches"))
+sys.path.insert(0, ROOT)
+sys.path.insert(0, DOC)
+import crossings  # noqa: E402
 import measure  # noqa: E402
+import runs  # noqa: E402
+from trim import procedure  # noqa: E402
 
-RUN = os.path.join(ROOT, "build", "signoff", "riesh", "spec")
-CORNERS = ["tt", "slow", "slow_cold", "fast"]
-SOURCE = "array extracted, signoff run signoff/riesh.toml"
+SIZE = (6, 3.2)
+DPI = 110
+FIGURE = re.compile(r"^(\w+) = (.*)$")
+CONTRIBUTOR = re.compile(r"^contributor (\S+): (\S+) nV/rtHz at S2$")
+TRIM_FIGURES = ("bias_code", "ofs_code", "sens_untrimmed_mv_per_mt", "offset_untrimmed_mt",
+                "sens_mv_per_mt", "offset_mt")
 
 
-def step_figure(path):
-    table = measure.read_table(os.path.join(RUN, "step", "tt", "step.txt"), ["out"])
-    t, out = table["x"], table["out"]
-    times = np.arange(1e-6, t[-1], 25e-9)
-    average = measure.period_average(t, out, times)
-    figure, axis = plt.subplots(figsize=(6, 3.2), dpi=110)
-    axis.plot(t * 1e6, out, lw=0.5, color="0.6", label="OUT")
-    axis.plot(times * 1e6, average, lw=1.5, color="C0", label="one-period average")
-    axis.set_xlabel("time (us)")
-    axis.set_ylabel("V")
-    axis.set_title(f"10 mT step at 4 us, tt ({SOURCE})", fontsize=8)
-    axis.legend(fontsize=7)
-    axis.grid(alpha=0.3)
+class PlotError(Exception):
+    pass
+
+
+# -----------------------------------------------------------------------------
+# Logs and places
+# -----------------------------------------------------------------------------
+
+def read_figures(path):
+    """Figures that a log prints as "name = number", each name's values in
+    order. A name that carries no number is garbled."""
+    if not os.path.isfile(path):
+        raise PlotError(f"{path}: no such log")
+    figures = {}
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            match = FIGURE.match(line.strip())
+            if not match:
+                continue
+            try:
+                value = float(match.group(2))
+            except ValueError:
+                raise PlotError(f"{path}:{number}: {match.group(1)} is not a number") from None
+            if not np.isfinite(value):
+                raise PlotError(f"{path}:{number}: {match.group(1)} is not finite")
+            figures.setdefault(match.group(1), []).append(value)
+    if not figures:
+        raise PlotError(f"{path}: no figures")
+    return figures
+
+
+def read_contributors(path):
+    """Noise contributors that the noise bench's post log lists, largest
+    first, as (device, nV/rtHz at S2)."""
+    if not os.path.isfile(path):
+        raise PlotError(f"{path}: no such log")
+    found = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            if not line.startswith("contributor "):
+                continue
+            match = CONTRIBUTOR.match(line.strip())
+            try:
+                value = float(match.group(2)) if match else float("nan")
+            except ValueError:
+                value = float("nan")
+            if not np.isfinite(value) or value < 0:
+                raise PlotError(f"{path}:{number}: garbled contributor line")
+            found.append((match.group(1), value))
+    if not found:
+        raise PlotError(f"{path}: no contributors")
+    return sorted(found, key=lambda pair: pair[1], reverse=True)
+
+
+def worst_place(run, figure):
+    """Place ('slow_cold sample 4') of the worst value of the row that
+    judges a figure, as values.csv lists it."""
+    row = next((row for row in run.rows() if row["figure"] == figure), None)
+    if row is None:
+        raise PlotError(f"no row judges {figure}")
+    entries = [entry for entry in run.values if entry["row"] == row["name"]]
+    if not entries:
+        raise PlotError(f"values.csv has no {row['name']} values")
+    worst = max(entries, key=lambda entry: crossings.badness(row, entry["value"]))
+    return worst["where"]
+
+
+def caption(run, bench, text):
+    return f"{text}\n{run.label}, {run.bench_view(bench)}"
+
+
+def finish(figure, path):
     figure.tight_layout()
-    figure.savefig(path)
+    figure.savefig(path, dpi=DPI)
+    plt.close(figure)
 
 
-def ac_figure(path):
-    figure, axis = plt.subplots(figsize=(6, 3.2), dpi=110)
-    for corner in CORNERS:
-        table = measure.read_table(os.path.join(RUN, "ac", corner, "ac_a.txt"), ["re", "im"])
+def corner_colours(names):
+    return {name: f"C{index}" for index, name in enumerate(names)}
+
+
+# -----------------------------------------------------------------------------
+# Transfer curve
+# -----------------------------------------------------------------------------
+
+def load_transfer(run, corner="tt"):
+    folder = os.path.join(run.bench("dc"), corner)
+    phase_a = measure.read_table(os.path.join(folder, "dc_a.txt"), ["out"])
+    phase_b = measure.read_table(os.path.join(folder, "dc_b.txt"), ["out"])
+    if not np.array_equal(phase_a["x"], phase_b["x"]):
+        raise PlotError(f"{folder}: the two phases were swept on different fields")
+    return {"field": phase_a["x"] * 1e3, "a": phase_a["out"], "b": phase_b["out"],
+            "average": (phase_a["out"] + phase_b["out"]) / 2, "corner": corner}
+
+
+def draw_transfer(run, data, path):
+    figure, (left, right) = plt.subplots(1, 2, figsize=SIZE)
+    field = data["field"]
+    for key, label, style in (("a", "phase A", "-"), ("b", "phase B", "--"),
+                              ("average", "average", ":")):
+        left.plot(field, data[key], style, lw=1.2, label=label)
+        slope, offset = np.polyfit(field, data[key], 1)
+        right.plot(field, 1e6 * (data[key] - slope * field - offset), style, lw=1.2, marker=".",
+                   ms=3, label=f"{label}, {slope * 1e3:.3f} mV/mT")
+    left.set_xlabel("field (mT)")
+    left.set_ylabel("OUT (V)")
+    left.legend(fontsize=7)
+    right.set_xlabel("field (mT)")
+    right.set_ylabel("from straight line (uV)")
+    right.legend(fontsize=6)
+    for axis in (left, right):
+        axis.grid(alpha=0.3)
+        axis.tick_params(labelsize=7)
+    figure.suptitle(caption(run, "dc", f"transfer at {data['corner']}, choppers held in each phase"),
+                    fontsize=8)
+    finish(figure, path)
+
+
+# -----------------------------------------------------------------------------
+# Frequency response
+# -----------------------------------------------------------------------------
+
+def load_ac(run):
+    data = {}
+    for corner in runs.corners(run.bench("ac")):
+        for phase in ("a", "b"):
+            table = measure.read_table(os.path.join(run.bench("ac"), corner, f"ac_{phase}.txt"),
+                                       ["re", "im"])
+            data[(corner, phase)] = (table["x"], np.abs(table["re"] + 1j * table["im"]))
+    if not data:
+        raise PlotError("the ac bench ran at no corner")
+    return data
+
+
+def draw_ac(run, data, path):
+    figure, axis = plt.subplots(figsize=SIZE)
+    names = list(dict.fromkeys(corner for corner, _ in data))
+    colours = corner_colours(names)
+    for (corner, phase), (frequency, gain) in data.items():
         # the field source is 1 T, so V/T reads directly as mV/mT
-        gain = np.abs(table["re"] + 1j * table["im"])
-        axis.semilogx(table["x"], 20 * np.log10(gain), label=corner)
+        axis.semilogx(frequency, 20 * np.log10(gain), "-" if phase == "a" else "--",
+                      color=colours[corner], lw=1.1, label=corner if phase == "a" else None)
+    axis.axvline(200e3, color="0.4", lw=0.8, ls=":")
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("dB re 1 mV/mT")
     axis.set_ylim(-40, 30)
-    axis.set_title(f"field to OUT, choppers held in phase A ({SOURCE})", fontsize=8)
     axis.legend(fontsize=7)
     axis.grid(alpha=0.3, which="both")
-    figure.tight_layout()
-    figure.savefig(path)
+    axis.tick_params(labelsize=7)
+    axis.set_title(caption(run, "ac", "field to OUT, choppers held in phase A (solid) and B "
+                                      "(dashed), 200 kHz dotted"), fontsize=8)
+    finish(figure, path)
 
 
-def trim_figure(path):
-    figure, (left, right) = plt.subplots(1, 2, figsize=(7, 3.2), dpi=110)
-    for index, corner in enumerate(CORNERS):
-        sens, offset = [], []
-        folder = os.path.join(RUN, "trim")
-        for name in sorted(os.listdir(folder)):
-            if not name.startswith(corner + "_sample_"):
-                continue
-            with open(os.path.join(folder, name, "command.log")) as handle:
-                text = handle.read()
-            values = dict(re.findall(r"^(sens_mv_per_mt|offset_mt) = (\S+)$", text, re.M))
-            if len(values) != 2:
-                raise SystemExit(f"plots: no trim figures in {name}")
-            sens.append(float(values["sens_mv_per_mt"]))
-            offset.append(float(values["offset_mt"]))
-        left.plot([index] * len(sens), sens, "o", ms=4)
-        right.plot([index] * len(offset), offset, "o", ms=4)
-    for axis, low, high, label in ((left, 9.7, 10.3, "mV/mT"), (right, -1.5, 1.5, "mT")):
-        axis.axhspan(low, high, color="C2", alpha=0.12)
-        axis.set_xticks(range(len(CORNERS)), CORNERS, fontsize=7)
+# -----------------------------------------------------------------------------
+# Step
+# -----------------------------------------------------------------------------
+
+def load_step(run, corner="tt"):
+    table = measure.read_table(os.path.join(run.bench("step"), corner, "step.txt"), ["out"])
+    times = np.arange(1e-6, table["x"][-1], 25e-9)
+    return {"t": table["x"], "out": table["out"], "times": times, "corner": corner,
+            "average": measure.period_average(table["x"], table["out"], times)}
+
+
+def draw_step(run, data, path):
+    figure, axis = plt.subplots(figsize=SIZE)
+    axis.plot(data["t"] * 1e6, data["out"], lw=0.5, color="0.6", label="OUT")
+    axis.plot(data["times"] * 1e6, data["average"], lw=1.5, color="C0",
+              label="one-period average")
+    axis.set_xlabel("time (us)")
+    axis.set_ylabel("OUT (V)")
+    axis.legend(fontsize=7)
+    axis.grid(alpha=0.3)
+    axis.tick_params(labelsize=7)
+    axis.set_title(caption(run, "step", f"10 mT step at 4 us, {data['corner']}"), fontsize=8)
+    finish(figure, path)
+
+
+# -----------------------------------------------------------------------------
+# Ripple
+# -----------------------------------------------------------------------------
+
+def load_ripple(run):
+    places = ["tt"]
+    worst = worst_place(run, "chop.ripple_mt_pp")
+    if "sample" in worst:
+        places.append(worst)
+    data = {}
+    for place in places:
+        table = measure.read_table(os.path.join(run.bench("chop"), runs.sample_folder(place),
+                                                "chop.txt"), ["out", "s1", "vref", "iplate"])
+        t = table["x"]
+        start = t[-1] - 8 * measure.CHOP_PERIOD
+        inside = t >= start
+        ripple = measure.peak_to_peak(t, table["out"], start, t[-1]) * 1e3
+        out = table["out"][inside]
+        data[place] = ((t[inside] - start) * 1e6, 1e3 * (out - out.mean()),
+                       ripple / measure.SENSITIVITY_MV_PER_MT)
+    return data
+
+
+def draw_ripple(run, data, path):
+    figure, axis = plt.subplots(figsize=SIZE)
+    for place, (t, out, ripple) in data.items():
+        label = "tt, nominal" if place == "tt" else f"{place}, worst ripple"
+        axis.plot(t, out, lw=0.9, label=f"{label}, {ripple:.3f} mT pp")
+    axis.set_xlabel("time over the last eight periods (us)")
+    axis.set_ylabel("OUT minus its mean (mV)")
+    axis.legend(fontsize=7)
+    axis.grid(alpha=0.3)
+    axis.tick_params(labelsize=7)
+    axis.set_title(caption(run, "chop", "chopping ripple at zero field, 10 mV is 1 mT"),
+                   fontsize=8)
+    finish(figure, path)
+
+
+# -----------------------------------------------------------------------------
+# Trim
+# -----------------------------------------------------------------------------
+
+def load_trim(run):
+    folder = run.bench("trim")
+    if not os.path.isdir(folder):
+        raise PlotError(f"no trim bench in {run.spec}")
+    data = {}
+    for name in sorted(os.listdir(folder)):
+        if not os.path.isdir(os.path.join(folder, name)):
+            continue
+        figures = read_figures(os.path.join(folder, name, "command.log"))
+        missing = [key for key in TRIM_FIGURES if len(figures.get(key, [])) != 1]
+        if missing:
+            raise PlotError(f"{folder}/{name}: no single {', '.join(missing)}")
+        corner = name.split("_sample_")[0]
+        data.setdefault(corner, []).append({key: figures[key][0] for key in TRIM_FIGURES})
+    if not data:
+        raise PlotError(f"{folder}: no trim runs")
+    order = [corner for corner in runs.CORNER_ORDER if corner in data]
+    return {corner: data[corner] for corner in order + sorted(set(data) - set(order))}
+
+
+def draw_trim_codes(run, data, path):
+    figure, (left, right) = plt.subplots(1, 2, figsize=SIZE)
+    colours = corner_colours(data)
+    for corner, samples in data.items():
+        left.plot([s["sens_untrimmed_mv_per_mt"] for s in samples], [s["bias_code"] for s in samples],
+                  "o", ms=4, color=colours[corner], label=corner)
+        right.plot([s["offset_untrimmed_mt"] for s in samples], [s["ofs_code"] for s in samples],
+                   "o", ms=4, color=colours[corner], label=corner)
+
+    # codes that the nominal steps give
+    every = [s for samples in data.values() for s in samples]
+    sens = np.linspace(min(s["sens_untrimmed_mv_per_mt"] for s in every) - 0.1,
+                       max(s["sens_untrimmed_mv_per_mt"] for s in every) + 0.1, 50)
+    scale = procedure.bias_scale(procedure.BIAS_DEFAULT) * procedure.TARGET_MV_PER_MT / sens
+    left.plot(sens, (scale - 0.84) / 0.01, color="0.5", lw=0.8, label="nominal step")
+    offset = np.linspace(min(s["offset_untrimmed_mt"] for s in every) - 0.3,
+                         max(s["offset_untrimmed_mt"] for s in every) + 0.3, 50)
+    right.plot(offset, procedure.OFS_ZERO - offset * procedure.TARGET_MV_PER_MT / procedure.OFS_STEP_MV,
+               color="0.5", lw=0.8, label="nominal step")
+
+    left.set_xlabel("untrimmed sensitivity (mV/mT)")
+    left.set_ylabel("BIAS code")
+    right.set_xlabel("untrimmed offset (mT)")
+    right.set_ylabel("OFS code")
+    for axis in (left, right):
+        axis.grid(alpha=0.3)
+        axis.tick_params(labelsize=7)
+        axis.legend(fontsize=6)
+    figure.suptitle(caption(run, "trim", "trim codes at 27 C and 3.3 V against the untrimmed "
+                                         "figures at the corner"), fontsize=8)
+    finish(figure, path)
+
+
+def draw_trim_results(run, data, path):
+    figure, (left, right) = plt.subplots(1, 2, figsize=SIZE)
+    names = list(data)
+    for index, corner in enumerate(names):
+        samples = data[corner]
+        left.plot([index] * len(samples), [s["sens_mv_per_mt"] for s in samples], "o", ms=4)
+        right.plot([index] * len(samples), [s["offset_mt"] for s in samples], "o", ms=4)
+    limits = {row["figure"]: row for row in run.rows()}
+    for axis, figure_name, label in ((left, "trim.sens_mv_per_mt", "mV/mT"),
+                                     (right, "trim.offset_mt", "mT")):
+        row = limits.get(figure_name)
+        if row is None or "min" not in row or "max" not in row:
+            raise PlotError(f"no row with both limits judges {figure_name}")
+        axis.axhspan(row["min"], row["max"], color="C2", alpha=0.12)
+        axis.set_xticks(range(len(names)), names, fontsize=7)
         axis.set_ylabel(label)
         axis.grid(alpha=0.3)
+        axis.tick_params(labelsize=7)
     left.set_title("trimmed sensitivity", fontsize=8)
     right.set_title("residual offset", fontsize=8)
-    figure.suptitle(f"trim at 27 C and 3.3 V, six mismatch samples ({SOURCE})", fontsize=8)
-    figure.tight_layout()
-    figure.savefig(path)
+    figure.suptitle(caption(run, "trim", "trim at 27 C and 3.3 V, measured at the corner, "
+                                         "limits shaded"), fontsize=8)
+    finish(figure, path)
 
 
-def main():
-    if not os.path.isdir(RUN):
-        raise SystemExit(f"plots: no sign-off run in {RUN}")
-    step_figure(os.path.join(ROOT, "doc", "step_tt.png"))
-    ac_figure(os.path.join(ROOT, "doc", "ac_corners.png"))
-    trim_figure(os.path.join(ROOT, "doc", "trim_samples.png"))
+# -----------------------------------------------------------------------------
+# Noise contributors
+# -----------------------------------------------------------------------------
+
+def load_noise(run):
+    places = ["tt"]
+    worst = worst_place(run, "noise.nt_per_rthz")
+    if worst not in places:
+        places.append(worst)
+    data = {}
+    for place in places:
+        folder = os.path.join(run.bench("noise"), runs.sample_folder(place))
+        total = read_figures(os.path.join(folder, "run.log")).get("nt_per_rthz")
+        if not total or len(total) != 1:
+            raise PlotError(f"{folder}/run.log: no single nt_per_rthz")
+        data[place] = (read_contributors(os.path.join(folder, "post.log")), total[0])
+    return data
+
+
+def draw_noise(run, data, path):
+    figure, axis = plt.subplots(figsize=SIZE)
+    devices = list(dict.fromkeys(device for contributors, _ in data.values()
+                                 for device, _ in contributors))
+    height = 0.8 / len(data)
+    for index, (place, (contributors, total)) in enumerate(data.items()):
+        values = dict(contributors)
+        positions = [devices.index(device) + index * height for device in values]
+        axis.barh(positions, list(values.values()), height=height,
+                  label=f"{place}, {total:.0f} nT/rtHz in all")
+    axis.set_yticks([position + 0.4 - height / 2 for position in range(len(devices))],
+                    [device.removeprefix("xdut.") for device in devices], fontsize=7)
+    axis.invert_yaxis()
+    largest = max(value for contributors, _ in data.values() for _, value in contributors)
+    axis.set_xlim(0, 1.5 * largest)
+    axis.set_xlabel("nV/rtHz at S2, 100 kHz")
+    axis.legend(fontsize=7, loc="lower right")
+    axis.grid(alpha=0.3, axis="x")
+    axis.tick_params(labelsize=7)
+    axis.set_title(caption(run, "noise", "largest noise contributors, unchopped .noise in "
+                                         "phase A (an estimate)"), fontsize=8)
+    finish(figure, path)
+
+
+# -----------------------------------------------------------------------------
+# Main
+# -----------------------------------------------------------------------------
+
+FIGURES = [
+    ("transfer_tt.png", load_transfer, draw_transfer),
+    ("ac_corners.png", load_ac, draw_ac),
+    ("step_tt.png", load_step, draw_step),
+    ("ripple.png", load_ripple, draw_ripple),
+    ("trim_codes.png", load_trim, draw_trim_codes),
+    ("trim_samples.png", load_trim, draw_trim_results),
+    ("noise_contributors.png", load_noise, draw_noise),
+]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="datasheet curves from a sign-off run")
+    parser.add_argument("spec", nargs="?", default=runs.DEFAULT_SPEC)
+    parser.add_argument("--commit", help="commit of the make test run, if not the newest "
+                                         "commit that holds its inputs")
+    parser.add_argument("--out", default=DOC)
+    args = parser.parse_args(argv)
+    try:
+        run = runs.open_run(os.path.abspath(args.spec), "riesh", args.commit)
+        loaded = [(name, loader(run), draw) for name, loader, draw in FIGURES]
+        for name, data, draw in loaded:
+            draw(run, data, os.path.join(args.out, name))
+    except (PlotError, runs.RunError, measure.MeasureError) as error:
+        print(f"plots: {error}", file=sys.stderr)
+        return 1
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

@@ -1,0 +1,64 @@
+# -----------------------------------------------------------------------------
+# test_results.py : pending list and row spread behind the results tables
+# -----------------------------------------------------------------------------
+
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "doc"))
+import results  # noqa: E402
+
+
+def entries(*pairs):
+    return [{"row": "r", "where": where, "value": value, "unit": "", "netlist": "schematic"}
+            for where, value in pairs]
+
+
+def test_first_clause_keeps_parentheses():
+    text = "worst 12.0% at fast (10.7% at tt; 8.1% at slow_cold), chop bench; attempt 1 tied"
+    assert results.first_clause(text) == "worst 12.0% at fast (10.7% at tt; 8.1% at slow_cold), chop bench"
+    assert results.first_clause("no model bench yet") == "no model bench yet"
+
+
+def test_pending_known_answer_and_garbled(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("# header\n\nriesh:spec:s1_excursion   worst 10.96 mV at fast; attempt 1\n"
+                    "model    the model is not built\n")
+    assert results.pending_items(str(path)) == [
+        ("riesh:spec:s1_excursion", "worst 10.96 mV at fast; attempt 1"),
+        ("model", "the model is not built")]
+    path.write_text("riesh:spec:s1_excursion\n")
+    with pytest.raises(results.ResultError):
+        results.pending_items(str(path))
+    with pytest.raises(results.ResultError):
+        results.pending_items(str(tmp_path / "none"))
+
+
+def test_spread_typical_is_the_tt_sample_mean():
+    row = {"name": "r", "min": 9.7, "max": 10.3, "samples": 6}
+    least, typical, greatest = results.spread(row, entries(("tt sample 1", 10.0), ("tt sample 2", 10.2),
+                                                           ("slow sample 1", 9.8)))
+    assert (least, greatest) == (9.8, 10.2)
+    assert typical == pytest.approx(10.1)
+
+
+def test_spread_typical_is_the_worst_tt_value_in_both_orders():
+    row = {"name": "r", "min": 0}
+    for order in (((("tt", 500.0), ("tt", 444.9))), (("tt", 444.9), ("tt", 500.0))):
+        assert results.spread(row, entries(*order, ("slow", 57.1)))[1] == 444.9
+
+
+def test_spread_without_values():
+    assert results.spread({"name": "r", "max": 1}, []) == (None, None, None)
+
+
+def test_markers_must_be_present_once():
+    marks = {"results": ("<!-- a -->", "<!-- b -->")}
+    assert results.replace("x <!-- a -->\nold\n<!-- b --> y", marks, "results", "new", "t") \
+        == "x <!-- a -->\nnew\n<!-- b --> y"
+    with pytest.raises(results.ResultError):
+        results.replace("x <!-- a --> y", marks, "results", "new", "t")
+    with pytest.raises(results.ResultError):
+        results.replace("<!-- a --><!-- b --><!-- a --><!-- b -->", marks, "results", "new", "t")
