@@ -8,7 +8,7 @@ PYTHON  := $(VENV)/bin/python
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 TYPICAL := func ac dc idd step chop noise loop preamp filter
 
-.PHONY: all venv typical test unit signoff plots layout gds extracted crossings clean
+.PHONY: all venv typical test unit model signoff plots layout gds extracted crossings clean
 
 all: typical
 
@@ -25,8 +25,14 @@ typical: venv extracted
 	  PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; \
 	done
 
-unit: venv
+unit: venv model
 	$(PYTHON) -m pytest -q tests
+
+# channel model under its self-checking testbench
+model:
+	mkdir -p build/model
+	iverilog -g2012 -o build/model/riesh_model_tb.vvp model/riesh_model.sv model/riesh_model_tb.sv
+	vvp -n build/model/riesh_model_tb.vvp
 
 # the channel on the extracted array, then the array in its own configuration
 signoff: venv extracted

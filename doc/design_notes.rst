@@ -371,3 +371,30 @@ RIESH design notes
    VDD while their body is the substrate (VSS). A dummy is now a device whose
    conducting terminals and gate share one net; any other device that the
    schematic lacks still stops the merge.
+
+5. Model
+========
+
+5.1 Ripple read during the model's start-up
+   The first model started its second-order section at rest at its first
+   input, ripple included, and the chop bench's record (last eight periods
+   of 5.5 us) read 51 uV peak to peak where the periodic ripple is 28 uV
+   (typical parameter set, model). Starting at the input less the ripple
+   leaves only the missing periodic slope, which decays with the section,
+   and read 31 uV. The runner now reads the last eight periods
+   after twelve of the section's time constants, at least the bench's
+   5.5 us, and reads 27.8 uV.
+
+5.2 Bandwidth bisected to the wrong level
+   The first bandwidth search bisected to 1/sqrt(2) of the static gain,
+   while measure.bandwidth looks for exactly 3 dB, so both bracketing points
+   lay below its level and the crossing was interpolated from the reference
+   point, 294.9 kHz instead of 296.6 kHz. The search now uses the same 3 dB
+   level.
+
+5.3 Icarus traps
+   Icarus 13 takes ``within`` as a keyword, returns 1 from ``$isunknown`` of
+   a concatenation whose bits are all known, and fails at run time on a
+   ``string`` variable in a ``case``. The model checks each input with its
+   own ``$isunknown``, and the figures testbench keeps its plusarg choices
+   in vectors.
