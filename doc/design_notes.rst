@@ -398,3 +398,22 @@ RIESH design notes
    ``string`` variable in a ``case``. The model checks each input with its
    own ``$isunknown``, and the figures testbench keeps its plusarg choices
    in vectors.
+
+5.4 Ripple held by the edges' second harmonic
+   The first model bench took the square wave's amplitude from the 4 MHz
+   component at the preamplifier output (4.3 mV at tt). Filtered by the
+   section it gave a ripple of about 0.005 mT against the channel's 0.237 mT
+   in the same chopped run (tt, schematic blocks with the array extracted),
+   because the channel's ripple at OUT is mostly the edges' 8 MHz second
+   harmonic (199 uV against 19 uV at 4 MHz), which a square wave at the
+   chopping frequency does not hold. The bench now sets the amplitude so
+   that the model's peak-to-peak at OUT equals the channel's, 165 mV at tt,
+   so the model's ripple row repeats the channel's nominal figure and its
+   spectrum is not the channel's.
+
+5.5 Section fitted on its magnitude
+   A fit of 1/H to the S2-to-OUT response, real and imaginary parts, read
+   f0 239 kHz and Q 0.87 at tt, whose -3 dB point of 281 kHz lay 11% below
+   the response's own 316 kHz, because the preamplifier's pole adds phase
+   that a second-order section cannot hold. The fit now matches 1/|H|^2 up
+   to 1.2 times the -3 dB frequency, and reads 305 kHz, Q 0.734 and 316 kHz.

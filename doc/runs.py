@@ -63,9 +63,14 @@ class Run:
             raise RunError(f"netlist {netlist!r} of bench {bench} is not schematic, layout or model")
         cells = extracted_cells(self.bench(bench))
         if not cells:
-            return "schematic"
-        names = " and ".join(CELL_NAMES.get(cell, cell) for cell in cells)
-        return f"{names} extracted, other blocks schematic"
+            view = "schematic"
+        else:
+            names = " and ".join(CELL_NAMES.get(cell, cell) for cell in cells)
+            view = f"{names} extracted, other blocks schematic"
+        return f"model, from block runs with the {view}" if bench == MODEL_BENCH else view
+
+
+MODEL_BENCH = "model"
 
 
 def rows(config):

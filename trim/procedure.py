@@ -122,7 +122,7 @@ def trim(read, vref, supply):
 
 
 def verify(read, bias, ofs, supply):
-    """Offset in mV and sensitivity in mV/mT at the given codes."""
+    """Zero-field reading in V and sensitivity in mV/mT at the given codes."""
     zero = check_reading(read(0.0, bias, ofs), supply)
     high = check_reading(read(GAIN_FIELD_MT, bias, ofs), supply)
     return zero, 1000 * (high - zero) / GAIN_FIELD_MT
