@@ -8,7 +8,7 @@ PYTHON  := $(VENV)/bin/python
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 TYPICAL := func ac dc idd step chop noise loop preamp filter
 
-.PHONY: all venv typical test unit model signoff plots layout gds extracted crossings clean
+.PHONY: all venv typical test unit model signoff plots records layout gds extracted crossings clean
 
 all: typical
 
@@ -50,6 +50,12 @@ COMMIT ?=
 plots: venv
 	$(PYTHON) doc/plots.py $(RUN) $(if $(COMMIT),--commit $(COMMIT))
 	$(PYTHON) doc/results.py $(RUN) $(if $(COMMIT),--commit $(COMMIT))
+
+# model records from the same run, outside CI; MODEL where the model bench
+# ran in another folder than RUN/model
+MODEL ?=
+records: venv
+	$(PYTHON) model/records.py $(RUN) $(if $(MODEL),--model $(MODEL)) $(if $(COMMIT),--commit $(COMMIT))
 
 # drawn array: GDS and its picture, then Magic's extraction with the fingers merged
 layout: gds
