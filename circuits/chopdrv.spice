@@ -11,12 +11,13 @@
 * NMOS-heavy, as vdd - vcas holds steady over supply
 XMon_n    sw_on     on        vcas      vss       sky130_fd_pr__nfet_g5v0d10v5 w=60  l=0.5 nf=3 as=17.4 ad=17.4 ps=121.74 pd=121.74
 XMon_p    sw_on     on_n      vcas      vdd       sky130_fd_pr__pfet_g5v0d10v5 w=30  l=0.5 nf=2 as=8.7  ad=8.7  ps=61.16  pd=61.16
-* Short 0.69 um segments put half the resistance in the heads, which carry no
-* temperature coefficient and a smaller corner spread, so the edge stays in
-* 3 to 5 ns at every corner.
-XRon1     sw_on     on_mid1   vss       sky130_fd_pr__res_high_po w=0.69 l=0.73
-XRon2     on_mid1   on_mid2   vss       sky130_fd_pr__res_high_po w=0.69 l=0.73
-XRon3     on_mid2   line      vss       sky130_fd_pr__res_high_po w=0.69 l=0.73
+* Short segments put half the resistance in the heads, which carry no
+* temperature coefficient and a smaller corner spread. The on leg has half
+* the off leg's resistance, so the line turning on is near vcas before its
+* partner turns off.
+XRon1     sw_on     on_mid1   vss       sky130_fd_pr__res_high_po w=1.38 l=0.73
+XRon2     on_mid1   on_mid2   vss       sky130_fd_pr__res_high_po w=1.38 l=0.73
+XRon3     on_mid2   line      vss       sky130_fd_pr__res_high_po w=1.38 l=0.73
 
 * off leg to voff
 * wide, so the poly sets the edge
@@ -41,10 +42,11 @@ Cwoff     sw_off    vss       5f
 * 60 um PMOS carries the end of the edge.
 XMon_n    sw_on     on        vcas      vss       sky130_fd_pr__nfet_g5v0d10v5 w=20  l=0.5 nf=1 as=5.8  ad=5.8  ps=40.58  pd=40.58
 XMon_p    sw_on     on_n      vcas      vdd       sky130_fd_pr__pfet_g5v0d10v5 w=60  l=0.5 nf=3 as=17.4 ad=17.4 ps=121.74 pd=121.74
-* 0.35 um segments, heads carry half as in the PMOS line
-XRon1     sw_on     on_mid1   vss       sky130_fd_pr__res_high_po w=0.35 l=0.5
-XRon2     on_mid1   on_mid2   vss       sky130_fd_pr__res_high_po w=0.35 l=0.5
-XRon3     on_mid2   line      vss       sky130_fd_pr__res_high_po w=0.35 l=0.5
+* 0.5 um segments, heads carry half as in the PMOS line
+* wider ones took the turn-on edge under 3 ns at fast
+XRon1     sw_on     on_mid1   vss       sky130_fd_pr__res_high_po w=0.5  l=0.5
+XRon2     on_mid1   on_mid2   vss       sky130_fd_pr__res_high_po w=0.5  l=0.5
+XRon3     on_mid2   line      vss       sky130_fd_pr__res_high_po w=0.5  l=0.5
 
 * off leg to voff
 XMoff     sw_off    on_n      voff      vss       sky130_fd_pr__nfet_g5v0d10v5 w=20  l=0.5 nf=1 as=5.8  ad=5.8  ps=40.58  pd=40.58
@@ -73,7 +75,8 @@ XMbuf_p   clk_buf   clk_n     vdd       vdd       sky130_fd_pr__pfet_g5v0d10v5 w
 
 * turn-off delay
 * poly and MIM, so the delay tracks the line edges
-XRdelay   clk_buf   clk_rc    vss       sky130_fd_pr__res_high_po w=1 l=35
+* l 30 with the quicker on legs, a longer overlap costs chopped gain at 3.0 V
+XRdelay   clk_buf   clk_rc    vss       sky130_fd_pr__res_high_po w=1 l=30
 XCdelay   clk_rc    vss       sky130_fd_pr__cap_mim_m3_1 w=10 l=20
 * long channels hold the crowbar current on the slow ramp
 XMsense_n late_n    clk_rc    vss       vss       sky130_fd_pr__nfet_g5v0d10v5 w=1   l=1   nf=1 as=0.29 ad=0.29 ps=2.58   pd=2.58

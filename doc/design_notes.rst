@@ -167,6 +167,49 @@ RIESH design notes
    margin at slow from 89 to 12 mV, so none of it was kept. A wider PMOS off
    switch (90 and 140 um) slowed the tt edges to 5.9 and 6.1 ns.
 
+1.17 Line turning on still short of its level at turn-off
+   A copy of the chop deck at fast that saved the lines showed the line
+   that turns on still 70 to 120 mV above vpcas when its partner turned
+   off, part of it the line's own settling and part the 48 mV that the
+   edge's charge puts on vpcas. The common source node of
+   each stage then rose with the on gate while the current moved over, which
+   gave the larger part of the plate current dip, the crossings of 134 and
+   124 mV, and most of the S1 excursion. The on legs of the lines now have
+   less resistance than the off legs (PMOS segments w 1.38 from 0.69, NMOS
+   w 0.5 from 0.35), and the turn-off delay resistor went from l 35 to
+   l 30. The quicker on edges lengthen the overlap in which both pair
+   devices conduct, which costs chopped gain at low supply (1.7). With the
+   on legs alone the headroom bench read 53.5 mV at slow, against 82 mV in
+   the last recorded run, and the shorter delay brings it back to 71.2 mV. NMOS segments
+   of w 0.7 put the NMOS turn-on edge at 2.5 ns at fast. The figures below
+   come from one ``signoff sim`` per bench and corner without samples, on
+   the extracted array with every other block on its schematic.
+
+   ============================  =====  =====  =========  =====
+   Figure                        tt     slow   slow_cold  fast
+   ============================  =====  =====  =========  =====
+   chop.dip_pct (%)              10.6   9.45   8.99       11.5
+   chop.s1_mv                    7.34   6.34   5.25       7.67
+   chopdrv.edge_min_ns           3.68   4.17   4.00       3.19
+   chopdrv.edge_max_ns           6.39   7.00   8.29       6.14
+   chopdrv.cross_p_mv            72.1   63.3   47.8       81.8
+   chopdrv.cross_n_mv            72.7   57.2   45.4       89.1
+   chopdrv.skew_ns               0.35   0.35   0.53       0.38
+   headroom.margin_mv                   71.2   56.7
+   ============================  =====  =====  =========  =====
+
+   Before the change the make test run read a dip of 10.7, 8.7, 8.1 and
+   12.0% and S1 excursions of 10.95, 9.6, 6.5 and 10.96 mV over the same
+   corners, and driver edges up to 9.98 ns (slow) and crossings of 134 and
+   124 mV (fast), and single runs at fast and slow here read the same. The change was kept. The S1 and crossing rows now meet,
+   the worst dip fell only from 12.0 to 11.5%, because the turn-on part of
+   the dip grew as the turn-off part shrank, and the dip rose at slow and
+   slow_cold. The slowest edge is now the PMOS turn-off at slow_cold, where
+   vpoff falls 37 mV under the edge's charge and the off switch has little
+   overdrive. The function row at tt (10.23 mV/mT), the level shift at slow
+   (0.183 mV) and the level buffer's phase margin at fast (63.2 deg) moved
+   by less than 1%.
+
 2. Blocks
 =========
 
