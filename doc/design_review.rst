@@ -58,10 +58,12 @@ that ``signoff`` prints (bench.figure).
      - The switching loss exists only while the choppers run, so held-phase
        trim readings end 2.5 to 4% high.
      - Serious
-     - Every trim reading is a chopped transient averaged over eight whole
-       periods after 5 us of settling.
-     - ``trim.sens_mv_per_mt``; the model's own switching-loss parameter
-       is listed as not built.
+     - Every trim reading is a chopped transient averaged over six whole
+       periods after 3.5 us of settling, and the model takes the switching
+       loss as its own parameter from a chopped run at the corner (0.7 to
+       2.4% in the model bench's hand runs at the four corners).
+     - ``trim.sens_mv_per_mt``; ``model.sens_error_pct`` (model_agreement)
+       with ``model.switch_loss_pct`` printed, every corner.
    * - R5
      - A trim of about eight readings of up to 7 us each does not fit in
        3 minutes.
