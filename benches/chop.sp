@@ -18,7 +18,7 @@ Vfield  bfield 0 dc 0
 * 3.5 us settles the output within 0.05 mV of its final average at ss,
 * then measure.py reads the last eight periods
 .save v(out) v(s1) v(vref) i(vt1) i(vt2) i(vt3) i(vt4) i(vt5)
-.tran 0.2n 5.5u
+.tran 0.5n 5.5u
 
 .control
 run

@@ -390,6 +390,13 @@ RIESH design notes
    bench read the same dip and S1 figures and a ripple of 0.2308 against
    0.2297 mT.
 
+3.11 Chop bench step
+   The chop bench stepped at 0.2 ns. At fast (array extracted, other blocks
+   schematic) a step of 0.5 ns read a ripple of 0.2157 against 0.217 mT, a
+   dip of 11.46 against 11.51% and an S1 excursion of 7.689 against
+   7.67 mV, in 30 s against 54 s of CPU time, so the bench now steps at
+   0.5 ns, which still puts six or more points on every edge.
+
 4. Layout
 =========
 
