@@ -397,6 +397,17 @@ RIESH design notes
    7.67 mV, in 30 s against 54 s of CPU time, so the bench now steps at
    0.5 ns, which still puts six or more points on every edge.
 
+3.12 Trapezoidal trim readings
+   Trapezoidal steps of at most 4 ns (3.5) had been checked at tt without
+   mismatch only. On mismatch samples they read OUT up to 4.4 mV away from
+   gear at 1 ns (slow sample 1 at 50.25% duty, 1.65099 against 1.65536 V;
+   tt sample 2 at 49.75%, 1.6529 against 1.65113 V), which is up to 0.44 mT
+   after trim, so the trim rows had read the integration's error. Gear at
+   4 ns read within 0.2 mV of gear at 1 ns on the same three readings and
+   gear at 2 ns within 0.05 mV, in 11.5, 12.7 and 14.8 s of CPU time
+   against 6.2 s for trapezoidal steps. The readings now use gear at 4 ns,
+   an error of at most about 0.02 mT, to keep CI within its budget.
+
 4. Layout
 =========
 

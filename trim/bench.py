@@ -51,9 +51,9 @@ Vfield  bfield 0 dc {field}
 Itemp 0 thermo 1m
 Rtemp thermo 0 1k tc1=0.01
 
-* Trapezoidal steps of at most 4 ns read within 0.1 mV of gear's at 1 ns,
-* in less than half the time.
-.options method=trap
+* Gear at steps of at most 4 ns reads within 0.2 mV of gear at 1 ns, where
+* trapezoidal steps were up to 4.4 mV off on a mismatch sample.
+.options method=gear
 .save v(out) v(vdd) v(thermo)
 .tran 1n {stop} 0 4n
 
