@@ -406,7 +406,9 @@ RIESH design notes
    4 ns read within 0.2 mV of gear at 1 ns on the same three readings and
    gear at 2 ns within 0.05 mV, in 11.5, 12.7 and 14.8 s of CPU time
    against 6.2 s for trapezoidal steps. The readings now use gear at 4 ns,
-   an error of at most about 0.02 mT, to keep CI within its budget.
+   an error of at most about 0.02 mT, to keep CI within its budget, and
+   average over four whole periods (1 us) in place of six, which a periodic
+   output averages exactly.
 
 4. Layout
 =========

@@ -4,7 +4,7 @@
 """Command bench behind the trim rows.
 
 Each reading is one ngspice run of the whole channel with the choppers
-running, averaged over six whole periods after 3.5 us of settling. Every
+running, averaged over four whole periods after 3.5 us of settling. Every
 run includes the same header and netlist, so it draws the same mismatch
 sample. Readings are kept by their conditions and reused within the run.
 
@@ -23,7 +23,7 @@ from trim import procedure
 TRIM_VDD = 3.3
 TRIM_TEMP = 27.0
 SETTLE = 3.5e-6
-AVERAGE = 1.5e-6
+AVERAGE = 1.0e-6
 DUTY_SHIFT = 0.0025
 IBIAS_DRIFT = 0.005
 
