@@ -408,7 +408,10 @@ RIESH design notes
    against 6.2 s for trapezoidal steps. The readings now use gear at 4 ns,
    an error of at most about 0.02 mT, to keep CI within its budget, and
    average over four whole periods (1 us) in place of six, which a periodic
-   output averages exactly.
+   output averages exactly. With these readings the offset_duty row read
+   -0.168 to 0.181 mT at tt, slow and fast (6 samples each, one signoff sim
+   per corner, array extracted), where trapezoidal readings had missed it
+   with 0.29 mT at tt sample 2, so the row left the pending list.
 
 4. Layout
 =========
