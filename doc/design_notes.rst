@@ -210,6 +210,28 @@ RIESH design notes
    (0.183 mV) and the level buffer's phase margin at fast (63.2 deg) moved
    by less than 1%.
 
+1.18 Larger stage sources and sinks against the duty
+   A CLK duty of 50% + d moves the average of the chopped array offset Vos
+   at S2 by 2 d Vos, 0.165 mT at OUT for the 6.47 mV of array_offset at d =
+   0.25%, and the trim's own residual adds up to half an offset step.
+   Perturbing the schematic array on the array bench (tt, no mismatch) gave
+   4.7 mV of Vos for 1% on an outer degeneration resistor and 2.2 mV for
+   1 mV on an outer source or sink gate (half as much for stages 2 and 4),
+   so with the kit's mismatch the gates carry about 70% of the variance. As
+   an attempt on the offset_duty row the sources and sinks doubled in width
+   at the same L (W 2000 with 100 fingers, W 800 with 40, the bias DAC's
+   replica doubled with them), which drew the array to 143 by 466 um from
+   143 by 311 um. The array's configuration (30 samples, extracted) read
+   array_offset 4.55 mV at 3 sigma against 6.47 mV, and DRC, LVS and
+   extraction passed. The finger merge first stopped at a dummy's ps of
+   1.78552k, because it read no scale suffix, and now reads one. The bias
+   loop kept 55.4 deg at fast (extracted) against 57.97 deg, the headroom
+   bench at slow_cold read 68.0 mV against 57.2 mV, and the trim bench at
+   tt (6 samples, extracted, gear readings at 1 ns) read offset_duty within
+   -0.148 to 0.067 mT. The row meets with the gear readings of 3.12 on the
+   present array, and the ripple, stack and offset spread rows were not
+   rerun on the larger one, so the change was not kept.
+
 2. Blocks
 =========
 
@@ -411,7 +433,10 @@ RIESH design notes
    output averages exactly. With these readings the offset_duty row read
    -0.168 to 0.181 mT at tt, slow and fast (6 samples each, one signoff sim
    per corner, array extracted), where trapezoidal readings had missed it
-   with 0.29 mT at tt sample 2, so the row left the pending list.
+   with 0.29 mT at tt sample 2, so the row left the pending list. Read
+   with gear at 1 ns, that sample's duty shifts were +0.055 and -0.056 mT,
+   odd in the duty as 2 d Vos gives for 2.2 mV of chopped offset, where the
+   trapezoidal readings had given +0.177 and -0.095 mT.
 
 4. Layout
 =========

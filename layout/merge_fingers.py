@@ -9,6 +9,9 @@ MOS_MODELS = ("sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5")
 RES_MODELS = ("sky130_fd_pr__res_high_po",)
 TOLERANCE = 0.01
 CAP_VALUE = re.compile(r"[0-9.]+(e[-+]?[0-9]+)?(f|p|n)?")
+NUMBER = re.compile(r"([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|[tgkmunpf])?", re.I)
+SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+          "p": 1e-12, "f": 1e-15}
 
 
 class MergeError(Exception):
@@ -33,6 +36,15 @@ def logical_lines(text):
     return lines
 
 
+def spice_number(text):
+    """A SPICE number with an optional scale suffix (Magic writes 1.78552k)."""
+    match = NUMBER.fullmatch(text)
+    if not match:
+        raise ValueError(text)
+    scale = SCALES[match.group(2).lower()] if match.group(2) else 1.0
+    return float(match.group(1)) * scale
+
+
 def parse_device(number, line):
     """Name, nets, model and lower-case parameters of an X line."""
     tokens = line.split()
@@ -48,7 +60,7 @@ def parse_device(number, line):
         if not sep or not key or not value:
             raise MergeError(f"line {number}: '{token}' is no parameter")
         try:
-            params[key.lower()] = float(value)
+            params[key.lower()] = spice_number(value)
         except ValueError:
             raise MergeError(f"line {number}: '{token}' has no number") from None
     expected = 4 if model in MOS_MODELS else 3 if model in RES_MODELS else None

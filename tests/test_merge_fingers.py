@@ -105,3 +105,17 @@ def test_missing_file_fails(tmp_path):
                                str(tmp_path / "none.spice"), str(tmp_path / "out.spice")])
     assert code == 1
     assert not (tmp_path / "out.spice").exists()
+
+
+def test_scale_suffixes():
+    assert merge_fingers.spice_number("1.78552k") == pytest.approx(1785.52)
+    assert merge_fingers.spice_number("2.5u") == pytest.approx(2.5e-6)
+    assert merge_fingers.spice_number("3Meg") == pytest.approx(3e6)
+    assert merge_fingers.spice_number("-4e-3") == pytest.approx(-4e-3)
+    assert merge_fingers.spice_number("20") == 20.0
+
+
+def test_garbled_number_fails():
+    for text in ("1.2x", "k", "", "1.2.3"):
+        with pytest.raises(ValueError):
+            merge_fingers.spice_number(text)
