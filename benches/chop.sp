@@ -15,10 +15,11 @@ Vclk    clkin  0 pulse(0 {vdd} 0 5n 5n 120n 250n)
 Vfield  bfield 0 dc 0
 
 .options method=gear
-* 3.5 us settles the output within 0.05 mV of its final average at ss,
-* then measure.py reads the last eight periods
+* The run starts from a held phase, and with mismatch the filter then
+* settles a step of the chopped array offset times the gain, 0.4 mV from its
+* end after 6 us; measure.py reads the last eight periods
 .save v(out) v(s1) v(vref) i(vt1) i(vt2) i(vt3) i(vt4) i(vt5)
-.tran 0.5n 5.5u
+.tran 0.5n 8u
 
 .control
 run

@@ -438,6 +438,24 @@ RIESH design notes
    odd in the duty as 2 d Vos gives for 2.2 mV of chopped offset, where the
    trapezoidal readings had given +0.177 and -0.095 mT.
 
+3.13 Settling from a held phase with mismatch
+   The shorter runs of 3.10 were checked without mismatch only. A whole CI
+   run then missed the ripple row with 0.918 mT at slow sample 2 (6 of 24
+   samples above 0.5 mT), because OUT was still settling in the chop bench's
+   window. Every chopped run starts from a held-phase operating point, and
+   with mismatch the preamplifier's output steps by the chopped array offset
+   times the gain when the choppers start, 144 mV in that sample, which the
+   filter settles with its own overshoot. A 14 us run of the same sample
+   read OUT 8 mV from its end at 3.5 us, 1.6 mV at 5 us and 0.4 mV at 6 us.
+   The chop bench runs 8 us again (ripple 0.172 to 0.211 mT at slow, 6
+   samples). Trim readings settle for 6 us, 0.46 mV (0.05 mT) from the end
+   in the worst sample at 125 C. The readings for the IBIAS drift serve
+   only as the difference between +20 mT and zero field, in which the common
+   step cancels: at 3.5 us that difference read 0.1% from its end, so they
+   keep 3.5 us. The trim bench at slow (6 samples) then read offset_27c
+   -0.156 to 0.145 mT, offset_duty -0.171 to 0.163 mT and sensitivity
+   9.852 to 9.937 mV/mT.
+
 4. Layout
 =========
 

@@ -4,7 +4,11 @@
 """Command bench behind the trim rows.
 
 Each reading is one ngspice run of the whole channel with the choppers
-running, averaged over four whole periods after 3.5 us of settling. Every
+running, averaged over four whole periods after 6 us of settling. The run
+starts from a held phase, so the filter settles a step as large as the
+chopped array offset times the gain. The readings for the IBIAS drift serve
+only as differences between +20 mT and zero field, in which that common
+step cancels, so they settle for 3.5 us. Every
 run includes the same header and netlist, so it draws the same mismatch
 sample. Readings are kept by their conditions and reused within the run.
 
@@ -22,7 +26,8 @@ from trim import procedure
 
 TRIM_VDD = 3.3
 TRIM_TEMP = 27.0
-SETTLE = 3.5e-6
+SETTLE = 6e-6
+DIFFERENCE_SETTLE = 3.5e-6
 AVERAGE = 1.0e-6
 DUTY_SHIFT = 0.0025
 IBIAS_DRIFT = 0.005
@@ -79,13 +84,14 @@ class SpiceReadings:
         self.directory = directory
         self.cache = {}
 
-    def read(self, vdd, vref, temp, field_mt, bias, ofs, ibias_scale=1.0, duty=0.5):
-        key = (vdd, vref, temp, field_mt, bias, ofs, ibias_scale, duty)
+    def read(self, vdd, vref, temp, field_mt, bias, ofs, ibias_scale=1.0, duty=0.5,
+             settle=SETTLE):
+        key = (vdd, vref, temp, field_mt, bias, ofs, ibias_scale, duty, settle)
         if key not in self.cache:
             self.cache[key] = self._simulate(*key)
         return self.cache[key]
 
-    def _simulate(self, vdd, vref, temp, field_mt, bias, ofs, ibias_scale, duty):
+    def _simulate(self, vdd, vref, temp, field_mt, bias, ofs, ibias_scale, duty, settle):
         name = f"reading_{len(self.cache) + 1:02d}"
         deck = os.path.join(self.directory, name + ".sp")
         with open(deck, "w") as handle:
@@ -93,7 +99,7 @@ class SpiceReadings:
                 header=self.header, netlist=self.netlist, root=self.root,
                 vdd=vdd, vref=vref, temp=temp, bias=bias, ofs=ofs,
                 ibias_scale=ibias_scale, duty=duty,
-                field=field_mt * 1e-3, settle=SETTLE, stop=SETTLE + AVERAGE))
+                field=field_mt * 1e-3, settle=settle, stop=settle + AVERAGE))
         result = subprocess.run(["ngspice", "-b", deck], cwd=self.directory,
                                 capture_output=True, text=True, timeout=900)
         with open(os.path.join(self.directory, name + ".log"), "w") as handle:
@@ -142,7 +148,8 @@ def main():
         sens_drift = []
         for scale in (1 - IBIAS_DRIFT, 1 + IBIAS_DRIFT):
             def drifted(field, bias, ofs, scale=scale):
-                return readings.read(vdd, vref, temp, field, bias, ofs, ibias_scale=scale)
+                return readings.read(vdd, vref, temp, field, bias, ofs, ibias_scale=scale,
+                                     settle=DIFFERENCE_SETTLE)
             sens_drift.append(procedure.verify(drifted, codes.bias, codes.ofs, vdd)[1])
     except procedure.TrimError as error:
         print(f"trim: {error}", file=sys.stderr)
