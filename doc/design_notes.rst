@@ -327,7 +327,10 @@ RIESH design notes
    0.2285% for the multiplied one, a ratio of 1.009. The offset DAC bench
    at slow (schematic, 30 samples, one run by hand) then read a DNL of
    -0.175 LSB at 3 sigma, against -0.128 to 0.147 LSB in the CI run before,
-   and stayed monotonic in every sample.
+   and stayed monotonic in every sample. In the make test run of commit
+   01a21e9 its worst was -0.266 LSB at 3 sigma (fast), against 0.223 LSB
+   before, on new mismatch draws, since every instance after the DACs in
+   the netlist now draws a different number.
 
 3. Benches
 ==========
