@@ -341,8 +341,13 @@ def transistor_ripple(path):
 # -----------------------------------------------------------------------------
 
 def relative(path):
+    """A run folder as the project names it, from build/ on, wherever the
+    clone that made it lies."""
     path = os.path.abspath(path)
-    return os.path.relpath(path, ROOT) if path.startswith(ROOT + os.sep) else path
+    if path.startswith(ROOT + os.sep):
+        return os.path.relpath(path, ROOT)
+    marker = os.sep + "build" + os.sep
+    return path[path.index(marker) + 1:] if marker in path else path
 
 
 def run_labels(spec, model_folder, commit):

@@ -2,6 +2,7 @@
 # test_records.py : spreads, draws and trim failures of the model records
 # -----------------------------------------------------------------------------
 
+import os
 import math
 
 import numpy as np
@@ -210,3 +211,9 @@ def test_deviation_matches_the_nonlinearity_row():
     deviation = records.deviation_pct(fields, out)
     assert np.abs(deviation).max() == pytest.approx(records.measure.nonlinearity_pct(fields, out))
     assert deviation[-1] > 0 > deviation[0]
+
+
+def test_run_folder_named_from_build():
+    assert records.relative("/elsewhere/clone/build/signoff/riesh/spec") == "build/signoff/riesh/spec"
+    assert records.relative(os.path.join(records.ROOT, "build", "x")) == os.path.join("build", "x")
+    assert records.relative("/no/such/folder") == "/no/such/folder"
