@@ -2,8 +2,8 @@
 # test_records.py : spreads, draws and trim failures of the model records
 # -----------------------------------------------------------------------------
 
-import os
 import math
+import os
 
 import numpy as np
 import pytest
