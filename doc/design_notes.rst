@@ -232,6 +232,18 @@ RIESH design notes
    present array, and the ripple, stack and offset spread rows were not
    rerun on the larger one, so the change was not kept.
 
+
+1.19 Fastest edge at the hot crossing
+   After the driver's attempt 3 (1.17) the corner crossings (make crossings
+   on commit 745184c, schematic, no mismatch) read the fastest chopper edge
+   at 2.98 ns at fast_hot (ff, 3.6 V, 125 C) against the 3 ns of
+   chopper_edge_fast, where the earlier driver gave 4.15 ns. The 0.5 um NMOS
+   on-leg segments make the NMOS turn-on edge the fastest, and the hot
+   crossing speeds it past the fast sign-off corner's 3.19 ns. The crossing
+   p and n rows now meet at every crossing (53 to 84 mV), and the slowest
+   edge misses there (5.11 to 5.72 ns) as at the sign-off corners. The case
+   is listed in the pending list with its figure and is not yet mended.
+
 2. Blocks
 =========
 
