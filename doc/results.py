@@ -364,14 +364,18 @@ def model_table(run):
 
 def open_table(items, results):
     by_key = {f"{result.run.config}:spec:{result.name}": result for result in results}
+    configs = {result.run.config for result in results}
     rows = []
     for key, text in items:
         result = by_key.get(key)
-        if ":spec:" in key and result is None:
+        config = key.split(":")[0]
+        if ":spec:" in key and result is None and config in configs:
             raise ResultError(f"pending item {key} names no row of the runs")
         if result:
             figure = (f"{result.worst} at {result.where}" if result.where else result.worst)
             limit = f"{limit_text(result.row, words=True)} {result.row.get('unit', '')}".strip()
+        elif ":spec:" in key:
+            figure, limit = f"outside CI, signoff/{config}.toml", ""
         else:
             figure, limit = "not built", ""
         rows.append([f"``{key}``", limit, figure, first_clause(text)])

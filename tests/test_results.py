@@ -62,3 +62,20 @@ def test_markers_must_be_present_once():
         results.replace("x <!-- a --> y", marks, "results", "new", "t")
     with pytest.raises(results.ResultError):
         results.replace("<!-- a --><!-- b --><!-- a --><!-- b -->", marks, "results", "new", "t")
+
+
+class FakeRun:
+    config = "riesh"
+
+
+def test_open_items_of_another_configuration():
+    result = results.Result(row={"name": "ripple", "max": 0.5, "unit": "mT"}, run=FakeRun(),
+                            worst="0.9 mT", where="slow", status="missed", view="schematic")
+    table = results.open_table([("riesh:spec:ripple", "worst 0.9 mT; cause"),
+                                ("crossings:spec:edge", "2.98 ns at fast_hot; cause"),
+                                ("model", "not built")], [result])
+    assert "0.9 mT at slow" in table
+    assert "outside CI, signoff/crossings.toml" in table
+    assert "not built" in table
+    with pytest.raises(results.ResultError):
+        results.open_table([("riesh:spec:nosuchrow", "text")], [result])
