@@ -60,8 +60,8 @@ that ``signoff`` prints (bench.figure).
      - Serious
      - Every trim reading is a chopped transient averaged over six whole
        periods after 3.5 us of settling, and the model takes the switching
-       loss as its own parameter from a chopped run at the corner (0.7 to
-       2.4% in the model bench's hand runs at the four corners).
+       loss as its own parameter from a chopped run at the corner (0.84 to
+       2.5% over the four corners in the make test run of commit 01a21e9).
      - ``trim.sens_mv_per_mt``; ``model.sens_error_pct`` (model_agreement)
        with ``model.switch_loss_pct`` printed, every corner.
    * - R5
