@@ -471,6 +471,12 @@ RIESH design notes
    -0.156 to 0.145 mT, offset_duty -0.171 to 0.163 mT and sensitivity
    9.852 to 9.937 mV/mT.
 
+3.14 Vectors lost across operating points
+   The section deck's codes 0 and 63 came out empty at first, because a
+   vector made with let in the DC sweep's plot is gone once op opens a new
+   one, and alter then read no value. The deck keeps the supply level and
+   the code 0 reading as control variables (set) across the analyses.
+
 4. Layout
 =========
 
@@ -541,3 +547,6 @@ RIESH design notes
    the response's own 316 kHz, because the preamplifier's pole adds phase
    that a second-order section cannot hold. The fit now matches 1/|H|^2 up
    to 1.2 times the -3 dB frequency, and reads 305 kHz, Q 0.734 and 316 kHz.
+   Its first form, without a constant term, read Q 0.3605 for a known 0.36
+   in its test, because the response at the first frequency already lies
+   below the DC level, so the fit now takes the level as a third term.

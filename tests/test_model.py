@@ -3,6 +3,7 @@
 # -----------------------------------------------------------------------------
 
 import math
+import os
 import re
 import subprocess
 
@@ -12,21 +13,7 @@ import pytest
 from model import runner
 from trim import procedure
 
-TYPICAL = {
-    "hall_gain_v_per_at": 117.0,
-    "switch_loss":        0.03,
-    "plate_current_a":    1.7e-3,
-    "bias_step":          0.01,
-    "offset_v":           0.0,
-    "preamp_gain":        51.0,
-    "ofs_step_v":         3.1e-3,
-    "cubic_per_v2":       0.0,
-    "f0_hz":              3.0e5,
-    "q":                  0.7,
-    "ripple_v":           2.0e-3,
-    "vref":               1.65,
-    "time_step_s":        2.5e-9,
-}
+TYPICAL = runner.read_parameters(os.path.join(os.path.dirname(__file__), "cases", "model_typical.params"))
 
 # (1 - L) G_H I16 A, in mV/mT
 SENS_MV_PER_MT = 0.97 * 117.0 * 1.7e-3 * 51.0

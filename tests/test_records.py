@@ -8,24 +8,12 @@ import os
 import numpy as np
 import pytest
 
-from model import records
+from model import records, runner
 from trim import procedure
 
-PARAMETERS = {
-    "hall_gain_v_per_at": 117.0,
-    "switch_loss":        0.03,
-    "plate_current_a":    1.7e-3,
-    "bias_step":          0.01,
-    "offset_v":           0.0,
-    "preamp_gain":        50.0,
-    "ofs_step_v":         3.1e-3,
-    "cubic_per_v2":       0.0,
-    "f0_hz":              3.0e5,
-    "q":                  0.7,
-    "ripple_v":           2.0e-3,
-    "vref":               1.65,
-    "time_step_s":        2.5e-9,
-}
+# a round gain for the known answers of the spreads
+TYPICAL_FILE = os.path.join(os.path.dirname(__file__), "cases", "model_typical.params")
+PARAMETERS = dict(runner.read_parameters(TYPICAL_FILE), preamp_gain=50.0)
 
 # bench, log, figure, values of samples 1 to 4
 SAMPLES = [

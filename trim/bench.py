@@ -8,9 +8,9 @@ running, averaged over four whole periods after 6 us of settling. The run
 starts from a held phase, so the filter settles a step as large as the
 chopped array offset times the gain. The readings for the IBIAS drift serve
 only as differences between +20 mT and zero field, in which that common
-step cancels, so they settle for 3.5 us. Every
-run includes the same header and netlist, so it draws the same mismatch
-sample. Readings are kept by their conditions and reused within the run.
+step cancels, so they settle for 3.5 us. Every run includes the same header
+and netlist, so it draws the same mismatch sample. Readings are kept by
+their conditions and reused within the run.
 
 After the trim, two checks move what the trim cannot see: the CLK duty by
 DUTY_SHIFT either way at 27 C, and IBIAS by IBIAS_DRIFT either way at the

@@ -1,6 +1,6 @@
 # RIESH
 
-RIESH is a five-strip horizontal Hall front end for inverter-current sensing, built as a hard macro on SKY130 at 3.3 V. A Hall plate of five strips is biased by distributed current sources, one PMOS source and one NMOS sink per strip, as in Horizontal Hall Effect Sensor with High Maximum Absolute Sensitivity (sections I-C and II). A folded-cascode OTA holds sensing contact S1 at VREF through the NMOS sinks, the outer four stages are chopped in pairs around the unswitched centre stage, and the Hall voltage at S2 passes through a gain-51 preamplifier and a unity-gain Sallen-Key low-pass to OUT. After a production trim at 27 C the output is VREF + 10 mV/mT with at least 200 kHz of bandwidth. Only nfet_g5v0d10v5, pfet_g5v0d10v5, res_high_po and cap_mim_m3_1 are used, and the plate current is 1.7 mA at the default bias code, set by headroom at 3.0 V, 125 C and the slow corner.
+RIESH is a five-strip horizontal Hall front end for inverter-current sensing, built as a hard macro on SKY130 at 3.3 V. A Hall plate of five strips is biased by distributed current sources, one PMOS source and one NMOS sink per strip, as in Horizontal Hall Effect Sensor with High Maximum Absolute Sensitivity (sections I-C and II). A folded-cascode OTA holds sensing contact S1 at VREF through the NMOS sinks, the outer four stages are chopped in pairs around the unswitched centre stage, and the Hall voltage at S2 passes through a gain-51 preamplifier and a unity-gain Sallen-Key low-pass to OUT. After a production trim at 27 C the output is VREF + 10 mV/mT with at least 200 kHz of bandwidth. Only nfet_g5v0d10v5, pfet_g5v0d10v5, res_high_po and cap_mim_m3_1 are used, and the plate current at the default bias code is set by headroom at 3.0 V, 125 C and the slow corner. The model bench of the `make test` run of commit 01a21e9 (array extracted, other blocks schematic) reads a preamplifier gain of 50.9 to 51.0 and a plate current of 1.715 to 1.741 mA over the four corners.
 
 ## 1. Block diagram
 
