@@ -19,11 +19,9 @@ $(PYTHON): requirements.txt
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
 	touch $(PYTHON)
 
-# channel at typical, schematic
+# channel at typical, schematic; misses on signoff/pending pass
 typical: venv extracted
-	@for bench in $(TYPICAL); do \
-	  PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; \
-	done
+	@PATH="$(CURDIR)/$(VENV)/bin:$$PATH" $(PYTHON) benches/typical.py $(CONFIG) $(TYPICAL)
 
 unit: venv model
 	$(PYTHON) -m pytest -q tests

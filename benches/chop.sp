@@ -15,11 +15,13 @@ Vclk    clkin  0 pulse(0 {vdd} 0 5n 5n 120n 250n)
 Vfield  bfield 0 dc 0
 
 .options method=gear
-* The run starts from a held phase, and with mismatch the filter then
-* settles a step of the chopped array offset times the gain, 0.4 mV from its
-* end after 6 us; measure.py reads the last eight periods
+* The run starts from a held phase. The array and the preamplifier settle
+* within 2 us; the filter then still settles a step of the chopped array
+* offset times the gain for 4 us more, a slow tail that measure.py takes out
+* of the ripple with a running one-period mean. It reads the last eight
+* periods.
 .save v(out) v(s1) v(vref) i(vt1) i(vt2) i(vt3) i(vt4) i(vt5)
-.tran 0.5n 8u
+.tran 0.5n 4u
 
 .control
 run

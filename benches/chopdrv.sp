@@ -50,14 +50,14 @@ Rb4      bias4in      bias4    1k
 * Bias chain and driver
 * -----------------------------------------------------------------------------
 * the meters read each level's current out of biasgen
-Xbias    ibias ib_ota ib_pre ib_flt ib_dac ib_ofs vpcas_bg vpoff_bg vncas_bg vnoff_bg
-+        vdd 0 biasgen
-Vmpcas   vpcas_bg     vpcas    0
+Xbias    ibias ib_ota ib_pre ib_flt ib_dac ib_ofs ib_drv vpcas vpoff_bg vncas vnoff_bg
++        vfp_bg vcn_bg vdd 0 biasgen
+Vmfp     vfp_bg       vfp      0
 Vmpoff   vpoff_bg     vpoff    0
-Vmncas   vncas_bg     vncas    0
+Vmcn     vcn_bg       vcn      0
 Vmnoff   vnoff_bg     vnoff    0
 Xdac     ib_dac bias0 bias1 bias2 bias3 bias4 vpsrc vpcas vdd 0 biasdac
-Xdut     clk pa pb na nb vpcas vpoff vncas vnoff vdd_drv 0 chopdrv
+Xdut     clk pa pb na nb vfp vpoff vcn vnoff ib_drv vdd_drv 0 chopdrv
 
 * -----------------------------------------------------------------------------
 * Array, plate and bias loop
@@ -82,7 +82,7 @@ Cwvref   vref         0        100f
 .options method=gear
 
 .control
-save v(pa) v(pb) v(na) v(nb) i(vdrv) i(vmpcas) i(vmpoff) i(vmncas) i(vmnoff)
+save v(pa) v(pb) v(na) v(nb) i(vdrv) i(vmfp) i(vmpoff) i(vmcn) i(vmnoff)
 
 let edge_min = 1
 let edge_max = 0
@@ -169,7 +169,7 @@ foreach clock_edge 1n 5n
   end
 
 * level currents out of biasgen, negative where biasgen sinks
-  foreach port pcas poff ncas noff
+  foreach port fp poff cn noff
     meas tran level avg i(vm$port) from=$&start to=$&stop > /dev/null
     let level_ua = level*1e6
     echo "v$port at $clock_edge edges: $&level_ua uA"

@@ -43,31 +43,47 @@ Rb4      bias4in      bias4    1k
 * -----------------------------------------------------------------------------
 * Bias chain
 * -----------------------------------------------------------------------------
-* Biasgen's own buffers set the reference levels and drive only their
-* decoupling. The buffers under test copy them onto the array, biased from
-* the preamplifier and filter copies, which this bench does not load.
-Xbias    ibias ib_ota ib_pre ib_flt ib_dac ib_ofs vpref vpoff vnref vnoff vddb 0
-+        biasgen
+* Biasgen's own buffers set the reference levels and drive only their own
+* replica followers. The buffers under test copy them onto the array through
+* copies of those followers, biased from the preamplifier and filter copies
+* and from the offset DAC's copy, which this bench does not load.
+Xbias    ibias ib_ota ib_pre ib_flt ib_dac ib_ofs ib_drv vpref vpoff vnref vnoff
++        vfp_bg vcn_bg vddb 0 biasgen
 * 20 kohm stands in for the replica diode that feeds each buffer
 Rsp      vpref        inp      20k
 Rsn      vnref        inn      20k
 
+* replica follower currents, 40 uA each as in biasgen
+XMbd     nbd  nbd  0    0    sky130_fd_pr__nfet_g5v0d10v5 W=20 L=4 nf=1 as=5.8  ad=5.8  ps=40.58  pd=40.58
+Vbd      ib_ofs       nbd      0
+XMsp     outp nbd  0    0    sky130_fd_pr__nfet_g5v0d10v5 W=80 L=4 nf=4 as=23.2 ad=23.2 ps=162.32 pd=162.32
+XMpd     pdd  nbd  0    0    sky130_fd_pr__nfet_g5v0d10v5 W=20 L=4 nf=1 as=5.8  ad=5.8  ps=40.58  pd=40.58
+XMpp     pdd  pdd  vdd  vdd  sky130_fd_pr__pfet_g5v0d10v5 W=20 L=4 nf=1 as=5.8  ad=5.8  ps=40.58  pd=40.58
+XMsn     outn pdd  vdd  vdd  sky130_fd_pr__pfet_g5v0d10v5 W=80 L=4 nf=4 as=23.2 ad=23.2 ps=162.32 pd=162.32
+
 * -----------------------------------------------------------------------------
-* Buffers and loop breaks
+* Buffers, replica followers and loop breaks
 * -----------------------------------------------------------------------------
-Xbp      inp fbp outp ib_pre vdd 0 levelbuf
+Xbp      inp fbp gp ib_pre vdd vdd 0 levelbuf
+XMfr     vdd  gp   outp 0    sky130_fd_pr__nfet_g5v0d10v5 W=10 L=1 nf=1 as=2.9   ad=2.9   ps=20.58 pd=20.58
 Vinjp    outp         fbp      0        ac 0
 Iinjp    0            fbp      0        ac 0
-Xbn      inn fbn outn ib_flt vdd 0 levelbuf
+Xbn      inn fbn gn ib_flt 0 vdd 0 levelbuf
+XMcr     0    gn   outn outn sky130_fd_pr__pfet_g5v0d10v5 W=36 L=1 nf=2 as=10.44 ad=10.44 ps=73.16 pd=73.16
+XCqp     outp vdd  sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XCqn     outn 0    sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 Vinjn    outn         fbn      0        ac 0
 Iinjn    0            fbn      0        ac 0
+* 1 pC in 3 ns, the charge of a gate line edge, into vpcas and out of vncas
+Istepp   0            outp     pulse(0 333u 200n 0.1n 0.1n 2.9n 1)
+Istepn   outn         0        pulse(0 333u 200n 0.1n 0.1n 2.9n 1)
 
 * -----------------------------------------------------------------------------
 * Loads: driver held in phase A, bias DAC cascode, array, plate, bias loop
 * -----------------------------------------------------------------------------
 Vclk     clkin        0        {vdd}
 Rclk     clkin        clk      50
-Xdrv     clk pa pb na nb outp vpoff outn vnoff vdd 0 chopdrv
+Xdrv     clk pa pb na nb gp vpoff gn vnoff ib_drv vdd 0 chopdrv
 Xdac     ib_dac bias0 bias1 bias2 bias3 bias4 vpsrc outp vdd 0 biasdac
 Xstages  t1 t2 t3 t4 t5 b1 b2 b3 b4 b5 vpsrc ng pa pb na nb outp outn vdd 0 stages
 Xota     s1 vref ng ib_ota vdd 0 ota
@@ -79,6 +95,8 @@ Xplate   t1 t2 t3 t4 t5 b1 b2 b3 b4 b5 s1 s2 bfield 0 hall_plate
 * -----------------------------------------------------------------------------
 Cwoutp   outp         0        100f
 Cwoutn   outn         0        100f
+Cwgp     gp           0        100f
+Cwgn     gn           0        100f
 Cwpa     pa           0        50f
 Cwpb     pb           0        50f
 Cwna     na           0        50f
@@ -142,6 +160,7 @@ let tin = -i(vinjn)/(1+i(vinjn))
 let zout_p = mag(v(outp))
 let zout_n = mag(v(outn))
 let zout_ohm = max(zout_p[0], zout_n[0])
+set zout_ohm = $&zout_ohm
 
 * ratio tables
 let tvp = {$voltage_plot}.tvp
@@ -157,8 +176,19 @@ let tin_im = imag(tin)
 wrdata levelbuf_p.txt tvp_re tvp_im tip_re tip_im
 wrdata levelbuf_n.txt tvn_re tvn_im tin_re tin_im
 
+* load step, peak deviation within a half period
+tran 0.1n 330n
+meas tran held_p find v(outp) at=195n
+meas tran held_n find v(outn) at=195n
+meas tran peak_p max v(outp) from=200n to=325n
+meas tran peak_n min v(outn) from=200n to=325n
+let step_p = 1e3*(peak_p - held_p)
+let step_n = 1e3*(held_n - peak_n)
+
 * figures
-echo "zout_ohm = $&zout_ohm"
+echo "zout_ohm = $zout_ohm"
+echo "step_mv = $&step_p"
+echo "step_mv = $&step_n"
 .endc
 
 .end

@@ -157,6 +157,27 @@ def peak_to_peak(t, v, start, stop):
     return float(v[inside].max() - v[inside].min())
 
 
+def running_mean(t, v, times, period=CHOP_PERIOD):
+    """Average over the period centred on each of the given times."""
+    times = np.asarray(times, dtype=float)
+    if len(times) == 0 or times[0] - period / 2 < t[0] or times[-1] + period / 2 > t[-1]:
+        raise MeasureError("running mean reaches outside the record")
+    integral = np.concatenate(([0.0], np.cumsum(np.diff(t) * (v[1:] + v[:-1]) / 2)))
+    upper = np.interp(times + period / 2, t, integral)
+    lower = np.interp(times - period / 2, t, integral)
+    return (upper - lower) / period
+
+
+def ripple_pp(t, v, start, stop, period=CHOP_PERIOD):
+    """Peak-to-peak of v less its running one-period mean, over the samples
+    in [start, stop]: the periodic part, with a settling tail taken out."""
+    inside = (t >= start) & (t <= stop)
+    if inside.sum() < 2:
+        raise MeasureError("no samples in the window")
+    ripple = v[inside] - running_mean(t, v, t[inside], period)
+    return float(ripple.max() - ripple.min())
+
+
 def worst_dip_pct(t, current, start, stop):
     """Largest fall of a current below its window average, in percent."""
     inside = (t >= start) & (t <= stop)
@@ -308,17 +329,22 @@ def figures_step(directory):
     return {"settle_us": settle * 1e6}
 
 
+def _from_first_sample(t, start):
+    """start, or t[0] where start lies at most one step before it."""
+    return t[0] if t[0] - (t[1] - t[0]) <= start < t[0] else start
+
+
 def startup_time(t, v, band, drift_limit, period=CHOP_PERIOD):
     """Time until the one-period average stays within band of its final
     value. A record whose average still moves more than drift_limit over
     its last 2 us counts as never settled and returns the record length."""
-    final = window_average(t, v, t[-1] - period, t[-1])
-    earlier = window_average(t, v, t[-1] - 2e-6 - period, t[-1] - 2e-6)
+    final = window_average(t, v, _from_first_sample(t, t[-1] - period), t[-1])
+    earlier = window_average(t, v, _from_first_sample(t, t[-1] - 2e-6 - period), t[-1] - 2e-6)
     if abs(final - earlier) > drift_limit:
         return float(t[-1])
     times = np.arange(t[0] + period, t[-1], period / 20)
     times = times[times <= t[-1]]
-    averages = period_average(t, v, times, period)
+    averages = np.array([window_average(t, v, _from_first_sample(t, time - period), time) for time in times])
     outside = np.nonzero(np.abs(averages - final) > band)[0]
     if len(outside) == 0:
         return float(times[0])
@@ -380,7 +406,10 @@ def figures_chop(directory):
     table = read_table(os.path.join(directory, "chop.txt"), ["out", "s1", "vref", "iplate"])
     t = table["x"]
     start, stop = t[-1] - 8 * CHOP_PERIOD, t[-1]
-    ripple = peak_to_peak(t, table["out"], start, stop) * 1e3 / SENSITIVITY_MV_PER_MT
+    # the ripple over the last eight periods but half a period at each end,
+    # where its running mean still lies inside the record
+    ripple = ripple_pp(t, table["out"], start + CHOP_PERIOD / 2, stop - CHOP_PERIOD / 2)
+    ripple *= 1e3 / SENSITIVITY_MV_PER_MT
     inside = (t >= start) & (t <= stop)
     excursion = float(np.abs(table["s1"][inside] - table["vref"][inside]).max() * 1e3)
     return {

@@ -2,8 +2,8 @@
 * biasgen.spice : bias currents and chopper gate levels
 * -----------------------------------------------------------------------------
 
-.subckt biasgen ibias ib_ota ib_pre ib_flt ib_dac ib_ofs vpcas vpoff
-+ vncas vnoff vdd vss
+.subckt biasgen ibias ib_ota ib_pre ib_flt ib_dac ib_ofs ib_drv vpcas vpoff
++ vncas vnoff vfp vcn vdd vss
 
 * -----------------------------------------------------------------------------
 * Input mirror
@@ -38,6 +38,8 @@ XMo7  po7    pg     vdd    vdd  sky130_fd_pr__pfet_g5v0d10v5 W=20  L=4   nf=1 as
 XMo7c ib_bp  pc     po7    vdd  sky130_fd_pr__pfet_g5v0d10v5 W=20  L=1   nf=1 as=5.8   ad=5.8   ps=40.58 pd=40.58
 XMo8  po8    pg     vdd    vdd  sky130_fd_pr__pfet_g5v0d10v5 W=20  L=4   nf=1 as=5.8   ad=5.8   ps=40.58 pd=40.58
 XMo8c ib_bn  pc     po8    vdd  sky130_fd_pr__pfet_g5v0d10v5 W=20  L=1   nf=1 as=5.8   ad=5.8   ps=40.58 pd=40.58
+XMo9  po9    pg     vdd    vdd  sky130_fd_pr__pfet_g5v0d10v5 W=20  L=4   nf=1 as=5.8   ad=5.8   ps=40.58 pd=40.58
+XMo9c ib_drv pc     po9    vdd  sky130_fd_pr__pfet_g5v0d10v5 W=20  L=1   nf=1 as=5.8   ad=5.8   ps=40.58 pd=40.58
 
 * -----------------------------------------------------------------------------
 * PMOS on level
@@ -66,8 +68,24 @@ XRn   rn     vss    vss    sky130_fd_pr__res_high_po w=1 l=29.6
 * -----------------------------------------------------------------------------
 * Buffers
 * -----------------------------------------------------------------------------
-Xbp   pref   vpcas  vpcas  ib_bp  vdd    vss    levelbuf
-Xbn   nref   vncas  vncas  ib_bn  vdd    vss    levelbuf
+* Each buffer drives the gate line of the driver's followers (vfp, vcn), and
+* a replica follower at their current density closes its loop on the quiet
+* level, so the lines settle where vpcas and vncas are and never touch them.
+* replicas  40 uA at their followers' current density. The NMOS one is at
+*           L 1 for 2 to 3 mV of threshold sigma against the lines; the
+*           PMOS one and its followers are at L 0.5, a quarter of the gate
+*           area on vcn, which kicked 10 mV at L 1; it sits in a well on its
+*           source, as its followers do
+Xbp   pref   vpcas  vfp    ib_bp  vdd    vdd    vss    levelbuf
+XMfr  vdd    vfp    vpcas  vss  sky130_fd_pr__nfet_g5v0d10v5 W=10  L=1   nf=1 as=2.9   ad=2.9   ps=20.58 pd=20.58
+XMfrs vpcas  nin    vss    vss  sky130_fd_pr__nfet_g5v0d10v5 W=80  L=4   nf=4 as=23.2  ad=23.2  ps=162.32 pd=162.32
+Xbn   nref   vncas  vcn    ib_bn  vss    vdd    vss    levelbuf
+XMcr  vss    vcn    vncas  vncas sky130_fd_pr__pfet_g5v0d10v5 W=18  L=0.5 nf=1 as=5.22  ad=5.22  ps=36.58 pd=36.58
+XMcrs vncas  pg     vdd    vdd  sky130_fd_pr__pfet_g5v0d10v5 W=80  L=4   nf=4 as=23.2  ad=23.2  ps=162.32 pd=162.32
+* quiet levels  5 pF each, their follower's pole stays at about four times
+*               the buffer's unity gain
+XCqp  vpcas  vdd    sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XCqn  vncas  vss    sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 
 * -----------------------------------------------------------------------------
 * Off levels
@@ -98,6 +116,7 @@ Cwpo5  po5   vss 2f
 Cwpo6  po6   vss 2f
 Cwpo7  po7   vss 2f
 Cwpo8  po8   vss 2f
+Cwpo9  po9   vss 2f
 Cwpref pref  vss 5f
 Cwnref nref  vss 5f
 Cwrp   rp    vss 2f
@@ -108,6 +127,8 @@ Cwrpo  rpo   vss 2f
 Cwrno  rno   vss 2f
 Cwvpc  vpcas vss 100f
 Cwvnc  vncas vss 100f
+Cwvfp  vfp   vss 100f
+Cwvcn  vcn   vss 100f
 Cwvpo  vpoff vss 100f
 Cwvno  vnoff vss 100f
 

@@ -2,7 +2,7 @@
 * levelbuf.spice : two-stage follower for the cascode levels
 * -----------------------------------------------------------------------------
 
-.subckt levelbuf inp inn out ibn vdd vss
+.subckt levelbuf inp inn out ibn ref vdd vss
 
 * -----------------------------------------------------------------------------
 * Bias
@@ -36,10 +36,11 @@ XMo   out   x     vdd   vdd   sky130_fd_pr__pfet_g5v0d10v5 W=32  L=2 nf=2 as=9.2
 * -----------------------------------------------------------------------------
 * Cc      4 pF, 3 MHz unity gain
 * Rz      15 kohm, Miller zero near the output pole that Cd sets
-* Cd      10 pF, a 0.8 pC edge moves the level about 50 mV
+* Cd      10 pF to ref, the rail that the level follows, so that a supply
+*         step moves the level with it
 XCc   x     cz    sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 XRz   cz    out   vss   sky130_fd_pr__res_high_po w=1 l=44
-XCd   out   vss   sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+XCd   out   ref   sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 
 * -----------------------------------------------------------------------------
 * Wire estimates

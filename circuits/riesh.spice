@@ -8,10 +8,10 @@
 * -----------------------------------------------------------------------------
 * Bias and chopper drive
 * -----------------------------------------------------------------------------
-Xbias ibias ib_ota ib_pre ib_flt ib_dac ib_ofs vpcas vpoff vncas vnoff
-+ vdd vss biasgen
+Xbias ibias ib_ota ib_pre ib_flt ib_dac ib_ofs ib_drv vpcas vpoff vncas
++ vnoff vfp vcn vdd vss biasgen
 Xdac ib_dac bias0 bias1 bias2 bias3 bias4 vpsrc vpcas vdd vss biasdac
-Xdrive clk pa pb na nb vpcas vpoff vncas vnoff vdd vss chopdrv
+Xdrive clk pa pb na nb vfp vpoff vcn vnoff ib_drv vdd vss chopdrv
 
 * -----------------------------------------------------------------------------
 * Plate bias loop

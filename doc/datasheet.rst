@@ -34,6 +34,19 @@ signed off on its extraction, and the other blocks are signed off as
 schematics with junction areas and estimated wire loads. The plate is a bench
 model, so its contacts are pins of the macro.
 
+Each chopper gate line ramps from a switched current source and is caught
+by a source follower at its on or off level, which then holds it there for
+the rest of the phase. The followers' gates come from the level buffers and
+from diode replicas, whose loops close on the quiet levels, so a follower's
+level tracks vpcas, vncas, vpoff or vnoff without carrying the line's charge.
+The line turning on ramps at the CLK edge and its partner ramps off one delay
+later, so the current is steered make-before-break. The ramp draws the pair
+devices' channel charge at a steady rate, which keeps the plate current's
+fall through an edge below 5%, and the line charge goes to the supply rails,
+so no gate line moves the quiet levels vpcas and vncas that bias the centre
+cascodes and the bias DAC's replica. The followers hold their lines with the
+ramp current flowing, about 0.6 mA of the supply current.
+
 2. Block diagram
 ================
 
@@ -41,11 +54,17 @@ The signal and bias paths are drawn below.
 
 ::
 
-    IBIAS --> biasgen --+--> ib_* (10 uA to each block)
-                        +--> levelbuf x2 --> vpcas vncas      (chopper on levels)
-                        +--> diodes ------> vpoff vnoff       (chopper off levels)
+    IBIAS --> biasgen --+--> ib_* (10 uA to each block, the driver's ramps included)
+                        +--> levelbuf x2 --> vpcas vncas      (quiet on levels: centre cascodes and
+                        |         |                            the bias DAC's replica; no gate line)
+                        |         +--------> vfp vcn          (gates of the driver's on followers,
+                        |                                      loops closed by replicas on vpcas vncas)
+                        +--> diodes ------> vpoff vnoff       (off levels: gates of the off followers
+                                                               through diode replicas, no line charge)
     BIAS[4:0] --> biasdac --> vpsrc (PMOS source gates)
     CLK --> chopdrv --> pa pb (PMOS pairs)  na nb (NMOS pairs)
+               each line ramps from a switched current source and is caught by a source
+               follower at its on or off level, so the line charge goes to the rails
 
                +------ stages (drawn): 5 PMOS sources, 4 chopped pairs, centre cascode ---+
     VREF --> ota(-)          T1..T5                                                       |
@@ -111,8 +130,12 @@ The IBIAS pin sits at 1.950 to 2.321 V over 30 mismatch samples of the offset be
 4. Operating conditions
 =======================
 
-The macro is specified over the conditions in the following table. Every row
-of section 5 holds at each of them unless the row names a single corner.
+The macro is specified over the conditions in the following table. The rows
+of section 5 are judged at the four sign-off corners listed after it, which
+lie at the ends of these ranges, and the shortest bench of each block was
+also run at the crossings of the ranges that the corners do not hold
+(section 10 and the crossings table). A stretch row (the noise estimate) is
+printed and is not met.
 
 .. list-table::
    :header-rows: 1
@@ -157,9 +180,9 @@ of section 5 holds at each of them unless the row names a single corner.
    * - CLK edges (10 to 90%)
      -
      -
-     - 5
+     - 4
      - ns
-     -
+     - every bench ramps 5 ns from rail to rail; the driver bench also 1 ns
    * - Field
      - -20
      -
@@ -225,8 +248,10 @@ In the channel's configuration the array is simulated on its own extraction
 (Magic's netlist with each device's fingers merged and every capacitor kept)
 and every other block on its schematic. ``signoff`` labels such rows
 "schematic" because most of the netlist is, so the View column names the
-extracted array beside the schematic blocks. No figure comes from a model
-yet. Min and max are taken over the corners and the mismatch samples that the
+extracted array beside the schematic blocks. The rows model_agreement,
+model_bandwidth, model_settling, model_ripple and model_nonlinearity come
+from the real-number model (section 9), whose parameters the model bench
+takes from transistor block runs at the same corner. Min and max are taken over the corners and the mismatch samples that the
 run lists for each row, and typical is the value at tt, or the mean over the
 tt samples where the row has them. Rows judged at 3 sigma list the mean less
 and plus three sigma at each corner, so their min and max are those bounds.

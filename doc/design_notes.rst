@@ -244,6 +244,147 @@ RIESH design notes
    edge misses there (5.11 to 5.72 ns) as at the sign-off corners. The case
    is listed in the pending list with its figure and is not yet mended.
 
+1.20 Charge budget of a chopper edge
+   The figures below come from copies of the driver bench at tt on the
+   extracted array, with the bias chain, the bias DAC, the OTA and the plate
+   but no preamplifier, each line driven through 100 ohm by an ideal ramp
+   and its charge integrated. A PMOS line carries 0.64 pF of the array and
+   swings 0.69 V (0.44 pC an edge); an NMOS line carries 0.36 pF and swings
+   0.74 V (0.27 pC), both within 3% at every corner. The RC driver put the
+   charge of each line turning on into the shared on level and took that of
+   each line turning off from the off level. With 10 pF on vpcas that
+   predicts 44 mV a kick, and the chop bench saw 58 mV on vpcas and vpoff
+   and 32 mV on vncas. Of a PMOS line's charge, about 0.1 pF a pair device
+   reaches the stage side as displacement current: an ideal 0.137 V/ns ramp
+   lowered the plate current by 55 uA, 0.4 pF for the four devices of a
+   line. The fall through a turn-on is therefore about 4 x 0.1 pF x slope
+   over 1.73 mA. The RC lines passed their conducting region at about
+   0.3 V/ns, which predicts 7%, and copies with every level ideal read 7.5%
+   at tt. While both pair devices of a stage conduct, its source node sits
+   50 to 70 mV lower and comes back at the turn-off, about 3 ns after the
+   turn-on in the RC driver. A linear turn-on of 5 ns (4 ns from 10 to 90%)
+   predicts 3.2%. Copies with ideal ramps of 5 ns and ideal levels read
+   3.25% at tt and 2.8 to 3.7% over tt, slow, slow_cold, fast and fast_hot,
+   whatever the turn-off's slope, as long as the turn-off starts after the
+   turn-on has ended; starting 1 ns earlier read 10%. Ramps of 4 and 6 ns
+   read 3.4 to 4.6% and 2.3 to 3.2%.
+
+1.21 Three attempts on the plate current dip
+   Each attempt was first run on copies with every level ideal, at tt.
+   Attempt 1, charge compensation on the source nodes, missed there and was
+   not kept. Capacitors from the complementary NMOS line to each chopped
+   PMOS source node (50 to 200 fF) cancelled most of the turn-on fall, but
+   the turn-off then fell on its own, because the source node's return from
+   the overlap was no longer masked; the best read 5.0% at tt with a longer
+   overlap, against 7.5%. The same capacitors on the NMOS source nodes too
+   read 7.7 to 9.2%. Dummy devices on the source nodes, driven by four more
+   lines in antiphase, read 9.5 to 12.9%, and a damped source node (3, 10
+   and 30 pF on each chopped source node) read 17.6, 12.6 and 7.3%.
+   Attempt 2, the chopped pairs 1 and 5 and 2 and 4 on separate lines one
+   or two delays apart, read 6.4 to 6.5% at tt and was not kept, because
+   stages 1 and 5 alone fall 5.3%. Attempt 3 is kept: every line ramps from
+   a switched current source and is caught by a source follower at its
+   level, so the charge goes to the rails, and a turn-off ramp starts only
+   once the turn-on has ended. Its first form clamped each line only within
+   a window and then tied it to a filtered level with a hold switch; it read
+   dips of 3.7 to 4.4% and edges of 3.15 to 4.95 ns, but a trim reading cost
+   2.2 times as much to simulate, and a whole CI run timed out in the trim.
+   The form kept holds each line with its follower for the whole phase,
+   with the ramp current flowing through it (about 0.6 mA in all): 210 and
+   212 uA on a PMOS line, 93 and 100 uA on an NMOS line. Its followers' gates
+   sit on their own nodes: vfp and vcn from the level buffers, whose loops
+   close through replicas on vpcas and vncas, and the off followers' gates
+   from diode replicas decoupled to vpoff and vnoff. The make test run's dip,
+   edge, crossing and skew rows are in the README; the driver bench at the
+   four corner crossings (crossings configuration, schematic) read edges of
+   3.67 to 4.27 ns at fast_hot, where the earlier driver gave 2.98 ns.
+
+1.22 Followers and replicas
+   A follower's level is its replica's, so each follower runs at its
+   replica's current density: the PMOS lines' floor followers at five times
+   the replica's 40 uA in five times its width, the NMOS lines' ceilings at
+   the ratio of the ramp current to the replica's. With replicas at another
+   current density the first clamps left the on levels 6 to 74 mV off at
+   fast, which moves the stack margins. In the driver bench the PMOS lines
+   now stop within 2 mV of vpcas and the NMOS lines within 10 mV of vncas,
+   at slow and at fast (schematic). The current sources switch on fast and off over about 2 ns, so a
+   follower that carried the current hands the line over gradually and the
+   line neither jumps at the start of a ramp nor leaves its pair device's
+   source node fast. The turn-off delay was 2.5 ns longer after the CLK rise
+   than after its fall until the sense inverter's PMOS went from 2 to 4 um.
+
+1.23 Level kicks
+   With the RC driver a level moved by the whole line charge (58 mV on
+   vpcas). With the followers a level moves only by what a follower's gate
+   couples from its line. At L 1 the NMOS lines' ceiling followers (96 um)
+   kicked vcn by 10.19 mV at slow, over the level_kick row's 10 mV; at
+   L 0.5 and half the width, with the replica scaled the same way, vcn moves
+   2.9 mV, and at slow the levels bench reads 1.8 (vpcas), 3.2 (vncas),
+   4.4 (vfp) and 2.9 mV (vcn), and 3.3 and 3.1 mV on vpoff and vnoff (single
+   run, code 31, array extracted). The off levels only set how far the off
+   pair devices sit below threshold, so their row (off_level_kick) allows
+   20 mV where the on levels' row (level_kick) allows 10 mV. As no line
+   charge reaches them, vpoff and vnoff keep their diodes and 10 pF, and the
+   buffers of about 300 ohm that the plan named for levels carrying that
+   charge were not built. The hold-switch
+   form had kicked vpoff by 13.3 mV at fast, as the disabled ceiling
+   follower's drain recharged from the line.
+
+1.24 Supply steps and the headroom bench
+   The headroom bench reads the Hall gain 0.5 us after each 50 mV supply
+   step, and the level before the first step serves as the reference. With
+   the first ramp driver the first steps read 0.72% of gain lost at slow,
+   against 0.01% with the RC driver, and the headroom row read -107.6 mV at
+   slow. The gain from 3.25 V down fell no faster than before (0.58%
+   against 0.71% to 3.0 V), so the loss was the transient of the chopped
+   offset after a step. Its causes were spread: the driver's references were
+   decoupled to VSS while vpcas and vpoff follow VDD, and vpcas rang after
+   each step. Every replica gate is now decoupled to its own level, and the
+   level buffer's capacitor to the rail that its level follows (a port of
+   its own), which left 0.23% and a headroom row of 58.3 mV at slow in
+   single runs with the array extracted.
+
+1.25 Edge spread set by the NMOS swing
+   A ramp's 10 to 90% time is 0.8 of the swing over the slope. The slope
+   follows IBIAS and the line capacitance, but the NMOS swing grows with
+   temperature from 0.63 V (slow_cold) to 0.9 V (slow), and the follower's
+   knee adds to it at 125 C. The chopper edge rows allow 3 to 5 ns, a ratio
+   of 1.67. Cutting an NMOS line's ramp currents by 8% lengthened its edges
+   by only 3% at fast and at slow, as the follower's catch sets the edge's
+   end, so the NMOS ramps went from 117 and 125 uA to 93 and 100 uA and the
+   PMOS source from 221 to 212 uA, which left the driver bench's edges at
+   3.08 to 3.28 ns at fast and 4.19 to 4.75 ns at slow (single runs,
+   schematic). At the crossing fast_high_rc (ff, 3.6 V, -40 C, high R and
+   C) the fastest edge reads 2.86 ns, below the row's 3 ns, which the
+   crossings table lists. Deriving the ramp current from the swing over a
+   poly resistor does not help, because the slow corner pairs the largest
+   swing with the highest resistance.
+1.26 Chopped offset beyond the trim's reach in one draw
+   The make test run with the ramp driver missed offset_27c (0.463 mT),
+   offset_temperature (2.55 mT at fast, -1.99 mT at slow) and offset_duty
+   (0.526 mT), all in sample 4. The ramp driver's devices come before the
+   array, the amplifiers and the DACs in the netlist, so every sample drew
+   new mismatch for them. Sample 4's chopped offset at default codes reads
+   9.2 to 10.9 mT over the corners, where the offset bench, which averages
+   the two held phases, reads 2.2 mT for the same draw; at fast the trim
+   clamps at code 0 about 5 mV short. At tt the held phases put the
+   preamplifier output 106 mV above and 71 mV below VREF, but chopped it
+   sits 94 mV above in both phases: S2 stays 1.9 mV above VREF while S1,
+   which the OTA holds only on average, moves 2.3 mV between the phases.
+   Widening one line's follower, source or sink by 20% at tt without
+   mismatch moved the chopped offset by less than 0.03 mT, so the lines'
+   own levels and ramps are not its cause. Copies that put the channel's
+   blocks ahead of the bias chain and the driver, so that both drivers see
+   the same draw of the channel, read the ramp driver's chopped offset
+   against the landed RC driver's at +1.41, +0.15, -0.12 and +1.45 mT at tt
+   (seeds 2, 3, 4 and 6; the landed driver read 2.1, -0.6, 0.3 and 3.6 mT)
+   and +0.13 and +0.38 mT at slow (seeds 2 and 6). So the chopped offset's
+   spread is mostly the channel's own, which the offset_spread row (held
+   phases) does not see, and the driver adds up to about 1.5 mT. The three
+   rows are pending for sample 4 and not yet mended; the trim range against
+   the chopped offset's spread is a finding of its own (design review R25).
+
+
 2. Blocks
 =========
 
@@ -476,6 +617,63 @@ RIESH design notes
    vector made with let in the DC sweep's plot is gone once op opens a new
    one, and alter then read no value. The deck keeps the supply level and
    the code 0 reading as control variables (set) across the analyses.
+
+3.15 Trim readings from the filter's input
+   With the ramp driver a whole CI run took 238 core-minutes for the
+   channel alone, 150 of them in the trim, whose readings each ran 7 us
+   from a held phase (3.13). A 10 us run of one reading, on a mismatch
+   sample drawn with seed 3 at ss, 27 C and zero field (schematic but the
+   array), showed where the time goes: the preamplifier output, the bias
+   levels and the array settle within 1.5 us, and only the Sallen-Key
+   filter (pos, mid and out) rings on for 6 us with its own overshoot.
+   The filter passes its input's average unchanged once settled, as no DC
+   flows in its capacitors, and its buffer adds its offset. A reading is
+   now the preamplifier output's average over four whole periods after
+   1.5 us, plus the buffer's offset (out less pos) at the operating point.
+   Against the average of OUT over 9 to 10 us of the same runs, the new
+   reading was -0.050 mV off where the 7 us reading was -0.122 mV, and on
+   four more runs (ss seed 3 at 125 C and +20 mT, ff seed 5 at -40 C and
+   zero field and at 27 C and +20 mT, tt seed 7 at +20 mT with IBIAS 0.5%
+   low) -0.177, +0.010, -0.073 and -0.089 mV against -0.236, -0.009,
+   -0.001 and -0.106 mV. The buffer's offset at the operating point and its
+   average at the end differed by 6 to 13 uV. The preamplifier output's
+   one-microsecond average wanders by up to 0.2 mV on the last of these, so
+   a reading is good to about 0.02 mT, as before. At tt without mismatch a
+   trim run with 2 us of settling went from 299 s to 184 s of CPU time. At
+   the slow corner, where the filter settles slowest, each run also reads
+   its trimmed zero-field point from a 7 us run both ways, and the
+   trim_reading row holds the difference within 0.1 mT.
+
+3.16 Ripple with the settling tail taken out
+   The chop bench ran 8 us so that its last eight periods of OUT saw the
+   filter settled (3.13). The ripple is now the peak-to-peak of OUT less
+   its running one-period mean, which removes the filter's slow tail and
+   leaves the periodic part, and the run stops at 4 us. On an 8 us run of
+   the bench at slow with the ss seed 3 sample, the plain peak-to-peak of
+   the last eight periods read 1.005 mV, the new figure 0.785 mV there and
+   0.858 mV over the periods ending at 4 us; at fast with the ff seed 5
+   sample 1.413, 1.412 and 1.439 mV. So the old figure held up to 0.2 mV of
+   tail, and the new one at 4 us reads up to 0.07 mV above the settled
+   ripple. The dip read 4.198 and 4.608% either way.
+
+3.17 Start-up windows from the record's first sample
+   At a corner outside the lock the start-up figure stopped with "window
+   outside the record", because ngspice's record started at 1.25 ps and the
+   first window was placed from zero. The windows are now placed from the
+   record's first sample with a tolerance of one time step; a unit test
+   reads a record that starts at 1.25 ps, and one whose window starts more
+   than a step before the record still fails.
+
+3.18 The first command stopped at the first pending row
+   ``make`` ran func, ac, dc, idd and step, then stopped at chop with
+   "Error 1", because ``signoff sim`` exits non-zero when a row misses, and
+   the dip row was pending; noise, loop, preamp and filter never ran. The
+   typical target now runs each bench in turn under benches/typical.py,
+   prints its figures, and ends with the rows that missed. A miss of a row
+   on the pending list or of a stretch row is printed and passes; any other
+   miss, a bench that fails without a missed row, or a missing figure fails
+   the target. Unit tests run the loop with a bench that misses a pending
+   row, one that misses another row, and one that fails outright.
 
 4. Layout
 =========

@@ -10,7 +10,12 @@ RIESH design review
 ===========
 
 The plan was worked through at the worst corner with real loads before any
-circuit was drawn, and later by a second reading of the plan. The table
+circuit was drawn, and later by a second reading of the plan. A third reading
+took the landed channel with the array extracted. Its findings R21, R22 and
+R24 are in the table, with R25, which the ramp driver's first whole run
+showed; R19 (the trim accepts parts that it cannot trim), R20
+(the model's agreement row cannot see a fault ahead of the preamplifier) and
+R23 (the chopped pairs' wiring is not mirror-symmetric) are not yet taken up. The table
 below holds each finding that was shown with a failing case, its severity,
 the fix taken, and the bench or run that covers it. Figure names are those
 that ``signoff`` prints (bench.figure).
@@ -224,3 +229,52 @@ that ``signoff`` prints (bench.figure).
        3.0 V and 125 C (1.828 V).
      - ``offset.ibias_v`` over 30 samples at every corner, and in the
        crossings run.
+   * - R21
+     - The plate current dip had two parts that no row saw. Every edge's
+       line charge landed on the shared on and off levels (vpcas kicked
+       58 mV, the centre stage fell 8.3%), and the line turning on drew its
+       channel charge from the stage source nodes 3 ns before its partner
+       returned it.
+     - Serious
+     - The driver's lines now ramp from switched current sources and are
+       caught and held by source followers at their levels, so the line
+       charge goes to the rails. The followers' gates sit on nodes of their
+       own (vfp and vcn from the level buffers, whose loops close through
+       replicas on the quiet vpcas and vncas, and diode replicas decoupled
+       to vpoff and vnoff), so no line touches a level. The turn-on is a
+       linear ramp of 3 to 5 ns (10 to 90%), and the turn-off ramp starts
+       once it has ended. Charge compensation on the source nodes, damped
+       source nodes, staggered pairs and a hold-switch form of the ramp
+       driver were tried and not kept (design notes 1.20 to 1.25).
+     - ``chop.dip_pct``, ``chopdrv`` edge, crossing and skew rows at every
+       corner and at the four crossings; ``levels.kick_mv`` and
+       ``levels.off_kick_mv`` (peak level deviation from its held value);
+       ``levelbuf.step_mv`` under a 1 pC, 3 ns load step.
+   * - R22
+     - The start-up figure stopped with "window outside the record" on a
+       record that starts at 1.25 ps.
+     - Minor
+     - Windows are placed from the record's first sample, with a
+       tolerance of one time step.
+     - ``startup.settle_us`` at every corner; unit tests with a record
+       starting at 1.25 ps and with a window more than one step before it.
+   * - R25
+     - The trim missed three rows in one mismatch draw (sample 4): its
+       chopped offset reads 9.2 to 10.9 mT where the held phases average
+       2.2 mT, beyond the offset DAC's range at fast, and it moves by about
+       2 mT between 27 C and the slow and fast corners. The offset_spread
+       row reads held phases only, so it cannot see this part.
+     - Serious
+     - Not yet mended. Copies with the same draw of the channel show that
+       the ramp driver adds up to about 1.5 mT to the chopped offset and
+       that most of it is the channel's own (design note 1.26).
+     - ``trim.offset_27c_mt``, ``trim.offset_mt`` and
+       ``trim.offset_duty_mt`` over six samples at every corner, pending
+       for sample 4.
+   * - R24
+     - The array's locked row ran its 30 samples at tt alone, while its
+       reason speaks of the fast corner.
+     - Minor
+     - The locked row now names the four corners.
+     - ``array.offset_mv`` over 30 samples at tt, slow, slow_cold and fast
+       in the array's configuration.

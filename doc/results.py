@@ -165,6 +165,19 @@ def number(value):
     return "" if value is None else f"{value:.4g}"
 
 
+# the headroom bench sweeps the supply to 0.5 V below the corner's, so a
+# figure of 500 mV means that nothing fell within the sweep
+SWEEP_END = {"headroom": 500.0}
+
+
+def row_number(row, value):
+    """A row's value as printed, the end of a sweep in words."""
+    end = SWEEP_END.get(row["name"])
+    if end is not None and value is not None and value >= end:
+        return f"no fall within {end:g}"
+    return number(value)
+
+
 # -----------------------------------------------------------------------------
 # README regions
 # -----------------------------------------------------------------------------
@@ -256,7 +269,8 @@ def characteristics_table(results):
         if result.row.get("statistic") == "3sigma" and result.worst != "not measured":
             status = f"{status}, 3 sigma worst {result.worst.split()[0]}"
         rows.append([f"``{result.name}``", result.row.get("about", ""), limit_text(result.row, words=True),
-                     number(result.minimum), number(result.typical), number(result.maximum),
+                     row_number(result.row, result.minimum), row_number(result.row, result.typical),
+                     row_number(result.row, result.maximum),
                      result.row.get("unit", ""), status,
                      f"{result.run.config}, {result.run.commit}", result.view])
     return list_table(header, rows, [12, 26, 10, 7, 7, 7, 6, 10, 8, 12])

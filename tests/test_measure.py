@@ -92,6 +92,30 @@ def test_settle_time_never_settling_fails():
         measure.settle_time(t, v, 4e-6)
 
 
+def test_ripple_leaves_a_settling_ramp_out():
+    period = measure.CHOP_PERIOD
+    t = np.linspace(0, 16 * period, 16001)
+    ripple = 1e-3 * np.sin(2 * np.pi * t / period)
+    for slope in (4e3, -4e3):
+        v = 1.6 + slope * t + ripple
+        # the plain peak-to-peak takes in the ramp's 8 mV, the ripple does not
+        assert measure.peak_to_peak(t, v, 4 * period, 12 * period) > 7e-3
+        assert measure.ripple_pp(t, v, 4 * period, 12 * period, period) == pytest.approx(
+            2e-3, rel=0.01)
+    doubled = 1.6 + 2 * ripple
+    assert measure.ripple_pp(t, doubled, 4 * period, 12 * period, period) == pytest.approx(
+        4e-3, rel=0.01)
+
+
+def test_ripple_needs_half_a_period_either_side():
+    period = measure.CHOP_PERIOD
+    t = np.linspace(0, 4 * period, 401)
+    with pytest.raises(measure.MeasureError):
+        measure.ripple_pp(t, np.zeros_like(t), 0, 2 * period, period)
+    with pytest.raises(measure.MeasureError):
+        measure.ripple_pp(t, np.zeros_like(t), 3 * period, 4 * period, period)
+
+
 def test_peak_to_peak_and_dip():
     t = np.linspace(0, 1e-6, 1001)
     current = 2e-3 * np.ones_like(t)
@@ -206,6 +230,24 @@ def test_startup_time_of_first_order_rise():
     # plus the half period by which the average lags
     settled = measure.startup_time(t, v, band=10e-3, drift_limit=1e-3)
     assert settled == pytest.approx(2e-6 * math.log(165) + 0.125e-6, rel=0.02)
+
+
+def test_startup_time_of_a_record_starting_after_zero():
+    # a record that starts at 1.25 ps, sampled unevenly
+    steps = np.resize([0.3e-9, 0.5e-9, 0.7e-9], 50000)
+    t = 1.25e-12 + np.concatenate(([0.0], np.cumsum(steps)))
+    v = 1.65 * (1 - np.exp(-t / 2e-6))
+    settled = measure.startup_time(t, v, band=10e-3, drift_limit=1e-3)
+    assert settled == pytest.approx(2e-6 * math.log(165) + 0.125e-6, rel=0.02)
+
+
+def test_startup_window_more_than_a_step_before_the_record_fails():
+    # the window 2 us before the end starts half a step, then two steps, before the record
+    t = 1.25e-12 + np.linspace(0, 2.2495e-6, 2250)
+    assert measure.startup_time(t, 1.65 + 0 * t, band=10e-3, drift_limit=1e-3) == pytest.approx(t[0] + 0.25e-6)
+    t = 1.25e-12 + np.linspace(0, 2.248e-6, 2249)
+    with pytest.raises(measure.MeasureError):
+        measure.startup_time(t, 1.65 + 0 * t, band=10e-3, drift_limit=1e-3)
 
 
 def test_startup_still_drifting_reports_the_record():

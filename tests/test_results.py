@@ -79,3 +79,11 @@ def test_open_items_of_another_configuration():
     assert "not built" in table
     with pytest.raises(results.ResultError):
         results.open_table([("riesh:spec:nosuchrow", "text")], [result])
+
+
+def test_headroom_sweep_end_reads_in_words():
+    row = {"name": "headroom"}
+    assert results.row_number(row, 500.0) == "no fall within 500"
+    assert results.row_number(row, 56.7) == "56.7"
+    assert results.row_number({"name": "bandwidth"}, 500.0) == "500"
+    assert results.row_number(row, None) == ""

@@ -118,3 +118,41 @@ def test_garbled_reading_fails(bad):
 def test_inverted_sensitivity_fails():
     with pytest.raises(procedure.TrimError):
         procedure.trim(channel(-10.0, 0.0), VREF, SUPPLY)
+
+
+# -----------------------------------------------------------------------------
+# Reading a trim run's output
+# -----------------------------------------------------------------------------
+
+RUN_OUTPUT = """reading = 1.65104
+direct = 1.65121
+supply = 3.3
+temperature = 27
+"""
+
+
+def test_reading_and_direct_average_are_read_apart():
+    from trim import bench
+    assert bench.parse(RUN_OUTPUT, 3.3, 27.0) == (1.65104, 1.65121)
+    swapped = RUN_OUTPUT.replace("1.65104", "X").replace("1.65121", "1.65104").replace("X", "1.65121")
+    assert bench.parse(swapped, 3.3, 27.0) == (1.65121, 1.65104)
+
+
+@pytest.mark.parametrize("text", [
+    RUN_OUTPUT.replace("direct = 1.65121\n", ""),
+    RUN_OUTPUT.replace("reading = 1.65104", "reading = 1.6x5"),
+    RUN_OUTPUT + "reading = 1.7\n",
+    "",
+])
+def test_a_missing_or_garbled_line_fails(text):
+    from trim import bench
+    with pytest.raises(procedure.TrimError):
+        bench.parse(text, 3.3, 27.0)
+
+
+def test_a_run_at_other_conditions_fails():
+    from trim import bench
+    with pytest.raises(procedure.TrimError):
+        bench.parse(RUN_OUTPUT, 3.0, 27.0)
+    with pytest.raises(procedure.TrimError):
+        bench.parse(RUN_OUTPUT, 3.3, 125.0)

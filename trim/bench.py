@@ -4,13 +4,19 @@
 """Command bench behind the trim rows.
 
 Each reading is one ngspice run of the whole channel with the choppers
-running, averaged over four whole periods after 6 us of settling. The run
-starts from a held phase, so the filter settles a step as large as the
-chopped array offset times the gain. The readings for the IBIAS drift serve
-only as differences between +20 mT and zero field, in which that common
-step cancels, so they settle for 3.5 us. Every run includes the same header
-and netlist, so it draws the same mismatch sample. Readings are kept by
-their conditions and reused within the run.
+running, from an operating point at a held phase. The output filter then
+settles a step as large as the chopped array offset times the gain, which
+takes about 6 us at the slow corner, while the preamplifier's output settles
+within 1.5 us. The Sallen-Key network passes its input's average unchanged
+once settled, since no DC flows in its capacitors, and its buffer adds its
+own offset. So a reading is the preamplifier output's average over four
+whole periods after 1.5 us, plus the buffer's offset (out minus its input)
+at the operating point (design note 3.15). At the slow corner, where the
+filter settles slowest, the trimmed zero-field reading at the corner also
+runs 7 us and averages the output itself over its last four periods; the
+difference is the reading_error figure. Every run includes the same header and netlist, so it draws the
+same mismatch sample. Readings are kept by their conditions and reused
+within the run.
 
 After the trim, two checks move what the trim cannot see: the CLK duty by
 DUTY_SHIFT either way at 27 C, and IBIAS by IBIAS_DRIFT either way at the
@@ -26,9 +32,10 @@ from trim import procedure
 
 TRIM_VDD = 3.3
 TRIM_TEMP = 27.0
-SETTLE = 6e-6
-DIFFERENCE_SETTLE = 3.5e-6
+SETTLE = 1.5e-6
 AVERAGE = 1.0e-6
+CHECK_STOP = 7e-6
+CHECK_CORNER = "slow"
 DUTY_SHIFT = 0.0025
 IBIAS_DRIFT = 0.005
 
@@ -59,21 +66,49 @@ Rtemp thermo 0 1k tc1=0.01
 * Gear at steps of at most 4 ns reads within 0.2 mV of gear at 1 ns, where
 * trapezoidal steps were up to 4.4 mV off on a mismatch sample.
 .options method=gear
-.save v(out) v(vdd) v(thermo)
+.save v(out) v(vdd) v(thermo) v(xdut.pout) v(xdut.pos)
 .tran 1n {stop} 0 4n
 
 .control
 run
-meas tran reading avg v(out) from={settle} to={stop}
-meas tran supply avg v(vdd) from={settle} to={stop}
+* the filter buffer's offset at the operating point, and the filter input's
+* average over whole periods once the preamplifier has settled
+let buffer_offset = v(out)[0] - v(xdut.pos)[0]
+meas tran pout_average avg v(xdut.pout) from={settle} to={window}
+let reading = pout_average + buffer_offset
 echo "reading = $&reading"
-meas tran thermo avg v(thermo) from={settle} to={stop}
+* the output itself over the run's last four periods
+meas tran direct avg v(out) from={last} to={stop}
+echo "direct = $&direct"
+meas tran supply avg v(vdd) from={settle} to={window}
+meas tran thermo avg v(thermo) from={settle} to={window}
 let temperature = 27 + (thermo - 1) / 0.01
 echo "supply = $&supply"
 echo "temperature = $&temperature"
 .endc
 .end
 """
+
+NAMES = ("reading", "direct", "supply", "temperature")
+
+
+def parse(text, vdd, temp):
+    """The reading and the direct output average from one run's output;
+    a missing or garbled line, or a run at other conditions, raises."""
+    values = {}
+    for name in NAMES:
+        found = re.findall(rf"^{name} = (\S+)$", text, re.M)
+        if len(found) != 1:
+            raise procedure.TrimError(f"{name}: {len(found)} lines in the run's output")
+        try:
+            values[name] = float(found[0])
+        except ValueError:
+            raise procedure.TrimError(f"{name}: {found[0]!r} is not a number") from None
+    if abs(values["supply"] - vdd) > 1e-3:
+        raise procedure.TrimError(f"ran at {values['supply']} V, not {vdd} V")
+    if abs(values["temperature"] - temp) > 0.1:
+        raise procedure.TrimError(f"ran at {values['temperature']} C, not {temp} C")
+    return values["reading"], values["direct"]
 
 
 class SpiceReadings:
@@ -84,14 +119,20 @@ class SpiceReadings:
         self.directory = directory
         self.cache = {}
 
-    def read(self, vdd, vref, temp, field_mt, bias, ofs, ibias_scale=1.0, duty=0.5,
-             settle=SETTLE):
-        key = (vdd, vref, temp, field_mt, bias, ofs, ibias_scale, duty, settle)
+    def read(self, vdd, vref, temp, field_mt, bias, ofs, ibias_scale=1.0, duty=0.5):
+        return self._run(vdd, vref, temp, field_mt, bias, ofs, ibias_scale, duty,
+                         SETTLE + AVERAGE)[0]
+
+    def check(self, vdd, vref, temp, field_mt, bias, ofs):
+        """The reading and the output's own average, from one 7 us run."""
+        return self._run(vdd, vref, temp, field_mt, bias, ofs, 1.0, 0.5, CHECK_STOP)
+
+    def _run(self, *key):
         if key not in self.cache:
             self.cache[key] = self._simulate(*key)
         return self.cache[key]
 
-    def _simulate(self, vdd, vref, temp, field_mt, bias, ofs, ibias_scale, duty, settle):
+    def _simulate(self, vdd, vref, temp, field_mt, bias, ofs, ibias_scale, duty, stop):
         name = f"reading_{len(self.cache) + 1:02d}"
         deck = os.path.join(self.directory, name + ".sp")
         with open(deck, "w") as handle:
@@ -99,19 +140,18 @@ class SpiceReadings:
                 header=self.header, netlist=self.netlist, root=self.root,
                 vdd=vdd, vref=vref, temp=temp, bias=bias, ofs=ofs,
                 ibias_scale=ibias_scale, duty=duty,
-                field=field_mt * 1e-3, settle=settle, stop=settle + AVERAGE))
+                field=field_mt * 1e-3, settle=SETTLE, window=SETTLE + AVERAGE,
+                last=stop - AVERAGE, stop=stop))
         result = subprocess.run(["ngspice", "-b", deck], cwd=self.directory,
                                 capture_output=True, text=True, timeout=900)
         with open(os.path.join(self.directory, name + ".log"), "w") as handle:
             handle.write(result.stdout + result.stderr)
-        values = dict(re.findall(r"^(reading|supply|temperature) = (\S+)$", result.stdout, re.M))
-        if result.returncode != 0 or len(values) != 3:
-            raise procedure.TrimError(f"{name}: ngspice gave no reading (exit {result.returncode})")
-        if abs(float(values["supply"]) - vdd) > 1e-3:
-            raise procedure.TrimError(f"{name}: ran at {values['supply']} V, not {vdd} V")
-        if abs(float(values["temperature"]) - temp) > 0.1:
-            raise procedure.TrimError(f"{name}: ran at {values['temperature']} C, not {temp} C")
-        return float(values["reading"])
+        if result.returncode != 0:
+            raise procedure.TrimError(f"{name}: ngspice exited {result.returncode}")
+        try:
+            return parse(result.stdout, vdd, temp)
+        except procedure.TrimError as error:
+            raise procedure.TrimError(f"{name}: {error}") from None
 
 
 def main():
@@ -142,14 +182,18 @@ def main():
         zero_default, sens_default = procedure.verify(
             at_corner, procedure.BIAS_DEFAULT, procedure.OFS_ZERO, vdd)
         zero, sens = procedure.verify(at_corner, codes.bias, codes.ofs, vdd)
+        checked = direct = None
+        if os.environ.get("SIGNOFF_CORNER") == CHECK_CORNER:
+            checked, direct = readings.check(vdd, vref, temp, 0.0, codes.bias, codes.ofs)
+            procedure.check_reading(checked, vdd)
+            procedure.check_reading(direct, vdd)
         zero_duty = [procedure.check_reading(
             readings.read(TRIM_VDD, trim_vref, TRIM_TEMP, 0.0, codes.bias, codes.ofs,
                           duty=0.5 + shift), TRIM_VDD) for shift in (-DUTY_SHIFT, DUTY_SHIFT)]
         sens_drift = []
         for scale in (1 - IBIAS_DRIFT, 1 + IBIAS_DRIFT):
             def drifted(field, bias, ofs, scale=scale):
-                return readings.read(vdd, vref, temp, field, bias, ofs, ibias_scale=scale,
-                                     settle=DIFFERENCE_SETTLE)
+                return readings.read(vdd, vref, temp, field, bias, ofs, ibias_scale=scale)
             sens_drift.append(procedure.verify(drifted, codes.bias, codes.ofs, vdd)[1])
     except procedure.TrimError as error:
         print(f"trim: {error}", file=sys.stderr)
@@ -168,6 +212,8 @@ def main():
         "sens_ibias_mv_per_mt": sens_drift,
         "readings": len(readings.cache),
     }
+    if checked is not None:
+        figures["reading_error_mt"] = 1000 * (checked - direct) / procedure.TARGET_MV_PER_MT
     for name, values in figures.items():
         for value in values if isinstance(values, list) else [values]:
             print(f"{name} = {value:.6g}")

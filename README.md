@@ -1,17 +1,23 @@
 # RIESH
 
-RIESH is a five-strip horizontal Hall front end for inverter-current sensing, built as a hard macro on SKY130 at 3.3 V. A Hall plate of five strips is biased by distributed current sources, one PMOS source and one NMOS sink per strip, as in Horizontal Hall Effect Sensor with High Maximum Absolute Sensitivity (sections I-C and II). A folded-cascode OTA holds sensing contact S1 at VREF through the NMOS sinks, the outer four stages are chopped in pairs around the unswitched centre stage, and the Hall voltage at S2 passes through a gain-51 preamplifier and a unity-gain Sallen-Key low-pass to OUT. After a production trim at 27 C the output is VREF + 10 mV/mT with at least 200 kHz of bandwidth. Only nfet_g5v0d10v5, pfet_g5v0d10v5, res_high_po and cap_mim_m3_1 are used, and the plate current at the default bias code is set by headroom at 3.0 V, 125 C and the slow corner. The model bench of the `make test` run of commit 01a21e9 (array extracted, other blocks schematic) reads a preamplifier gain of 50.9 to 51.0 and a plate current of 1.715 to 1.741 mA over the four corners.
+RIESH is a five-strip horizontal Hall front end for inverter-current sensing, built as a hard macro on SKY130 at 3.3 V. A Hall plate of five strips is biased by distributed current sources, one PMOS source and one NMOS sink per strip, as in Horizontal Hall Effect Sensor with High Maximum Absolute Sensitivity (sections I-C and II). A folded-cascode OTA holds sensing contact S1 at VREF through the NMOS sinks, the outer four stages are chopped in pairs around the unswitched centre stage, and the Hall voltage at S2 passes through a gain-51 preamplifier and a unity-gain Sallen-Key low-pass to OUT. After a production trim at 27 C the output is VREF + 10 mV/mT with at least 200 kHz of bandwidth. Only nfet_g5v0d10v5, pfet_g5v0d10v5, res_high_po and cap_mim_m3_1 are used, and the plate current is set by headroom: at bias code 31 the plate current and the Hall gain at S2 stay within 1% of their 3.3 V values down to the 3.0 V supply at every corner (the headroom row of section 2). The model bench of the `make test` run of commit 01a21e9 (array extracted, other blocks schematic) reads a preamplifier gain of 50.9 to 51.0 and a plate current of 1.715 to 1.741 mA over the four corners.
 
 ## 1. Block diagram
 
 The signal and bias paths are drawn below. Every block is a hand-written SPICE subcircuit in `circuits/`, and the plate is a bench model in `benches/`.
 
 ```
- IBIAS --> biasgen --+--> ib_* (10 uA to each block)
-                     +--> levelbuf x2 --> vpcas vncas      (chopper on levels)
-                     +--> diodes ------> vpoff vnoff       (chopper off levels)
+ IBIAS --> biasgen --+--> ib_* (10 uA to each block, the driver's ramps included)
+                     +--> levelbuf x2 --> vpcas vncas      (quiet on levels: centre cascodes and
+                     |         |                            the bias DAC's replica; no gate line)
+                     |         +--------> vfp vcn          (gates of the driver's on followers,
+                     |                                      loops closed by replicas on vpcas vncas)
+                     +--> diodes ------> vpoff vnoff       (off levels: gates of the off followers
+                                                            through diode replicas, no line charge)
  BIAS[4:0] --> biasdac --> vpsrc (PMOS source gates)
  CLK --> chopdrv --> pa pb (PMOS pairs)  na nb (NMOS pairs)
+            each line ramps from a switched current source and is caught by a source
+            follower at its on or off level, so the line charge goes to the rails
 
             +------ stages (drawn): 5 PMOS sources, 4 chopped pairs, centre cascode ---+
  VREF --> ota(-)          T1..T5                                                       |
@@ -89,8 +95,8 @@ The macro's ports are listed in the following table. The plate contacts are port
 |---|---|---|
 | VDD, VSS | supply | 3.0 to 3.6 V |
 | VREF | input | VDD/2, source resistance at most 100 ohm |
-| IBIAS | input | 10 uA sourced into the pin, drift at most 0.5% over supply and temperature from its 27 C, 3.3 V value; the pin sits at 1.82 to 2.33 V (1.950 to 2.321 V over 30 samples at the four corners, and 1.828 V at ff, 3.0 V, 125 C in the crossings run; offset bench, schematic) |
-| CLK | input | 4 MHz, 3.3 V CMOS, edges at most 5 ns, 50% duty that moves at most 0.25% after trim; high is chopper phase A |
+| IBIAS | input | 10 uA sourced into the pin, drift at most 0.5% over supply and temperature from its 27 C, 3.3 V value; the pin sits at 1.82 to 2.33 V (1.950 to 2.321 V over 30 samples at the four corners, and 1.828 V at ff, 3.0 V, 125 C in the crossings run; offset bench, array extracted, other blocks schematic) |
+| CLK | input | 4 MHz, 3.3 V CMOS, 50% duty that moves at most 0.25% after trim; high is chopper phase A; the benches drive 5 ns ramps from rail to rail, 4 ns from 10 to 90%, and the driver bench 1 ns ramps as well |
 | BIAS[4:0] | input | plate current trim, static, stage current I0 (0.84 + 0.01 code), default 16 |
 | OFS[5:0] | input | offset trim, static, offset-binary, 32 is zero, 3.1 mV (0.31 mT) a step |
 | T1..T5, B1..B5 | output | top (source) and bottom (sink) strip contacts |
@@ -133,7 +139,7 @@ RIESH needs `signoff`, the sign-off command installed on the project's machines,
 
 | Command | Does |
 |---|---|
-| `make` | simulates the channel at typical and prints its figures |
+| `make` | runs every typical bench (func ac dc idd step chop noise loop preamp filter) at tt, prints each figure, and ends with the rows that missed; a miss of a row listed in `signoff/pending` is printed and passes, any other miss or error fails |
 | `make layout` | draws `build/layout/stages.gds` and `doc/stages_layout.png` |
 | `make extracted` | draws the array, extracts it with `signoff extract` and merges each device's fingers into `build/extracted/stages_merged.spice` |
 | `make test` | what CI runs: the unit tests, the extracted array, `signoff run` on `signoff/riesh.toml` and `signoff/stages.toml`, then the pending list |
