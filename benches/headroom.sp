@@ -2,7 +2,7 @@ headroom bench
 * -----------------------------------------------------------------------------
 * headroom.sp : supply staircase at bias code 31, VREF at VDD/2
 * -----------------------------------------------------------------------------
-* The supply falls from 0.3 V above the corner's to 0.5 V below it in 50 mV
+* The supply falls from 0.3 V above the corner's to 0.3 V below it in 50 mV
 * steps of 2 us. Each step holds +10 mT, then -10 mT, for 1 us.
 * IBIAS is held stiff, because the reference's own drift is judged by the
 * sensitivity rows and would otherwise read as lost headroom.
@@ -22,16 +22,14 @@ Vdd     vdd    0 pwl(0 {top}
 + 14u {top - 0.30} 14.05u {top - 0.35} 16u {top - 0.35} 16.05u {top - 0.40}
 + 18u {top - 0.40} 18.05u {top - 0.45} 20u {top - 0.45} 20.05u {top - 0.50}
 + 22u {top - 0.50} 22.05u {top - 0.55} 24u {top - 0.55} 24.05u {top - 0.60}
-+ 26u {top - 0.60} 26.05u {top - 0.65} 28u {top - 0.65} 28.05u {top - 0.70}
-+ 30u {top - 0.70} 30.05u {top - 0.75} 32u {top - 0.75} 32.05u {top - 0.80}
-+ 34u {top - 0.80})
++ 26u {top - 0.60})
 Brefsrc vrefin 0 v = v(vdd) / 2
 Vclk    clkin  0 pulse(0 {vdd} 0 5n 5n 120n 250n)
 Vfield  bfield 0 pulse(10m -10m 1u 10n 10n 0.99u 2u)
 
 .options method=gear
 .save v(vdd) v(s1) v(s2) v(bfield) i(vt1) i(vt2) i(vt3) i(vt4) i(vt5)
-.tran 1n 34u
+.tran 1n 26u
 
 .control
 run

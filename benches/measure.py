@@ -373,8 +373,12 @@ def headroom_margins(supply, field, current, hall, corner_vdd, step=2e-6, t=None
     volts, currents, gains = [], [], []
     for level in range(levels):
         start = level * step
+        # the last level ends at the record's end, within rounding
+        end = start + step
+        if t[-1] < end <= t[-1] * (1 + 1e-9):
+            end = t[-1]
         plus = (start + 0.5 * step - 2 * CHOP_PERIOD, start + 0.5 * step)
-        minus = (start + step - 2 * CHOP_PERIOD, start + step)
+        minus = (end - 2 * CHOP_PERIOD, end)
         field_plus = window_average(t, field, *plus)
         field_minus = window_average(t, field, *minus)
         if field_plus <= field_minus:

@@ -227,11 +227,12 @@ def load_ripple(run):
         table = measure.read_table(os.path.join(run.bench("chop"), runs.sample_folder(place),
                                                 "chop.txt"), ["out", "s1", "vref", "iplate"])
         t = table["x"]
-        start = t[-1] - 8 * measure.CHOP_PERIOD
-        inside = t >= start
-        ripple = measure.peak_to_peak(t, table["out"], start, t[-1]) * 1e3
-        out = table["out"][inside]
-        data[place] = ((t[inside] - start) * 1e6, 1e3 * (out - out.mean()),
+        period = measure.CHOP_PERIOD
+        start, stop = t[-1] - 8 * period + period / 2, t[-1] - period / 2
+        inside = (t >= start) & (t <= stop)
+        ripple = measure.ripple_pp(t, table["out"], start, stop) * 1e3
+        out = table["out"][inside] - measure.running_mean(t, table["out"], t[inside])
+        data[place] = ((t[inside] - start) * 1e6, 1e3 * out,
                        ripple / measure.SENSITIVITY_MV_PER_MT)
     return data
 
@@ -241,8 +242,8 @@ def draw_ripple(run, data, path):
     for place, (t, out, ripple) in data.items():
         label = "tt, nominal" if place == "tt" else f"{place}, worst ripple"
         axis.plot(t, out, lw=0.9, label=f"{label}, {ripple:.3f} mT pp")
-    axis.set_xlabel("time over the last eight periods (us)")
-    axis.set_ylabel("OUT minus its mean (mV)")
+    axis.set_xlabel("time over the last eight periods less half a period at each end (us)")
+    axis.set_ylabel("OUT less its running one-period mean (mV)")
     axis.legend(fontsize=7)
     axis.grid(alpha=0.3)
     axis.tick_params(labelsize=7)

@@ -165,15 +165,15 @@ def number(value):
     return "" if value is None else f"{value:.4g}"
 
 
-# the headroom bench sweeps the supply to 0.5 V below the corner's, so a
-# figure of 500 mV means that nothing fell within the sweep
-SWEEP_END = {"headroom": 500.0}
+# the headroom bench sweeps the supply to 0.3 V below the corner's, so a
+# figure within 1 mV of 300 mV means that nothing fell within the sweep
+SWEEP_END = {"headroom": 300.0}
 
 
 def row_number(row, value):
     """A row's value as printed, the end of a sweep in words."""
     end = SWEEP_END.get(row["name"])
-    if end is not None and value is not None and value >= end:
+    if end is not None and value is not None and value >= end - 1.0:
         return f"no fall within {end:g}"
     return number(value)
 

@@ -301,10 +301,10 @@ def test_startup_operating_point_missing(tmp_path):
         measure.figures_startup(str(tmp_path))
 
 
-def staircase(knee_current, knee_gain, corner=3.0):
+def staircase(knee_current, knee_gain, corner=3.0, stop=26e-6):
     step = 2e-6
-    t = np.linspace(0, 34e-6, 68001)
-    level = np.minimum((t / step).astype(int), 16)
+    t = np.linspace(0, stop, int(round(stop / 0.5e-9)) + 1)
+    level = np.minimum((t / step).astype(int), int(round(stop / step)) - 1)
     supply = corner + 0.3 - 0.05 * level
     field = np.where((t % step) < step / 2, 10e-3, -10e-3)
     current = 2e-3 * np.where(supply > knee_current, 1.0, 1 - 0.2 * (knee_current - supply))
@@ -331,6 +331,22 @@ def test_headroom_negative_margin():
     t, supply, field, current, hall = staircase(3.2, 2.0)
     margin_current, _ = measure.headroom_margins(supply, field, current, hall, 3.0, t=t)
     assert margin_current == pytest.approx(-150, abs=10)
+
+
+def test_headroom_record_ending_at_its_last_level():
+    # 24 us + 2 us lies above 26 us by rounding; the record's end serves
+    t, supply, field, current, hall = staircase(2.80, 2.90)
+    assert 24e-6 + 2e-6 > t[-1]
+    assert measure.headroom_margins(supply, field, current, hall, 3.0, t=t)[0] == pytest.approx(
+        250, abs=10)
+
+
+def test_headroom_record_short_of_its_last_level_fails():
+    t, supply, field, current, hall = staircase(2.80, 2.90)
+    short = t <= 25.7e-6
+    with pytest.raises(measure.MeasureError):
+        measure.headroom_margins(supply[short], field[short], current[short], hall[short], 3.0,
+                                 t=t[short])
 
 
 def test_headroom_without_field_steps_fails():

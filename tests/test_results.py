@@ -83,7 +83,9 @@ def test_open_items_of_another_configuration():
 
 def test_headroom_sweep_end_reads_in_words():
     row = {"name": "headroom"}
-    assert results.row_number(row, 500.0) == "no fall within 500"
+    assert results.row_number(row, 300.0) == "no fall within 300"
+    assert results.row_number(row, 299.9996) == "no fall within 300"
     assert results.row_number(row, 56.7) == "56.7"
-    assert results.row_number({"name": "bandwidth"}, 500.0) == "500"
+    assert results.row_number(row, 298.0) == "298"
+    assert results.row_number({"name": "bandwidth"}, 300.0) == "300"
     assert results.row_number(row, None) == ""
