@@ -342,7 +342,9 @@ RIESH design notes
    each step. Every replica gate is now decoupled to its own level, and the
    level buffer's capacitor to the rail that its level follows (a port of
    its own), which left 0.23% and a headroom row of 58.3 mV at slow in
-   single runs with the array extracted.
+   single runs of the hold-switch form with the array extracted. The form
+   kept read 181 mV at slow, its tightest corner, in the make test run of
+   commit 86c45ca.
 
 1.25 Edge spread set by the NMOS swing
    A ramp's 10 to 90% time is 0.8 of the swing over the slope. The slope
@@ -674,6 +676,19 @@ RIESH design notes
    miss, a bench that fails without a missed row, or a missing figure fails
    the target. Unit tests run the loop with a bench that misses a pending
    row, one that misses another row, and one that fails outright.
+
+3.19 CI run time with the ramp driver
+   A whole CI run of the ramp driver's first state took 238 core-minutes
+   for the channel alone, 150 of them in the trim. With the trim readings
+   of 3.15 (2 us of settling at first) and the chop bench of 3.16, a run of
+   make test took 177 core-minutes without the array's configuration. With
+   1.5 us of settling, the check reading at the slow corner only and the
+   chop bench at 4 us, the clean-clone CI run of commit 2b85488 took 150.5
+   core-minutes. The headroom staircase then stopped 0.3 V below the
+   corner's supply in place of 0.5 V; the smallest margin of that run was
+   181 mV at slow, and slow_cold, the tightest corner with the RC driver,
+   read 421 mV. The clean-clone CI run of commit 86c45ca took 144.7
+   core-minutes and 19.3 minutes.
 
 4. Layout
 =========
