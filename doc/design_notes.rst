@@ -307,7 +307,13 @@ RIESH design notes
    current density the first clamps left the on levels 6 to 74 mV off at
    fast, which moves the stack margins. In the driver bench the PMOS lines
    now stop within 2 mV of vpcas and the NMOS lines within 10 mV of vncas,
-   at slow and at fast (schematic). The current sources switch on fast and off over about 2 ns, so a
+   at slow and at fast (schematic). Each line's held level now carries its
+   own follower's mismatch: the stack_margin row at slow read 136.4 mV (mean
+   169.9 mV less 3 sigma of 33.5 mV, make test run of commit 86c45ca)
+   against 142.5 mV (171.8 less 29.3 mV) for the landed driver, whose lines
+   sat on vpcas and vncas through their switches, rerun at slow with 30
+   samples; the samples of the two runs are not the same draws, so part of
+   the 6 mV is the draw. The current sources switch on fast and off over about 2 ns, so a
    follower that carried the current hands the line over gradually and the
    line neither jumps at the start of a ramp nor leaves its pair device's
    source node fast. The turn-off delay was 2.5 ns longer after the CLK rise
