@@ -69,7 +69,7 @@ XMfr     vdd  gp   outp 0    sky130_fd_pr__nfet_g5v0d10v5 W=10 L=1 nf=1 as=2.9  
 Vinjp    outp         fbp      0        ac 0
 Iinjp    0            fbp      0        ac 0
 Xbn      inn fbn gn ib_flt 0 vdd 0 levelbuf
-XMcr     0    gn   outn outn sky130_fd_pr__pfet_g5v0d10v5 W=36 L=1 nf=2 as=10.44 ad=10.44 ps=73.16 pd=73.16
+XMcr     0    gn   outn outn sky130_fd_pr__pfet_g5v0d10v5 W=18 L=0.5 nf=1 as=5.22 ad=5.22 ps=36.58 pd=36.58
 XCqp     outp vdd  sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 XCqn     outn 0    sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 Vinjn    outn         fbn      0        ac 0

@@ -45,7 +45,9 @@ devices' channel charge at a steady rate, which keeps the plate current's
 fall through an edge below 5%, and the line charge goes to the supply rails,
 so no gate line moves the quiet levels vpcas and vncas that bias the centre
 cascodes and the bias DAC's replica. The followers hold their lines with the
-ramp current flowing, about 0.6 mA of the supply current.
+ramp current flowing: the driver draws 0.58 to 0.60 mA over the four corners
+(driver bench, make test run of commit 86c45ca, array extracted, other
+blocks schematic).
 
 2. Block diagram
 ================

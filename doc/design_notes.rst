@@ -696,6 +696,24 @@ RIESH design notes
    read 421 mV. The clean-clone CI run of commit 86c45ca took 144.7
    core-minutes and 19.3 minutes.
 
+3.20 Headroom staircase's last window past the record
+   With the staircase stopping at 26 us the headroom figure stopped with
+   "window 2.55e-05 to 2.6e-05 s outside the record" at slow_cold, because
+   24 us plus the 2 us step reads 2.6000000000000002e-05 s in floating point,
+   just past the record's last sample at 26 us. The last level's window now
+   ends at the record's end where it lies within rounding of it; a unit test
+   reads a 26 us staircase, and a record 0.3 us short still fails.
+
+3.21 Level buffer bench with the landed replica's size
+   The level buffer bench copies biasgen's replica followers onto its test
+   buffers. Its PMOS copy kept W 36, L 1 after biasgen's replica went to
+   W 18, L 0.5 (1.23), so the bench's NMOS-level loop ran with another
+   follower than the product's, and the CI run of commit 86c45ca read it so.
+   The copy now matches; single runs read a phase margin of 54.15 deg at
+   fast and 63.99 deg at slow_cold and a load step of 329.9 mV on vncas's
+   copy at fast, against 54.15 deg, 63.99 deg and 326.0 mV before
+   (schematic but the array).
+
 4. Layout
 =========
 

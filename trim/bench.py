@@ -14,9 +14,9 @@ whole periods after 1.5 us, plus the buffer's offset (out minus its input)
 at the operating point (design note 3.15). At the slow corner, where the
 filter settles slowest, the trimmed zero-field reading at the corner also
 runs 7 us and averages the output itself over its last four periods; the
-difference is the reading_error figure. Every run includes the same header and netlist, so it draws the
-same mismatch sample. Readings are kept by their conditions and reused
-within the run.
+difference is the reading_error figure. Every run includes the same header
+and netlist, so it draws the same mismatch sample. Readings are kept by
+their conditions and reused within the run.
 
 After the trim, two checks move what the trim cannot see: the CLK duty by
 DUTY_SHIFT either way at 27 C, and IBIAS by IBIAS_DRIFT either way at the
