@@ -694,7 +694,8 @@ RIESH design notes
    corner's supply in place of 0.5 V; the smallest margin of that run was
    181 mV at slow, and slow_cold, the tightest corner with the RC driver,
    read 421 mV. The clean-clone CI run of commit 86c45ca took 144.7
-   core-minutes and 19.3 minutes.
+   core-minutes and 19.3 minutes, and that of commit 4a15d13 137.4
+   core-minutes and 18.5 minutes.
 
 3.20 Headroom staircase's last window past the record
    With the staircase stopping at 26 us the headroom figure stopped with
