@@ -82,7 +82,7 @@ Cwvref   vref         0        100f
 .options method=gear
 
 .control
-save v(pa) v(pb) v(na) v(nb) i(vdrv) i(vmfp) i(vmpoff) i(vmcn) i(vmnoff)
+save v(pa) v(pb) v(na) v(nb) v(vpcas) v(vncas) i(vdrv) i(vmfp) i(vmpoff) i(vmcn) i(vmnoff)
 
 let edge_min = 1
 let edge_max = 0
@@ -127,39 +127,62 @@ foreach clock_edge 1n 5n
       end
     end
 
-* crossings
-    meas tran tx_p when v(pa)=v(pb) cross=1 td=$&t0 > /dev/null
-    meas tran vx_p find v(pa) at=$&tx_p > /dev/null
-    meas tran tx_n when v(na)=v(nb) cross=1 td=$&t0 > /dev/null
-    meas tran vx_n find v(na) at=$&tx_n > /dev/null
+* crossings against the on levels at the same instant
+    meas tran tx_p   when v(pa)=v(pb) cross=1 td=$&t0 > /dev/null
+    meas tran vx_p   find v(pa) at=$&tx_p > /dev/null
+    meas tran ref_xp find v(vpcas) at=$&tx_p > /dev/null
+    meas tran tx_n   when v(na)=v(nb) cross=1 td=$&t0 > /dev/null
+    meas tran vx_n   find v(na) at=$&tx_n > /dev/null
+    meas tran ref_xn find v(vncas) at=$&tx_n > /dev/null
+
+* on levels at the end of the half period
+    meas tran ref_p find v(vpcas) at=$&t1 > /dev/null
+    meas tran ref_n find v(vncas) at=$&t1 > /dev/null
 
 * leading lines
     if after_pa < after_pb
-      let on_p   = after_pa
-      let lead_p = t50_pa
+      let lead_p  = t50_pa
+      let held_pa = after_pa
+      let ref_pa  = ref_p
     else
-      let on_p   = after_pb
-      let lead_p = t50_pb
+      let lead_p  = t50_pb
+      let held_pb = after_pb
+      let ref_pb  = ref_p
     end
     if after_na > after_nb
-      let on_n   = after_na
-      let lead_n = t50_na
+      let lead_n  = t50_na
+      let held_na = after_na
+      let ref_na  = ref_n
     else
-      let on_n   = after_nb
-      let lead_n = t50_nb
+      let lead_n  = t50_nb
+      let held_nb = after_nb
+      let ref_nb  = ref_n
     end
 
 * worst so far
-    if abs(vx_p - on_p) > cross_p
-      let cross_p = abs(vx_p - on_p)
+    if abs(vx_p - ref_xp) > cross_p
+      let cross_p = abs(vx_p - ref_xp)
     end
-    if abs(vx_n - on_n) > cross_n
-      let cross_n = abs(vx_n - on_n)
+    if abs(vx_n - ref_xn) > cross_n
+      let cross_n = abs(vx_n - ref_xn)
     end
     if abs(lead_p - lead_n) > skew
       let skew = abs(lead_p - lead_n)
     end
     let k = k + 1
+  end
+
+* each line's held on level against vpcas or vncas
+  foreach line pa pb na nb
+    if $line = pa or $line = pb
+      set level = vpcas
+    else
+      set level = vncas
+    end
+    let held  = floor(held_$line*1e4 + 0.5)/1e4
+    let ref   = floor(ref_$line*1e4 + 0.5)/1e4
+    let apart = floor((held_$line - ref_$line)*1e4 + 0.5)/10
+    echo "$line held $&held V, $level $&ref V, $&apart mV at $clock_edge edges"
   end
 
 * driver supply current
