@@ -16,7 +16,7 @@ Vfield  bfield 0 dc 0
 
 .options method=gear
 .save v(xdut.vpcas) v(xdut.vncas) v(xdut.vpoff) v(xdut.vnoff)
-+ v(xdut.vfp) v(xdut.vcn)
++ v(xdut.vfp) v(xdut.vcn) v(xdut.xdrive.vcp) v(xdut.xdrive.vfn)
 .tran 1n 10u
 
 .control
@@ -32,18 +32,24 @@ let nshift = 1000 * abs(nrun - nheld)
 echo "shift_mv = $&pshift"
 echo "shift_mv = $&nshift"
 
-* peak deviation of each level from its held value, running
-foreach level xdut.vpcas xdut.vncas xdut.vfp xdut.vcn xdut.vpoff xdut.vnoff
+* peak deviation of each on level from its held value, running
+foreach level xdut.vpcas xdut.vncas xdut.vfp xdut.vcn
   meas tran held avg v($level) from=3u to=4u
   meas tran high max v($level) from=8u to=10u
   meas tran low  min v($level) from=8u to=10u
   let kick = 1000 * max(abs(high - held), abs(held - low))
   echo "$level kick $&kick mV"
-  if $level = xdut.vpoff or $level = xdut.vnoff
-    echo "off_kick_mv = $&kick"
-  else
-    echo "kick_mv = $&kick"
-  end
+  echo "kick_mv = $&kick"
+end
+
+* the same for the off levels and the off followers' gates vcp and vfn
+foreach level xdut.vpoff xdut.vnoff xdut.xdrive.vcp xdut.xdrive.vfn
+  meas tran held avg v($level) from=3u to=4u
+  meas tran high max v($level) from=8u to=10u
+  meas tran low  min v($level) from=8u to=10u
+  let kick = 1000 * max(abs(high - held), abs(held - low))
+  echo "$level kick $&kick mV"
+  echo "off_kick_mv = $&kick"
 end
 .endc
 .end
