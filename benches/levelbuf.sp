@@ -74,9 +74,11 @@ XCqp     outp vdd  sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 XCqn     outn 0    sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 Vinjn    outn         fbn      0        ac 0
 Iinjn    0            fbn      0        ac 0
-* 1 pC in 3 ns, the charge of a gate line edge, into vpcas and out of vncas
-Istepp   0            outp     pulse(0 333u 200n 0.1n 0.1n 2.9n 1)
-Istepn   outn         0        pulse(0 333u 200n 0.1n 0.1n 2.9n 1)
+* 50 fC in 3 ns, the charge that the driver's follower gates take through an
+* edge: the driver bench's meters on vfp and vcn read at most 44 fC out of vfp
+* and 24 fC into vcn at tt, and 42 and 20 fC at fast, integrated over the edge
+Istepp   gp           0        pulse(0 16.7u 200n 0.1n 0.1n 2.9n 1)
+Istepn   0            gn       pulse(0 16.7u 200n 0.1n 0.1n 2.9n 1)
 
 * -----------------------------------------------------------------------------
 * Loads: driver held in phase A, bias DAC cascode, array, plate, bias loop
@@ -106,7 +108,7 @@ Cwng     ng           0        50f
 Cwvref   vref         0        100f
 
 .control
-save v(outp) v(fbp) v(outn) v(fbn) v(inp) v(inn) i(vinjp) i(vinjn) i(vddb)
+save v(outp) v(fbp) v(outn) v(fbn) v(inp) v(inn) v(gp) v(gn) i(vinjp) i(vinjn) i(vddb)
 
 * quiescent point
 op
@@ -178,17 +180,19 @@ wrdata levelbuf_n.txt tvn_re tvn_im tin_re tin_im
 
 * load step, peak deviation within a half period
 tran 0.1n 330n
-meas tran held_p find v(outp) at=195n
-meas tran held_n find v(outn) at=195n
-meas tran peak_p max v(outp) from=200n to=325n
-meas tran peak_n min v(outn) from=200n to=325n
-let step_p = 1e3*(peak_p - held_p)
-let step_n = 1e3*(held_n - peak_n)
+foreach level gp gn outp outn
+  meas tran held find v($level) at=195n > /dev/null
+  meas tran high max  v($level) from=200n to=325n > /dev/null
+  meas tran low  min  v($level) from=200n to=325n > /dev/null
+  let step_$level = 1e3*max(abs(high - held), abs(held - low))
+end
+echo "vpcas replica step $&step_outp mV"
+echo "vncas replica step $&step_outn mV"
 
 * figures
 echo "zout_ohm = $zout_ohm"
-echo "step_mv = $&step_p"
-echo "step_mv = $&step_n"
+echo "step_mv = $&step_gp"
+echo "step_mv = $&step_gn"
 .endc
 
 .end
