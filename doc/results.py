@@ -7,6 +7,7 @@ signoff/stages.toml` leave, with the report beside each."""
 
 import argparse
 import json
+import math
 import os
 import re
 import statistics
@@ -103,6 +104,26 @@ def spread(row, entries):
     return min(values), typical, max(values)
 
 
+def printed_range(row, entries):
+    """Worst and Where of a row without limits: its lowest and highest
+    value over the corners and samples, each with where it was found."""
+    if not entries:
+        raise ResultError(f"row {row['name']} has no values")
+    for entry in entries:
+        value, where = entry.get("value"), entry.get("where")
+        if not isinstance(value, float) or not math.isfinite(value):
+            raise ResultError(f"row {row['name']} has value {value!r} at {where!r}")
+        if not isinstance(where, str) or not where.strip():
+            raise ResultError(f"row {row['name']} has value {value} at no place")
+    lowest = min(entries, key=lambda entry: entry["value"])
+    highest = max(entries, key=lambda entry: entry["value"])
+    unit = f" {row['unit']}" if row.get("unit") else ""
+    if lowest["value"] == highest["value"]:
+        return f"{number(lowest['value'])}{unit}", lowest["where"].strip()
+    return (f"{number(lowest['value'])} to {number(highest['value'])}{unit}",
+            f"lowest {lowest['where'].strip()}, highest {highest['where'].strip()}")
+
+
 def pending_items(path=PENDING):
     """Keys and texts of the pending list, in order."""
     if not os.path.isfile(path):
@@ -151,6 +172,8 @@ def collect(run, pending):
         else:
             status = {"pass": "met", "fail": "missed"}.get(item["status"], item["status"])
         entries = [entry for entry in run.values if entry["row"] == row["name"]]
+        if "min" not in row and "max" not in row and (entries or match):
+            worst, where = printed_range(row, entries)
         netlists = {entry["netlist"] for entry in entries}
         if len(netlists) > 1:
             raise ResultError(f"row {row['name']} mixes netlists {sorted(netlists)}")

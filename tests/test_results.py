@@ -1,7 +1,8 @@
 # -----------------------------------------------------------------------------
-# test_results.py : pending list and row spread behind the results tables
+# test_results.py : pending list, row spread and ranges behind the tables
 # -----------------------------------------------------------------------------
 
+import json
 import os
 import sys
 
@@ -89,3 +90,59 @@ def test_headroom_sweep_end_reads_in_words():
     assert results.row_number(row, 298.0) == "298"
     assert results.row_number({"name": "bandwidth"}, 300.0) == "300"
     assert results.row_number(row, None) == ""
+
+
+def test_printed_range_known_answer_in_both_orders():
+    row = {"name": "offset_untrimmed", "unit": "mT", "stretch": True}
+    values = [("tt sample 1", -1.69683), ("fast sample 4", 10.98), ("slow sample 2", -3.31)]
+    for order in (values, values[::-1]):
+        assert results.printed_range(row, entries(*order)) == (
+            "-3.31 to 10.98 mT", "lowest slow sample 2, highest fast sample 4")
+
+
+def test_printed_range_of_one_value():
+    row = {"name": "level_buffer_step", "unit": "mV", "stretch": True}
+    assert results.printed_range(row, entries(("tt", 4.793), ("tt", 4.793))) == ("4.793 mV", "tt")
+
+
+def test_printed_range_missing_or_garbled():
+    row = {"name": "r", "unit": "mV", "stretch": True}
+    with pytest.raises(results.ResultError):
+        results.printed_range(row, [])
+    for garbled in (entries(("tt", float("nan"))), entries(("tt", "4.8")), entries(("", 4.8)),
+                    [{"row": "r", "value": 4.8}]):
+        with pytest.raises(results.ResultError):
+            results.printed_range(row, garbled)
+
+
+class ReportRun:
+    config = "riesh"
+
+    def __init__(self, folder, rows, items, values):
+        self.report = str(folder / "report.json")
+        self.values = values
+        self._rows = rows
+        (folder / "report.json").write_text(json.dumps({"checks": {"spec": {"items": items}}}))
+
+    def rows(self):
+        return self._rows
+
+    def view(self, bench, netlist):
+        return netlist
+
+
+def test_collect_prints_the_range_of_printed_rows_only(tmp_path):
+    rows = [{"name": "step", "figure": "levelbuf.step_mv", "stretch": True, "unit": "mV"},
+            {"name": "kick", "figure": "levels.kick_mv", "max": 10, "unit": "mV"}]
+    items = [{"name": "step", "status": "pass",
+              "text": "row step, measured on the schematic: 5.334 mV (no limit) at fast; 2 values"},
+             {"name": "kick", "status": "pass",
+              "text": "row kick, met on the schematic: 4.404 mV (at most 10) at tt; 4 values"}]
+    values = [dict(entry, row="step") for entry in entries(("fast", 5.334), ("tt", 4.793), ("fast", 5.3537))]
+    values += [dict(entry, row="kick") for entry in entries(("tt", 1.828), ("tt", 4.404))]
+    found = {result.name: result for result in
+             results.collect(ReportRun(tmp_path, rows, items, values), set())}
+    assert (found["step"].worst, found["step"].where) == ("4.793 to 5.354 mV", "lowest tt, highest fast")
+    assert (found["kick"].worst, found["kick"].where) == ("4.404 mV", "tt")
+    with pytest.raises(results.ResultError):
+        results.collect(ReportRun(tmp_path, rows, items, values[3:]), set())
