@@ -18,6 +18,9 @@ import numpy as np
 
 CHOP_PERIOD = 250e-9
 SENSITIVITY_MV_PER_MT = 10.0
+SATURATION_HEADER = ["phase", "device", "vds", "vdsat"]
+SATURATION_PHASES = ("a", "b")
+SATURATION_CLOSE_MV = 100
 
 
 class MeasureError(Exception):
@@ -96,6 +99,37 @@ def read_raw(path):
     except ValueError:
         raise MeasureError(f"{path}: not a number") from None
     return dict(zip(names, values))
+
+
+def read_saturation(path):
+    """Each held phase's devices with their vds and vdsat, as the saturation
+    bench writes them under its header line."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such table")
+    with open(path) as handle:
+        lines = [(number, line.split()) for number, line in enumerate(handle, 1) if line.strip()]
+    if not lines or lines[0][1] != SATURATION_HEADER:
+        raise MeasureError(f"{path}: no header line")
+    readings = {phase: {} for phase in SATURATION_PHASES}
+    for number, fields in lines[1:]:
+        if len(fields) != 4 or fields[0] not in readings:
+            raise MeasureError(f"{path}:{number}: {' '.join(fields)}")
+        phase, device = fields[:2]
+        try:
+            vds, vdsat = float(fields[2]), float(fields[3])
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number") from None
+        if not (math.isfinite(vds) and math.isfinite(vdsat)):
+            raise MeasureError(f"{path}:{number}: not finite")
+        if vdsat <= 0:
+            raise MeasureError(f"{path}:{number}: vdsat not positive")
+        if device in readings[phase]:
+            raise MeasureError(f"{path}:{number}: {device} twice in phase {phase}")
+        readings[phase][device] = (vds, vdsat)
+    for phase, devices in readings.items():
+        if not devices:
+            raise MeasureError(f"{path}: no devices in phase {phase}")
+    return readings
 
 
 # -----------------------------------------------------------------------------
@@ -501,6 +535,20 @@ def figures_headroom(directory):
     return {"margin_mv": [current, gain]}
 
 
+def figures_saturation(directory):
+    readings = read_saturation(os.path.join(directory, "saturation.txt"))
+    figures = {}
+    for phase, devices in readings.items():
+        margins = {device: 1000 * (vds - vdsat) for device, (vds, vdsat) in devices.items()}
+        for device, margin in sorted(margins.items(), key=lambda item: item[1]):
+            if margin < SATURATION_CLOSE_MV:
+                print(f"phase {phase}, {device}: margin {margin:.1f} mV")
+        worst = min(margins, key=margins.get)
+        print(f"phase {phase}, smallest margin on {worst}")
+        figures[f"margin_{phase}_mv"] = margins[worst]
+    figures["margin_mv"] = min(figures.values())
+    return figures
+
 KINDS = {
     "step": figures_step,
     "chop": figures_chop,
@@ -510,6 +558,7 @@ KINDS = {
     "startup": figures_startup,
     "noise": figures_noise,
     "headroom": figures_headroom,
+    "saturation": figures_saturation,
     "loop": lambda directory: figures_loop(directory, "loop"),
     "levelbuf": lambda directory: figures_loop(directory, "levelbuf"),
     "preamp": lambda directory: figures_loop(directory, "preamp"),

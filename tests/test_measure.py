@@ -4,6 +4,7 @@
 
 import math
 import os
+import shutil
 import sys
 
 import numpy as np
@@ -498,3 +499,90 @@ def test_fundamental_empty_window():
     t = np.linspace(0, 1e-6, 101)
     with pytest.raises(measure.MeasureError):
         measure.fundamental(t, t, 2e-6, 3e-6, 4e6)
+
+
+# -----------------------------------------------------------------------------
+# Saturation margins
+# -----------------------------------------------------------------------------
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+def write_saturation(path, rows):
+    lines = ["phase device vds vdsat"] + [" ".join(str(field) for field in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_saturation_known_answer(tmp_path):
+    shutil.copy(os.path.join(CASES, "saturation.txt"), tmp_path / "saturation.txt")
+    figures = measure.figures_saturation(str(tmp_path))
+    assert figures["margin_a_mv"] == pytest.approx(-13.328, abs=1e-3)
+    assert figures["margin_b_mv"] == pytest.approx(-13.328, abs=1e-3)
+    assert figures["margin_mv"] == pytest.approx(-13.328, abs=1e-3)
+
+
+def test_saturation_names_the_worst(tmp_path, capsys):
+    shutil.copy(os.path.join(CASES, "saturation.txt"), tmp_path / "saturation.txt")
+    measure.figures_saturation(str(tmp_path))
+    printed = capsys.readouterr().out
+    assert "phase a, smallest margin on xdrive.xmicp" in printed
+    assert "phase b, smallest margin on xdrive.xmicp" in printed
+
+
+@pytest.mark.parametrize("worst_first", [True, False])
+def test_saturation_worst_device_in_both_orders(tmp_path, worst_first):
+    devices = [("a", "xlow", 0.15, 0.10), ("a", "xhigh", 0.90, 0.10),
+               ("b", "xhigh", 0.90, 0.10), ("b", "xlow", 0.15, 0.10)]
+    if not worst_first:
+        devices.reverse()
+    write_saturation(tmp_path / "saturation.txt", devices)
+    figures = measure.figures_saturation(str(tmp_path))
+    assert figures["margin_a_mv"] == pytest.approx(50)
+    assert figures["margin_b_mv"] == pytest.approx(50)
+
+
+@pytest.mark.parametrize("worse", ["a", "b"])
+def test_saturation_worse_phase_in_both_orders(tmp_path, worse):
+    other = "b" if worse == "a" else "a"
+    write_saturation(tmp_path / "saturation.txt",
+                     [(worse, "xone", 0.30, 0.25), (other, "xone", 0.40, 0.25)])
+    figures = measure.figures_saturation(str(tmp_path))
+    assert figures[f"margin_{worse}_mv"] == pytest.approx(50)
+    assert figures[f"margin_{other}_mv"] == pytest.approx(150)
+    assert figures["margin_mv"] == pytest.approx(50)
+
+
+def test_saturation_backwards_device_is_negative(tmp_path):
+    write_saturation(tmp_path / "saturation.txt",
+                     [("a", "xone", -0.5, 0.29), ("b", "xone", 0.5, 0.29)])
+    figures = measure.figures_saturation(str(tmp_path))
+    assert figures["margin_a_mv"] == pytest.approx(-790)
+    assert figures["margin_mv"] == pytest.approx(-790)
+
+
+def test_saturation_missing(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.figures_saturation(str(tmp_path))
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "a xone 0.5 0.2\nb xone 0.5 0.2\n",
+    "phase device vds vdsat\na xone unread\nb xone 0.5 0.2\n",
+    "phase device vds vdsat\na xone 0.5 abc\nb xone 0.5 0.2\n",
+    "phase device vds vdsat\na xone nan 0.2\nb xone 0.5 0.2\n",
+    "phase device vds vdsat\na xone 0.5 0.2\nc xone 0.5 0.2\n",
+    "phase device vds vdsat\na xone 0.5 0.2\n",
+    "phase device vds vdsat\na xone 0.5 0.2\na xone 0.6 0.2\nb xone 0.5 0.2\n",
+    "phase device vds vdsat\na xone 0.5 -0.2\nb xone 0.5 0.2\n",
+    "phase device vds vdsat\na xone 0.5 0.2 0.1\nb xone 0.5 0.2\n",
+])
+def test_saturation_garbled(tmp_path, text):
+    (tmp_path / "saturation.txt").write_text(text)
+    with pytest.raises(measure.MeasureError):
+        measure.figures_saturation(str(tmp_path))
+
+
+def test_saturation_run_fails_without_table(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure.py", "saturation"]) == 1
