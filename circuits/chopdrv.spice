@@ -21,8 +21,10 @@ XMf     vdd     vfloor  line    vss  sky130_fd_pr__nfet_g5v0d10v5 W=49  L=1   nf
 * ramp up, 212 uA
 XMq     line    vbp     sq      vdd  sky130_fd_pr__pfet_g5v0d10v5 W=170 L=1   nf=4 as=49.3  ad=49.3  ps=342.32 pd=342.32
 XMqe    sq      src_off vdd     vdd  sky130_fd_pr__pfet_g5v0d10v5 W=80  L=0.5 nf=2 as=23.2  ad=23.2  ps=161.16 pd=161.16
-* ceiling near vpoff
-XMc     vss     vceil   line    vdd  sky130_fd_pr__pfet_g5v0d10v5 W=160 L=0.5 nf=4 as=46.4  ad=46.4  ps=322.32 pd=322.32
+* ceiling near vpoff, in a well of its own on the line as its replica is on
+* vpoff; with both wells at VDD the body effect pinned vcp near ground at 3.0 V
+* and -40 C, below its sink's saturation voltage
+XMc     vss     vceil   line    line sky130_fd_pr__pfet_g5v0d10v5 W=160 L=0.5 nf=4 as=46.4  ad=46.4  ps=322.32 pd=322.32
 
 * wire
 Cwss    ss      vss     2f
@@ -72,11 +74,13 @@ XCbp      vbp       vdd       sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * -----------------------------------------------------------------------------
 * diode replicas at about the lines' current density, each decoupled to its
 * level; the off level only has to hold the off pair devices below threshold
-XMrcp     vcp       vcp       vpoff     vdd  sky130_fd_pr__pfet_g5v0d10v5 W=16  L=0.5 nf=1 as=4.64 ad=4.64 ps=32.58 pd=32.58
+XMrcp     vcp       vcp       vpoff     vpoff sky130_fd_pr__pfet_g5v0d10v5 W=16  L=0.5 nf=1 as=4.64 ad=4.64 ps=32.58 pd=32.58
 XMicp     vcp       ib        vss       vss  sky130_fd_pr__nfet_g5v0d10v5 W=3.6 L=1   nf=1 as=1.04 ad=1.04 ps=7.78  pd=7.78
 XMrfn     vfn       vfn       vnoff     vss  sky130_fd_pr__nfet_g5v0d10v5 W=2.8 L=1   nf=1 as=0.81 ad=0.81 ps=6.18  pd=6.18
 XMifn     vfn       vbp       vdd       vdd  sky130_fd_pr__pfet_g5v0d10v5 W=5.5 L=1   nf=1 as=1.6  ad=1.6  ps=11.58 pd=11.58
-XCcp      vcp       vpoff     sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* Ccp 5 pF, as the PMOS ceilings' gates also see their lines through their
+* wells
+XCcp      vcp       vpoff     sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 XCfn      vfn       vnoff     sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * -----------------------------------------------------------------------------
