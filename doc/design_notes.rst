@@ -392,6 +392,67 @@ RIESH design notes
    rows are pending for sample 4 and not yet mended; the trim range against
    the chopped offset's spread is a finding of its own (design review R25).
 
+1.27 Off PMOS replica out of saturation at slow_cold
+   The saturation bench reads the drain-source voltage less the saturation
+   voltage of every bias generator, level buffer and driver device that
+   carries bias current in each held phase, at code 31. At slow_cold it put
+   vcp, the gate of the PMOS lines' ceiling followers, at 0.121 V, so that
+   the replica's sink XMicp sat 13.3 mV out of saturation (vdsat 0.134 V).
+   The replica carried 6.7 uA in place of about 8.9 uA, and the off PMOS
+   line sat 45 mV above vpoff. The replica and the ceilings had their wells
+   at VDD, 1.41 V above their sources, and at -40 C the body effect held
+   the replica's gate 1.47 V below vpoff. The replica now sits in a well on
+   vpoff and each PMOS ceiling in a well on its line, as the NMOS ceilings
+   already did, which lifts vcp to 0.39 V at slow_cold and leaves the sink
+   260 mV in saturation. The ceilings' gates then also see their lines
+   through the wells. In a copy of the levels bench that watched vcp as
+   well, vcp's kick at fast rose from 12.6 to 25.4 mV with the wells, so
+   its capacitor to vpoff went from 1.8 to 5 pF, which brought the kick to
+   14.9 mV at fast and 12.8 mV at slow_cold (12.1 mV before).
+
+   The saturation figures before and after the change are listed below.
+   They come from one ``signoff sim`` per corner without samples, on the
+   extracted array with every other block on its schematic, the first on
+   commit b5e895c and the second on commit bc76b9c. Before the change
+   XMicp was the only device under 20 mV at any corner. After it the
+   smallest margins are the output mirror's XMpd at tt and slow, the vpcas
+   buffer's tail at slow_cold (2.12) and that buffer's output device at
+   fast.
+
+   ===============================  =====  =====  =========  =====
+   Figure                           tt     slow   slow_cold  fast
+   ===============================  =====  =====  =========  =====
+   saturation.margin_mv before      92.0   112.4  -13.3      53.2
+   saturation.margin_mv after       92.0   112.4  58.2       53.2
+   XMicp margin after (mV)          865    686    260        1119
+   off PMOS line over vpoff before  24.7   31.8   44.7       16.0
+   off PMOS line over vpoff after   23.4   32.1   36.3       13.5
+   ===============================  =====  =====  =========  =====
+
+   The off PMOS line's level comes from the same runs' operating points in
+   phase A. vpoff fell 18 mV at slow_cold, as the replica now draws its
+   whole current through vpoff's diode, and 1 to 2 mV at the other
+   corners. The driver and levels benches before and after the change, in
+   single runs of the same kind, are listed below; the levels figures are
+   the vpoff and vnoff kicks that make off_kick_mv.
+
+   ===================  =========  =========  ======  ======  ======  ======
+   Figure               slow_cold  slow_cold  fast    fast    slow    slow
+                        before     after      before  after   before  after
+   ===================  =========  =========  ======  ======  ======  ======
+   edge_min_ns          3.128      3.127      3.079   3.078   4.189   4.394
+   edge_max_ns          3.457      3.526      3.280   3.387   4.753   4.894
+   cross_p_mv           16.63      16.25      19.03   19.17   33.56   35.22
+   cross_n_mv           7.44       7.02       8.64    8.61    6.26    6.49
+   vpoff kick (mV)      2.20       4.49       2.53    5.27
+   vnoff kick (mV)      2.50       2.50       3.15    3.15
+   ===================  =========  =========  ======  ======  ======  ======
+
+   The slowest edge at slow rose from 4.75 to 4.89 ns, against the
+   chopper_edge_slow row's 5 ns. The wells alone, with the 1.8 pF
+   capacitor, gave 4.88 ns, so the rise comes with the wells. Mismatch
+   samples were not run.
+
 
 2. Blocks
 =========
