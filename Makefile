@@ -8,7 +8,8 @@ PYTHON  := $(VENV)/bin/python
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 TYPICAL := func ac dc idd step chop noise loop preamp filter
 
-.PHONY: all venv typical test unit model signoff plots records layout gds extracted crossings clean
+.PHONY: all venv typical test unit model signoff plots records layout gds extracted crossings spread \
+        sensitivity clean
 
 all: typical
 
@@ -76,6 +77,15 @@ crossings: venv
 	-PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim signoff/crossings.toml $(CROSSING_BENCHES) \
 	  --corner $(CROSSINGS) --samples 0 --schematic --out build/signoff/crossings
 	$(PYTHON) doc/crossings.py
+
+# chopped untrimmed offset over mismatch samples at tt, outside CI; a failed
+# sample still leaves the others, so the table is written either way
+SPREAD_SAMPLES := 30
+CORES          ?= 2
+spread: venv extracted
+	-PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim signoff/spread.toml spread --corner tt \
+	  --samples $(SPREAD_SAMPLES) -j $(CORES) --out build/signoff/spread
+	$(PYTHON) doc/spread.py build/signoff/spread/spec --samples $(SPREAD_SAMPLES)
 
 clean:
 	rm -rf build
