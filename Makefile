@@ -7,6 +7,7 @@ VENV    := .venv
 PYTHON  := $(VENV)/bin/python
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 TYPICAL := func ac dc idd step chop noise loop preamp filter
+CORES   ?= 2
 
 .PHONY: all venv typical test unit model signoff plots records layout gds extracted crossings spread \
         sensitivity clean
@@ -81,11 +82,18 @@ crossings: venv
 # chopped untrimmed offset over mismatch samples at tt, outside CI; a failed
 # sample still leaves the others, so the table is written either way
 SPREAD_SAMPLES := 30
-CORES          ?= 2
 spread: venv extracted
 	-PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim signoff/spread.toml spread --corner tt \
 	  --samples $(SPREAD_SAMPLES) -j $(CORES) --out build/signoff/spread
 	$(PYTHON) doc/spread.py build/signoff/spread/spec --samples $(SPREAD_SAMPLES)
+
+# chopper pair sensitivities on copies of the chop bench's runs, outside CI
+SENSITIVITY_CORNERS := tt,slow,slow_cold,fast
+sensitivity: venv extracted
+	-PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim $(CONFIG) chop --corner $(SENSITIVITY_CORNERS) \
+	  --samples 0 -j $(CORES) --out build/signoff/sensitivity
+	$(PYTHON) benches/sensitivity.py build/signoff/sensitivity --corners $(SENSITIVITY_CORNERS) \
+	  --cores $(CORES)
 
 clean:
 	rm -rf build

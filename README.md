@@ -149,6 +149,7 @@ RIESH needs `signoff`, the sign-off command installed on the project's machines,
 | `make test` | what CI runs: the unit tests, the extracted array, `signoff run` on `signoff/riesh.toml` and `signoff/stages.toml`, then the pending list |
 | `make crossings` | each block's shortest bench at the corner crossings, then `doc/crossings.rst` |
 | `make spread` | the chopped untrimmed offset at default codes over 30 mismatch samples at tt, outside CI, then `doc/spread.rst` (`CORES`, by default 2, sets the parallel runs) |
+| `make sensitivity` | the chop bench at the four corners without mismatch, then copies with +5 mV on one chopper pair device's gate each, giving each device's chopped offset in mT per mV of gate offset and, with the kit's threshold mismatch, the rectified offset's sigma, into `doc/sensitivity.rst`, outside CI |
 | `make plots` | redraws the datasheet's curves in `doc/` and rewrites the generated tables of this file and `doc/datasheet.rst` from a run's spec folder (`RUN`, by default `build/signoff/riesh/spec`, with the array's run beside it), naming the run by the newest commit that holds its inputs unless `COMMIT` is given |
 | `make model` | runs the model's self-checking testbench in Icarus (part of `make unit`) |
 | `make records` | the long records on the model (trim over a thousand parameter draws, linearity over +-40 mT, ripple spectrum), outside CI, into `doc/records.rst` |
