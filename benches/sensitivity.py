@@ -393,11 +393,12 @@ def document(results, coefficients, commit, where, run_view, cpu_seconds):
         "a chopper edge, read as the chop bench reads it, and the base copy's dip agrees with the "
         f"chop bench's own within {DIP_AGREEMENT_PCT} percentage point. The copies took "
         f"{cpu_seconds:.0f} s of CPU time.")
-    text += "1. Method\n=========\n\n"
+    text += "1. Kit mismatch\n===============\n\n"
     text += paragraph(
         "The threshold mismatch coefficients are read from the kit's model files that the runs "
-        "include (models_global.spice), where each device adds a threshold of its coefficient over "
-        "the square root of its gate area to its model, "
+        "include (models_global.spice, checked against models_fet.spice), where each device's "
+        "threshold takes a random shift whose sigma is the coefficient over the square root of the "
+        "device's W L in square micrometres. They are "
         f"{coefficients['PMOS'] * 1e3:.1f} mV um for the thick-oxide PMOS and "
         f"{coefficients['NMOS'] * 1e3:.1f} mV um for the thick-oxide NMOS. Each pair's rectified "
         "sigma is each device's sensitivity times its own threshold sigma, added in quadrature, "
