@@ -80,7 +80,7 @@ Xbp   pref   vpcas  vfp    ib_bp  vdd    vdd    vss    levelbuf
 XMfr  vdd    vfp    vpcas  vss  sky130_fd_pr__nfet_g5v0d10v5 W=10  L=1   nf=1 as=2.9   ad=2.9   ps=20.58 pd=20.58
 XMfrs vpcas  nin    vss    vss  sky130_fd_pr__nfet_g5v0d10v5 W=80  L=4   nf=4 as=23.2  ad=23.2  ps=162.32 pd=162.32
 Xbn   nref   vncas  vcn    ib_bn  vss    vdd    vss    levelbuf
-XMcr  vss    vcn    vncas  vncas sky130_fd_pr__pfet_g5v0d10v5 W=18  L=0.5 nf=1 as=5.22  ad=5.22  ps=36.58 pd=36.58
+XMcr  vss    vcn    vncas  vncas sky130_fd_pr__pfet_g5v0d10v5 W=24  L=0.5 nf=1 as=6.96  ad=6.96  ps=48.58 pd=48.58
 XMcrs vncas  pg     vdd    vdd  sky130_fd_pr__pfet_g5v0d10v5 W=80  L=4   nf=4 as=23.2  ad=23.2  ps=162.32 pd=162.32
 * quiet levels  5 pF each, their follower's pole stays at about four times
 *               the buffer's unity gain

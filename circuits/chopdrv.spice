@@ -102,7 +102,7 @@ XMdp      dp        vbp       vdd       vdd  sky130_fd_pr__pfet_g5v0d10v5 w=8   
 XMdpe     clk_rc    clk_n     dp        vdd  sky130_fd_pr__pfet_g5v0d10v5 w=2   l=0.5 nf=1 as=0.58 ad=0.58 ps=4.58  pd=4.58
 XMdne     clk_rc    clk_n     dn        vss  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=0.5 nf=1 as=0.29 ad=0.29 ps=2.58  pd=2.58
 XMdn      dn        ib        vss       vss  sky130_fd_pr__nfet_g5v0d10v5 w=4   l=1   nf=1 as=1.16 ad=1.16 ps=8.58  pd=8.58
-XCdelay   clk_rc    vss       sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCdelay   clk_rc    vss       sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
 * long channels hold the crowbar current on the slow ramp
 XMsense_n late_n    clk_rc    vss       vss  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=1   nf=1 as=0.29 ad=0.29 ps=2.58  pd=2.58
 XMsense_p late_n    clk_rc    vdd       vdd  sky130_fd_pr__pfet_g5v0d10v5 w=4   l=1   nf=1 as=1.16 ad=1.16 ps=8.58  pd=8.58
