@@ -12,13 +12,15 @@
 * -----------------------------------------------------------------------------
 .subckt chopdrv_pline line sink_on src_off vbn vbp vfloor vceil vdd vss
 
-* ramp down, 210 uA into about 0.8 pF of line
-XMs     line    vbn     ss      vss  sky130_fd_pr__nfet_g5v0d10v5 W=84  L=1   nf=2 as=24.36 ad=24.36 ps=169.16 pd=169.16
+* ramp down, about 215 uA at tt into about 0.8 pF of line, fast enough that
+* the turn-on still ends within 5 ns at slow once its partner turns off
+XMs     line    vbn     ss      vss  sky130_fd_pr__nfet_g5v0d10v5 W=90  L=1   nf=2 as=26.1  ad=26.1  ps=181.16 pd=181.16
 XMse    ss      sink_on vss     vss  sky130_fd_pr__nfet_g5v0d10v5 W=40  L=0.5 nf=1 as=11.6  ad=11.6  ps=80.58  pd=80.58
-* floor at vpcas, five times the replica's current in five times its width
-XMf     vdd     vfloor  line    vss  sky130_fd_pr__nfet_g5v0d10v5 W=49  L=1   nf=2 as=14.21 ad=14.21 ps=99.16  pd=99.16
+* floor at vpcas, at the replica's current density; twice the width that
+* holds the level sharpens the catch, which cut the plate current dip
+XMf     vdd     vfloor  line    vss  sky130_fd_pr__nfet_g5v0d10v5 W=98  L=1   nf=4 as=28.42 ad=28.42 ps=198.32 pd=198.32
 
-* ramp up, 212 uA
+* ramp up, 172 uA at tt; the enable switch takes part of the copy's drive
 XMq     line    vbp     sq      vdd  sky130_fd_pr__pfet_g5v0d10v5 W=170 L=1   nf=4 as=49.3  ad=49.3  ps=342.32 pd=342.32
 XMqe    sq      src_off vdd     vdd  sky130_fd_pr__pfet_g5v0d10v5 W=80  L=0.5 nf=2 as=23.2  ad=23.2  ps=161.16 pd=161.16
 * ceiling near vpoff, in a well of its own on the line as its replica is on
@@ -37,7 +39,7 @@ Cwsq    sq      vss     5f
 * -----------------------------------------------------------------------------
 .subckt chopdrv_nline line src_off sink_on vbn vbp vfloor vceil vdd vss
 
-* ramp up, 93 uA into about 0.5 pF of line
+* ramp up, 85 uA at tt into about 0.5 pF of line
 XMq     line    vbp     sq      vdd  sky130_fd_pr__pfet_g5v0d10v5 W=75  L=1   nf=2 as=21.75 ad=21.75 ps=151.16 pd=151.16
 XMqe    sq      src_off vdd     vdd  sky130_fd_pr__pfet_g5v0d10v5 W=80  L=0.5 nf=2 as=23.2  ad=23.2  ps=161.16 pd=161.16
 * ceiling at vncas, at the replica's current density and L 0.5 for a small
@@ -45,7 +47,7 @@ XMqe    sq      src_off vdd     vdd  sky130_fd_pr__pfet_g5v0d10v5 W=80  L=0.5 nf
 * off the follower at 3.6 V
 XMc     vss     vceil   line    line sky130_fd_pr__pfet_g5v0d10v5 W=48  L=0.5 nf=2 as=13.92 ad=13.92 ps=97.16  pd=97.16
 
-* ramp down, 100 uA
+* ramp down, 102 uA at tt
 XMs     line    vbn     ss      vss  sky130_fd_pr__nfet_g5v0d10v5 W=40  L=1   nf=2 as=11.6  ad=11.6  ps=81.16  pd=81.16
 XMse    ss      sink_on vss     vss  sky130_fd_pr__nfet_g5v0d10v5 W=40  L=0.5 nf=1 as=11.6  ad=11.6  ps=80.58  pd=80.58
 * floor near vnoff
@@ -95,14 +97,16 @@ XMbuf_p   clk_buf   clk_n     vdd       vdd  sky130_fd_pr__pfet_g5v0d10v5 w=8   
 * -----------------------------------------------------------------------------
 * Turn-off delay
 * -----------------------------------------------------------------------------
-* 10 uA into 18 fF and the sense gate, so the delay follows IBIAS like the
+* 10 uA into 7.2 fF and the sense gate, so the delay follows IBIAS like the
 * ramps; the sense PMOS is four times its NMOS, which balances the rise and
-* fall delays
+* fall delays. While both pair devices conduct, the stronger one takes more
+* of the stage current in both edges, so the delay is as short as
+* make-before-break allows at slow, where the ramps are slowest.
 XMdp      dp        vbp       vdd       vdd  sky130_fd_pr__pfet_g5v0d10v5 w=8   l=1   nf=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
 XMdpe     clk_rc    clk_n     dp        vdd  sky130_fd_pr__pfet_g5v0d10v5 w=2   l=0.5 nf=1 as=0.58 ad=0.58 ps=4.58  pd=4.58
 XMdne     clk_rc    clk_n     dn        vss  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=0.5 nf=1 as=0.29 ad=0.29 ps=2.58  pd=2.58
 XMdn      dn        ib        vss       vss  sky130_fd_pr__nfet_g5v0d10v5 w=4   l=1   nf=1 as=1.16 ad=1.16 ps=8.58  pd=8.58
-XCdelay   clk_rc    vss       sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
+XCdelay   clk_rc    vss       sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9
 * long channels hold the crowbar current on the slow ramp
 XMsense_n late_n    clk_rc    vss       vss  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=1   nf=1 as=0.29 ad=0.29 ps=2.58  pd=2.58
 XMsense_p late_n    clk_rc    vdd       vdd  sky130_fd_pr__pfet_g5v0d10v5 w=4   l=1   nf=1 as=1.16 ad=1.16 ps=8.58  pd=8.58

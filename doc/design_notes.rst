@@ -454,6 +454,106 @@ RIESH design notes
    samples were not run.
 
 
+1.28 Rectified pair mismatch against the edge rate
+   In an edge both devices of a pair conduct, and a threshold difference dV
+   between them moves a charge dV times the integral over the edge of
+   g = ga gb / (ga + gb) into the stronger device's strip. The integral of g
+   over the gate difference through a whole handover is the stage current,
+   so the integral in time is the stage current over the rate at which the
+   gate difference sweeps the handover, whatever the pair's size or level of
+   inversion. Copies of the chop bench at tt (array extracted, no mismatch)
+   with 5 mV on the gate of stage 1's PMOS pair device a moved 22 fC an edge
+   into strip 1, 3.5 mT at the preamplifier output, which is a sweep of
+   0.078 V/ns: a third of it came in the last 150 mV of the turning-on line,
+   where its follower catches it and the source node's rise holds it back, a
+   quarter in the 1 ns while both gates sat at vpcas, and a third in the
+   first 150 mV of the turning-off line, whose source switches off over
+   2 ns. The source node also settles to a level set by the conducting
+   device, so its capacitance of about 1 pF carries dV to the other strip
+   once a period whatever the edge rate. The rectified offset's target of
+   1.0 mT sigma at every corner needs a sweep of about 0.27 V/ns, both gates
+   at full slope through the handover. The sweep cannot rise alone, because
+   the source node falls 40 to 60 mV while both devices conduct and its
+   return through the turn-off draws its charge from the stage current, so a
+   faster turn-off deepens the plate current dip.
+
+   Three attempts were made on copies of the chop bench, each with 5 mV on
+   stage 1's PMOS pair device a and then on its NMOS pair device a, and are
+   listed below with the chopped offset shift for each and the dip without
+   a source (schematic blocks with the array extracted, no mismatch). The
+   landed driver read 3.51 and 3.81 mT at tt with a 4.59% dip, 3.26 and
+   3.17 mT at slow (4.18%) and 3.99 and 4.56 mT at fast (4.73%).
+
+   Attempt 1, the overlap. The turn-off delay's capacitor went from 3 um
+   square to 1.8 and 1.5 um square, and the turn-off was started once the
+   turning-on line came within a set voltage of vpcas. The arrival trigger
+   was first modelled in copies by an ideal comparator and delay, then built
+   as a probe on each PMOS line and then as a small copy of a PMOS line at
+   about twice its slope whose follower current was mirrored against a
+   reference. The built forms detected the arrival 2 to 2.5 ns late, so the
+   turn-off still started with the line 60 to 125 mV above vpcas, and they
+   read 4.0 to 5.8 mT at tt. They also carried the ramp references of note
+   1.29, which alone read a 5.66% dip, so their dips of 5.6 to 6.0% are not
+   the probes' own. They were not kept. The 1.8 um capacitor was kept, because
+   the 1.5 um one took the dip at slow to 4.96%, where make-before-break
+   starts to fail.
+
+   ==================================  ==========  ==========  ==========  ==========
+   Form (mT a, mT a, dip %)            tt          slow        slow_cold   fast
+   ==================================  ==========  ==========  ==========  ==========
+   delay capacitor 1.8 um (kept)       2.22 2.29   2.12 1.90   2.39 2.48   2.64 2.90
+                                       4.57        4.17        4.37        4.71
+   delay capacitor 1.5 um              1.96 2.16   1.87 1.84   2.01 2.30   2.36 2.74
+                                       4.58        4.96        4.39        4.72
+   ideal trigger 300 mV, 0.8 ns        1.86 2.05   2.28 2.23   1.77 2.02   1.72 1.99
+                                       4.69        4.24        4.48        4.85
+   built arrival probe                 4.02 4.37                           4.00 4.70
+                                       5.63                                5.92
+   ==================================  ==========  ==========  ==========  ==========
+
+   Attempt 2, stronger followers and larger pairs, at tt. On followers four
+   times as wide, with their replicas, sharpened the catch and cut the dip
+   to 3.47%, but read 3.44 and 3.51 mT, and with the ideal trigger 2.0 and
+   2.0 mT, no better than without them, while the level_kick row read
+   15.5 mV at fast and 13.0 mV at slow against 10 mV (levels bench on the
+   circuit). Pair devices twice as wide with twice the ramp currents, whose
+   threshold sigma is 1/sqrt(2) as large, read 1.94 and 2.75 mT with the
+   ideal trigger and a dip of 6.58%. Ramps 1.5 times as fast over a swing
+   1.5 times as large, at the same edge time, read 2.81 and 3.52 mT and a
+   dip of 5.61%. None was kept.
+
+   Attempt 3, a fast crossing, at tt with the ideal trigger. Turn-off
+   sources that switch off fast in place of over 2 ns read 2.29 and 2.43 mT
+   at a 6.82% dip (trigger at 100 mV) and 1.80 and 1.88 mT at 7.22%
+   (200 mV). Capacitors of 30 and 50 fF from the trigger to the lines,
+   which kick both gates through the handover, read 1.82 to 1.89 mT at a
+   dip of 10.1%. A follower that pulls the turning-off line 200 mV past its
+   on level at once read 1.39 and 2.41 mT at 12.5%, and a trigger 350 and
+   450 mV ahead of the line read 1.65 and 1.62 mT at 7.1% and 1.45 and
+   1.38 mT at 12.8%. Every form that swept the handover faster moved the
+   source node faster, and none was kept.
+
+   With the kept delay the rectified offset's sigma, from each pair
+   device's sensitivity at every corner and the kit's threshold mismatch,
+   is listed in the generated pair sensitivity table (make sensitivity).
+   It stays above the 1.0 mT target, which is listed in the pending list
+   with this figure.
+
+1.29 Ramp currents and the NMOS ceiling's replica
+   Operating points of the chop deck at tt read the ramp currents at 201
+   and 172 uA on a PMOS line (sink and source) and 102 and 85 uA on an NMOS
+   line, where the comments stated 210, 212, 100 and 93 uA. The PMOS
+   sources copy a diode of 8 um and the NMOS sinks one of 4 um, and each
+   copy's enable switch drops part of its gate drive. Drawing the references
+   and the copies as units of 10 um (m and mult set to the unit count, 23,
+   19, 8 and 11 units) read 196, 169, 80 and 101 uA, but the chop bench's
+   dip at tt rose from 4.59 to 5.66% (5.73% with nine units on the NMOS
+   source), so the units were not kept and the comments now give the
+   simulated currents. The NMOS lines' ceilings carry 80 to 87 uA in 48 um
+   and their replica 41 to 42 uA in 18 um, 1.7 against 2.3 uA/um, which
+   left the NMOS lines 21 to 34 mV below vncas. The replica is now 24 um,
+   the ceilings' density and finger width.
+
 2. Blocks
 =========
 

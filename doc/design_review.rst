@@ -12,8 +12,8 @@ RIESH design review
 The plan was worked through at the worst corner with real loads before any
 circuit was drawn, and later by a second reading of the plan. A third reading
 took the landed channel with the array extracted. Its findings R21, R22 and
-R24 are in the table, with R25, which the ramp driver's first whole run
-showed; R19 (the trim accepts parts that it cannot trim), R20
+R24 are in the table, with R25 to R29 from a fourth reading of the ramp
+driver and the split levels; R19 (the trim accepts parts that it cannot trim), R20
 (the model's agreement row cannot see a fault ahead of the preamplifier) and
 R23 (the chopped pairs' wiring is not mirror-symmetric) are not yet taken up. The table
 below holds each finding that was shown with a failing case, its severity,
@@ -261,16 +261,60 @@ that ``signoff`` prints (bench.figure).
    * - R25
      - The trim missed three rows in one mismatch draw (sample 4): its
        chopped offset reads 9.2 to 10.9 mT where the held phases average
-       2.2 mT, beyond the offset DAC's range at fast, and it moves by about
-       2 mT between 27 C and the slow and fast corners. The offset_spread
-       row reads held phases only, so it cannot see this part.
+       2.2 mT. In every edge both pair devices conduct and the stronger
+       one takes more of the stage current twice a period, so 5 mV on one
+       pair device moved the chopped offset 3.5 mT at tt, about 3.2 mT
+       sigma from the kit's threshold mismatch, which no held-phase bench
+       sees.
      - Serious
-     - Not yet mended. Copies with the same draw of the channel show that
-       the ramp driver adds up to about 1.5 mT to the chopped offset and
-       that most of it is the channel's own (design note 1.26).
-     - ``trim.offset_27c_mt``, ``trim.offset_mt`` and
-       ``trim.offset_duty_mt`` over six samples at every corner, pending
-       for sample 4.
+     - The turn-off delay is as short as make-before-break allows at slow
+       (design note 1.28), which cuts the sensitivity 1.4 to 1.7 times.
+       Three recorded attempts on faster handovers raised the plate current
+       dip past its row, so the 1.0 mT sigma target stays open in the
+       pending list with its figure.
+     - ``trim.offset_untrimmed_mt`` under chopped_offset_spread (3 sigma
+       within 8.2 mT over six samples at every corner), offset_27c,
+       offset_temperature and offset_duty; ``make sensitivity`` and
+       ``make spread`` outside CI.
+   * - R26
+     - The NMOS lines sit 21 to 34 mV below vncas, because their ceilings
+       and the replica run at 1.7 and 2.3 uA/um, and the crossing row
+       measured from the line's settled level, so it read 5.8 mV where the
+       crossing lay 25 mV below vncas.
+     - Minor
+     - The replica runs at the ceilings' density and finger width, the
+       comments give the simulated ramp currents, and the crossings are
+       measured from vpcas and vncas. Ramp references drawn at the copies'
+       unit width raised the dip and were not kept (design note 1.29).
+     - ``chopdrv.cross_p_mv`` and ``chopdrv.cross_n_mv``, and the held
+       level of each line against its on level printed by the driver bench.
+   * - R27
+     - off_level_kick read vpoff and vnoff, while the off lines follow the
+       gates vcp and vfn, which moved up to 17.5 mV at fast where vpoff and
+       vnoff moved 3 mV.
+     - Minor
+     - The row reads vcp and vfn beside vpoff and vnoff.
+     - ``levels.off_kick_mv`` at every corner.
+   * - R28
+     - At slow_cold the off PMOS lines' gate replica sat at 0.121 V, 13 mV
+       out of saturation, and the off line 45 mV above vpoff.
+     - Minor
+     - The PMOS ceilings and their replica sit in wells on their own
+       sources (design note 1.27).
+     - ``saturation.margin_mv``, the smallest saturation margin of every
+       bias, level buffer and driver device that carries bias current, in
+       each held phase at every corner.
+   * - R29
+     - level_buffer_step loaded vpcas and vncas with 1 pC, a charge that now
+       goes to the rails, plate_current_dip ran without mismatch while two
+       samples at fast read 4.80 and 4.86%, and the results table showed the
+       first sample of each printed row.
+     - Minor
+     - The step loads vfp and vcn with the follower gates' 50 fC in 3 ns,
+       the dip row takes the ripple row's six samples at every corner, and
+       printed rows show their range.
+     - ``levelbuf.step_mv``, ``chop.dip_pct`` over six samples at every
+       corner, and the results table.
    * - R24
      - The array's locked row ran its 30 samples at tt alone, while its
        reason speaks of the fast corner.
