@@ -97,16 +97,21 @@ XMbuf_p   clk_buf   clk_n     vdd       vdd  sky130_fd_pr__pfet_g5v0d10v5 w=8   
 * -----------------------------------------------------------------------------
 * Turn-off delay
 * -----------------------------------------------------------------------------
-* 10 uA into 7.2 fF and the sense gate, so the delay follows IBIAS like the
-* ramps; the sense PMOS is four times its NMOS, which balances the rise and
-* fall delays. While both pair devices conduct, the stronger one takes more
-* of the stage current in both edges, so the delay is as short as
-* make-before-break allows at slow, where the ramps are slowest.
+* 10 uA and a 230 kohm poly resistor into 22 fF and the sense gate. The
+* current source alone made the delay follow VDD, longest at 3.6 V where the
+* ramps are fastest; the resistor shortens it there and lengthens it with
+* the poly and MIM corners, as the ramps are slowest at high R and C and
+* 125 C. While both pair devices conduct, the stronger one takes more of the
+* stage current in both edges, so the delay is as short as make-before-break
+* allows. The sense PMOS is four times its NMOS, which balances the rise
+* and fall delays.
 XMdp      dp        vbp       vdd       vdd  sky130_fd_pr__pfet_g5v0d10v5 w=8   l=1   nf=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XRdp      vdd       dp        vss  sky130_fd_pr__res_high_po w=0.35 l=250
 XMdpe     clk_rc    clk_n     dp        vdd  sky130_fd_pr__pfet_g5v0d10v5 w=2   l=0.5 nf=1 as=0.58 ad=0.58 ps=4.58  pd=4.58
 XMdne     clk_rc    clk_n     dn        vss  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=0.5 nf=1 as=0.29 ad=0.29 ps=2.58  pd=2.58
 XMdn      dn        ib        vss       vss  sky130_fd_pr__nfet_g5v0d10v5 w=4   l=1   nf=1 as=1.16 ad=1.16 ps=8.58  pd=8.58
-XCdelay   clk_rc    vss       sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9
+XRdn      dn        vss       vss  sky130_fd_pr__res_high_po w=0.35 l=250
+XCdelay   clk_rc    vss       sky130_fd_pr__cap_mim_m3_1 w=3.3 l=3.3
 * long channels hold the crowbar current on the slow ramp
 XMsense_n late_n    clk_rc    vss       vss  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=1   nf=1 as=0.29 ad=0.29 ps=2.58  pd=2.58
 XMsense_p late_n    clk_rc    vdd       vdd  sky130_fd_pr__pfet_g5v0d10v5 w=4   l=1   nf=1 as=1.16 ad=1.16 ps=8.58  pd=8.58
