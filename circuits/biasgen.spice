@@ -77,7 +77,7 @@ XRn   rn     vss    vss    sky130_fd_pr__res_high_po w=1 l=29.6
 *           area on vcn, which kicked 10 mV at L 1; it sits in a well on its
 *           source, as its followers do
 Xbp   pref   vpcas  vfp    ib_bp  vdd    vdd    vss    levelbuf
-XMfr  vdd    vfp    vpcas  vss  sky130_fd_pr__nfet_g5v0d10v5 W=18  L=1   nf=1 as=5.22  ad=5.22  ps=36.58 pd=36.58
+XMfr  vdd    vfp    vpcas  vss  sky130_fd_pr__nfet_g5v0d10v5 W=10  L=1   nf=1 as=2.9   ad=2.9   ps=20.58 pd=20.58
 XMfrs vpcas  nin    vss    vss  sky130_fd_pr__nfet_g5v0d10v5 W=80  L=4   nf=4 as=23.2  ad=23.2  ps=162.32 pd=162.32
 Xbn   nref   vncas  vcn    ib_bn  vss    vdd    vss    levelbuf
 XMcr  vss    vcn    vncas  vncas sky130_fd_pr__pfet_g5v0d10v5 W=24  L=0.5 nf=1 as=6.96  ad=6.96  ps=48.58 pd=48.58

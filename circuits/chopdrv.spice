@@ -12,13 +12,11 @@
 * -----------------------------------------------------------------------------
 .subckt chopdrv_pline line sink_on src_off vbn vbp vfloor vceil vdd vss
 
-* ramp down, about 215 uA at tt into about 0.8 pF of line, fast enough that
-* the turn-on still ends within 5 ns at slow once its partner turns off
-XMs     line    vbn     ss      vss  sky130_fd_pr__nfet_g5v0d10v5 W=90  L=1   nf=2 as=26.1  ad=26.1  ps=181.16 pd=181.16
+* ramp down, 201 uA at tt into about 0.8 pF of line
+XMs     line    vbn     ss      vss  sky130_fd_pr__nfet_g5v0d10v5 W=84  L=1   nf=2 as=24.36 ad=24.36 ps=169.16 pd=169.16
 XMse    ss      sink_on vss     vss  sky130_fd_pr__nfet_g5v0d10v5 W=40  L=0.5 nf=1 as=11.6  ad=11.6  ps=80.58  pd=80.58
-* floor at vpcas, at the replica's current density; twice the width that
-* holds the level sharpens the catch, which cut the plate current dip
-XMf     vdd     vfloor  line    vss  sky130_fd_pr__nfet_g5v0d10v5 W=98  L=1   nf=4 as=28.42 ad=28.42 ps=198.32 pd=198.32
+* floor at vpcas, five times the replica's current in five times its width
+XMf     vdd     vfloor  line    vss  sky130_fd_pr__nfet_g5v0d10v5 W=49  L=1   nf=2 as=14.21 ad=14.21 ps=99.16  pd=99.16
 
 * ramp up, 172 uA at tt; the enable switch takes part of the copy's drive
 XMq     line    vbp     sq      vdd  sky130_fd_pr__pfet_g5v0d10v5 W=170 L=1   nf=4 as=49.3  ad=49.3  ps=342.32 pd=342.32
@@ -97,21 +95,14 @@ XMbuf_p   clk_buf   clk_n     vdd       vdd  sky130_fd_pr__pfet_g5v0d10v5 w=8   
 * -----------------------------------------------------------------------------
 * Turn-off delay
 * -----------------------------------------------------------------------------
-* 10 uA and a 230 kohm poly resistor into 22 fF and the sense gate. The
-* current source alone made the delay follow VDD, longest at 3.6 V where the
-* ramps are fastest; the resistor shortens it there and lengthens it with
-* the poly and MIM corners, as the ramps are slowest at high R and C and
-* 125 C. While both pair devices conduct, the stronger one takes more of the
-* stage current in both edges, so the delay is as short as make-before-break
-* allows. The sense PMOS is four times its NMOS, which balances the rise
-* and fall delays.
+* 10 uA into 18 fF and the sense gate, so the delay follows IBIAS like the
+* ramps; the sense PMOS is four times its NMOS, which balances the rise and
+* fall delays
 XMdp      dp        vbp       vdd       vdd  sky130_fd_pr__pfet_g5v0d10v5 w=8   l=1   nf=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
-XRdp      vdd       dp        vss  sky130_fd_pr__res_high_po w=0.35 l=250
 XMdpe     clk_rc    clk_n     dp        vdd  sky130_fd_pr__pfet_g5v0d10v5 w=2   l=0.5 nf=1 as=0.58 ad=0.58 ps=4.58  pd=4.58
 XMdne     clk_rc    clk_n     dn        vss  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=0.5 nf=1 as=0.29 ad=0.29 ps=2.58  pd=2.58
 XMdn      dn        ib        vss       vss  sky130_fd_pr__nfet_g5v0d10v5 w=4   l=1   nf=1 as=1.16 ad=1.16 ps=8.58  pd=8.58
-XRdn      dn        vss       vss  sky130_fd_pr__res_high_po w=0.35 l=250
-XCdelay   clk_rc    vss       sky130_fd_pr__cap_mim_m3_1 w=3.3 l=3.3
+XCdelay   clk_rc    vss       sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 * long channels hold the crowbar current on the slow ramp
 XMsense_n late_n    clk_rc    vss       vss  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=1   nf=1 as=0.29 ad=0.29 ps=2.58  pd=2.58
 XMsense_p late_n    clk_rc    vdd       vdd  sky130_fd_pr__pfet_g5v0d10v5 w=4   l=1   nf=1 as=1.16 ad=1.16 ps=8.58  pd=8.58

@@ -481,8 +481,7 @@ RIESH design notes
    stage 1's PMOS pair device a and then on its NMOS pair device a, and are
    listed below with the chopped offset shift for each and the dip without
    a source (schematic blocks with the array extracted, no mismatch). The
-   landed driver read 3.51 and 3.81 mT at tt with a 4.59% dip, 3.26 and
-   3.17 mT at slow (4.18%) and 3.99 and 4.56 mT at fast (4.73%).
+   landed driver's figures head the table of attempt 1.
 
    Attempt 1, the overlap. The turn-off delay's capacitor went from 3 um
    square to 1.8 and 1.5 um square, and the turn-off was started once the
@@ -494,21 +493,49 @@ RIESH design notes
    turn-off still started with the line 60 to 125 mV above vpcas, and they
    read 4.0 to 5.8 mT at tt. They also carried the ramp references of note
    1.29, which alone read a 5.66% dip, so their dips of 5.6 to 6.0% are not
-   the probes' own. They were not kept. The 1.8 um capacitor was kept, because
-   the 1.5 um one took the dip at slow to 4.96%, where make-before-break
-   starts to fail.
+   the probes' own. They were not kept. The 1.8 um capacitor passed the
+   offset rows in a whole sign-off run (signoff run of commit 65b428e, fast
+   sample 4 at 1.40 mT after trim) but took chopper_edge_slow to 5.27 ns and chopper_crossing_p to
+   101.7 mV at slow, where the line turning off early kicks its partner
+   through the source node before the partner has settled. With the PMOS
+   lines' floor followers twice as wide (and their replica), a PMOS ramp
+   sink 7% larger and 1.9 um, those rows met at slow (4.95 ns, 75 mV, and
+   2.25 and 1.99 mT at slow, 2.80 and 3.04 mT at fast in the copies), but
+   the whole run (commit 63d617b) read offset_temperature at 1.516 mT at
+   fast sample 4. The
+   table holds the same form at 2.0 um with a 5% larger sink.
+   The current-starved delay follows VDD through its sense threshold, so it
+   is longest at 3.6 V, where the ramps are fastest, and the rectified
+   offset moved with the supply (sample 4 read -1.37 mT at slow and
+   +1.52 mT at fast after the trim at 3.3 V). A 230 kohm poly resistor
+   beside each 10 uA source, with 22 fF, made the delay shorter at 3.6 V and
+   longer at high R and C, where the ramps are slowest. It met every driver
+   row and every offset row after trim in its whole run (commit f8fdc78),
+   but its two resistors come before the amplifiers in the netlist, so
+   every later device drew new mismatch, and on that draw offset_spread,
+   which reads the held phases only and none of the driver, read 6.01 mT at
+   slow against 5.6 mT (OTA and preamplifier shares 1.31 mT sigma each). That
+   row was met at 5.57 mT on the landed draw, so its margin is within the
+   spread between draws, and the resistor form was not landed. The driver
+   stays as landed, with the R28 and R26 repairs.
+   Figures in the table are the chopped offset shifts for 5 mV on device a
+   of stage 1's PMOS and NMOS pairs and the dip without a source.
 
    ==================================  ==========  ==========  ==========  ==========
-   Form (mT a, mT a, dip %)            tt          slow        slow_cold   fast
+   Form (mT, mT, dip %)                tt          slow        slow_cold   fast
    ==================================  ==========  ==========  ==========  ==========
-   delay capacitor 1.8 um (kept)       2.22 2.29   2.12 1.90   2.39 2.48   2.64 2.90
-                                       4.57        4.17        4.37        4.71
+   landed driver, 3 um                 3.51 3.81   3.26 3.17   3.86 4.39   3.99 4.56
+                                       4.59        4.18        4.41        4.73
    delay capacitor 1.5 um              1.96 2.16   1.87 1.84   2.01 2.30   2.36 2.74
                                        4.58        4.96        4.39        4.72
+   delay capacitor 1.8 um              2.22 2.29   2.12 1.90   2.39 2.48   2.64 2.90
+                                       4.57        4.17        4.37        4.71
+   2.0 um, wider PMOS floors           2.44 2.49   2.32 2.06   2.64 2.73   2.86 3.13
+                                       4.25        3.91        4.04        4.32
+   source and resistor, 22 fF         2.16 2.15   2.41 2.09   2.67 2.72   2.10 2.21
+                                       4.33        4.01        4.13        4.41
    ideal trigger 300 mV, 0.8 ns        1.86 2.05   2.28 2.23   1.77 2.02   1.72 1.99
                                        4.69        4.24        4.48        4.85
-   built arrival probe                 4.02 4.37                           4.00 4.70
-                                       5.63                                5.92
    ==================================  ==========  ==========  ==========  ==========
 
    Attempt 2, stronger followers and larger pairs, at tt. On followers four
@@ -533,11 +560,12 @@ RIESH design notes
    1.38 mT at 12.8%. Every form that swept the handover faster moved the
    source node faster, and none was kept.
 
-   With the kept delay the rectified offset's sigma, from each pair
+   With the landed delay the rectified offset's sigma, from each pair
    device's sensitivity at every corner and the kit's threshold mismatch,
-   is listed in the generated pair sensitivity table (make sensitivity).
-   It stays above the 1.0 mT target, which is listed in the pending list
-   with this figure.
+   is 2.8 to 3.8 mT in the generated pair sensitivity table (make
+   sensitivity), and the chopped untrimmed offset over 30 samples at tt is
+   3.95 mT sigma (make spread). Both stay above the 1.0 mT target, which is
+   listed in the pending list with these figures.
 
 1.29 Ramp currents and the NMOS ceiling's replica
    Operating points of the chop deck at tt read the ramp currents at 201

@@ -267,11 +267,11 @@ that ``signoff`` prints (bench.figure).
        sigma from the kit's threshold mismatch, which no held-phase bench
        sees.
      - Serious
-     - The turn-off delay is as short as make-before-break allows at slow
-       (design note 1.28), which cuts the sensitivity 1.4 to 1.7 times.
-       Three recorded attempts on faster handovers raised the plate current
-       dip past its row, so the 1.0 mT sigma target stays open in the
-       pending list with its figure.
+     - Not yet mended. Shorter and supply-independent turn-off delays cut
+       the sensitivity 1.4 to 1.9 times but each missed a met row in its
+       whole run, and three recorded attempts on faster handovers raised
+       the plate current dip past its row (design note 1.28). The 1.0 mT
+       sigma target and the offset rows stay in the pending list.
      - ``trim.offset_untrimmed_mt`` under chopped_offset_spread (3 sigma
        within 8.2 mT over six samples at every corner), offset_27c,
        offset_temperature and offset_duty; ``make sensitivity`` and

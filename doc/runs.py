@@ -199,3 +199,12 @@ def open_run(spec, config, commit=None):
     run = Run(config=config, spec=spec, commit=commit)
     run.values = read_values(os.path.join(spec, "values.csv"))
     return run
+
+
+def clean_commit(inputs, commit=None):
+    """The named commit, or HEAD where no input differs from it."""
+    if commit:
+        return commit
+    if git("status", "--porcelain", "--", *inputs).decode().strip():
+        raise RunError("inputs differ from HEAD, so name the run's commit with --commit")
+    return git("rev-parse", "--short", "HEAD").decode().strip()

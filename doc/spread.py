@@ -129,13 +129,10 @@ def spread(samples):
 # -----------------------------------------------------------------------------
 
 def run_commit(commit=None):
-    """The named commit, or HEAD where no input differs from it."""
-    if commit:
-        return commit
-    changed = runs.git("status", "--porcelain", "--", *INPUTS).decode().strip()
-    if changed:
-        raise SpreadError("inputs differ from HEAD, so name the run's commit with --commit")
-    return runs.git("rev-parse", "--short", "HEAD").decode().strip()
+    try:
+        return runs.clean_commit(INPUTS, commit)
+    except runs.RunError as error:
+        raise SpreadError(str(error)) from None
 
 
 def view(spec):

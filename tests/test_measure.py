@@ -12,15 +12,7 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import measure  # noqa: E402
-
-
-def write_table(path, x, *columns):
-    with open(path, "w") as handle:
-        for index, value in enumerate(x):
-            fields = []
-            for column in columns:
-                fields += [f"{value:.12e}", f"{column[index]:.12e}"]
-            handle.write(" ".join(fields) + "\n")
+from wrdata import write_table  # noqa: E402
 
 
 # -----------------------------------------------------------------------------

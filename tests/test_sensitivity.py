@@ -12,6 +12,7 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import sensitivity  # noqa: E402
+from wrdata import write_table  # noqa: E402
 
 CASE = os.path.join(os.path.dirname(__file__), "cases", "sensitivity")
 
@@ -19,15 +20,6 @@ CASE = os.path.join(os.path.dirname(__file__), "cases", "sensitivity")
 def read(name):
     with open(os.path.join(CASE, name)) as handle:
         return handle.read()
-
-
-def write_table(path, x, *columns):
-    with open(path, "w") as handle:
-        for index, value in enumerate(x):
-            fields = []
-            for column in columns:
-                fields += [f"{value:.12e}", f"{column[index]:.12e}"]
-            handle.write(" ".join(fields) + "\n")
 
 
 # -----------------------------------------------------------------------------

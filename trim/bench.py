@@ -154,15 +154,17 @@ class SpiceReadings:
             raise procedure.TrimError(f"{name}: {error}") from None
 
 
+def signoff_environment():
+    """Root, header, netlist, run folder, supply, VREF and temperature that
+    signoff gives a command bench; a missing or bad entry raises."""
+    return (os.getcwd(), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+            os.environ["SIGNOFF_DIR"], float(os.environ["SIGNOFF_VDD"]),
+            float(os.environ["SIGNOFF_VREF"]), float(os.environ["SIGNOFF_TEMP"]))
+
+
 def main():
     try:
-        root = os.getcwd()
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        directory = os.environ["SIGNOFF_DIR"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        vref = float(os.environ["SIGNOFF_VREF"])
-        temp = float(os.environ["SIGNOFF_TEMP"])
+        root, header, netlist, directory, vdd, vref, temp = signoff_environment()
     except (KeyError, ValueError) as error:
         print(f"trim: missing or bad environment: {error}", file=sys.stderr)
         return 2

@@ -9,11 +9,10 @@ readings, so each sample costs two chopped runs in place of the trim's
 eleven to sixteen.
 """
 
-import os
 import sys
 
 from trim import procedure
-from trim.bench import SpiceReadings
+from trim.bench import SpiceReadings, signoff_environment
 
 
 def untrimmed(read, vref, supply):
@@ -27,13 +26,7 @@ def untrimmed(read, vref, supply):
 
 def main():
     try:
-        root = os.getcwd()
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        directory = os.environ["SIGNOFF_DIR"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        vref = float(os.environ["SIGNOFF_VREF"])
-        temp = float(os.environ["SIGNOFF_TEMP"])
+        root, header, netlist, directory, vdd, vref, temp = signoff_environment()
     except (KeyError, ValueError) as error:
         print(f"spread: missing or bad environment: {error}", file=sys.stderr)
         return 2
