@@ -29,7 +29,7 @@ Vfield  bfield 0 pulse(10m -10m 1u 10n 10n 0.99u 2u)
 
 .options method=gear
 .save v(vdd) v(s1) v(s2) v(bfield) i(vt1) i(vt2) i(vt3) i(vt4) i(vt5)
-.tran 1n 26u
+.tran 2n 26u
 
 .control
 run

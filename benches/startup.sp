@@ -20,7 +20,7 @@ Vfield  bfield 0 dc 0
 
 .options method=gear
 .save v(out) v(vdd) i(vt1) i(vt2) i(vt3) i(vt4) i(vt5)
-.tran 1n 25u uic
+.tran 2n 25u uic
 
 .control
 run

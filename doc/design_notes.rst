@@ -904,6 +904,15 @@ RIESH design notes
    copy at fast, against 54.15 deg, 63.99 deg and 326.0 mV before
    (schematic but the array).
 
+3.22 CI run time with the new rows
+   The CI run on a clean clone of commit 61e5d29 took 20.5 minutes and
+   154.1 core-minutes, over the budget of 150, with the saturation bench
+   added and the dip row sharing the ripple row's chopped runs. The
+   headroom and start-up benches now step at 2 ns in place of 1 ns, both
+   with gear. Single runs at slow read the headroom margin at 152.1 mV
+   against 158.2 mV and the start-up time at 12.425 us against 12.425 us in
+   that CI run, and took 114 and 105 s of CPU time.
+
 4. Layout
 =========
 
