@@ -562,9 +562,11 @@ RIESH design notes
 
    With the landed delay the rectified offset's sigma, from each pair
    device's sensitivity at every corner and the kit's threshold mismatch,
-   is 2.8 to 3.8 mT in the generated pair sensitivity table (make
-   sensitivity), and the chopped untrimmed offset over 30 samples at tt is
-   3.95 mT sigma (make spread). Both stay above the 1.0 mT target, which is
+   is 2.74 mT at slow, 3.17 mT at tt, 3.62 mT at slow_cold and 3.72 mT at
+   fast (make sensitivity at commit 8d28bfd, 0.70 and 0.73 mT/mV for stage
+   1's PMOS and NMOS pair devices at tt, 0.80 and 0.88 mT/mV at fast), and
+   the chopped untrimmed offset over 30 samples at tt is 3.92 mT sigma
+   (make spread at the same commit). Both stay above the 1.0 mT target, which is
    listed in the pending list with these figures.
 
 1.29 Ramp currents and the NMOS ceiling's replica
