@@ -69,7 +69,9 @@ Vt3    t3 pt3 0
 Vt4    t4 pt4 0
 Vt5    t5 pt5 0
 Xplate pt1 pt2 pt3 pt4 pt5 b1 b2 b3 b4 b5 s1 s2 bfield 0 hall_plate
-Xota   s1 vref ng ibota vdd 0 ota
+Xota   s1 vref ng ibota pd pdn vdd 0 ota
+Vpd    pd    0     0
+Vpdn   pdn   0     {vdd}
 Xcomp  ng b3 0 loopcomp
 
 .control

@@ -51,19 +51,20 @@ Rb4      bias4in      bias4    1k
 * -----------------------------------------------------------------------------
 * the meters read each level's current out of biasgen
 Xbias    ibias ib_ota ib_pre ib_flt ib_dac ib_ofs ib_drv vpcas vpoff_bg vncas vnoff_bg
-+        vfp_bg vcn_bg vdd 0 biasgen
++        vfp_bg vcn_bg vpsrc pd pdn vdd 0 biasgen
+Vpd      pd           0        0
 Vmfp     vfp_bg       vfp      0
 Vmpoff   vpoff_bg     vpoff    0
 Vmcn     vcn_bg       vcn      0
 Vmnoff   vnoff_bg     vnoff    0
 Xdac     ib_dac bias0 bias1 bias2 bias3 bias4 vpsrc vpcas vdd 0 biasdac
-Xdut     clk pa pb na nb vfp vpoff vcn vnoff ib_drv vdd_drv 0 chopdrv
+Xdut     clk pa pb na nb vfp vpoff vcn vnoff ib_drv pd pdn vdd_drv 0 chopdrv
 
 * -----------------------------------------------------------------------------
 * Array, plate and bias loop
 * -----------------------------------------------------------------------------
 Xstages  t1 t2 t3 t4 t5 b1 b2 b3 b4 b5 vpsrc ng pa pb na nb vpcas vncas vdd 0 stages
-Xota     s1 vref ng ib_ota vdd 0 ota
+Xota     s1 vref ng ib_ota pd pdn vdd 0 ota
 Xcomp    ng b3 0 loopcomp
 Xplate   t1 t2 t3 t4 t5 b1 b2 b3 b4 b5 s1 s2 bfield 0 hall_plate
 

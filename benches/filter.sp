@@ -19,7 +19,9 @@ Rin source in   200
 
 * filter, follower broken at the amplifier output
 Xnetwork in  pos out    0             sallenkey
-Xamp     pos out ampout ibn vdd 0     filteramp
+Vpd      pd  0      0
+Vpdn     pdn 0      {vdd}
+Xamp     pos out ampout ibn pd  pdn vdd 0 filteramp
 Vx       ampout out     dc 0 ac 0
 Ix       0      out     dc 0 ac 0
 

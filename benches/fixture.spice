@@ -6,11 +6,15 @@
 * the parameters bias_code and ofs_code. ibias_scale moves IBIAS from its
 * nominal 10 uA, ibias_shunt is the reference's output resistance, and
 * ibias_start is the share of IBIAS present at time zero, which rises to the
-* whole over 2 us. A deck that sets any of them does so after this file.
+* whole over 2 us. PD starts high when pd_start is 1 and low when it is 0, and
+* changes once, at pd_edge. A deck that sets any of them does so after this file. Vpin
+* carries the channel's own supply current, without the IBIAS reference.
 
 .param ibias_scale = 1
 .param ibias_shunt = 10meg
 .param ibias_start = 1
+.param pd_start    = 0
+.param pd_edge     = 1
 
 * -----------------------------------------------------------------------------
 * References
@@ -47,14 +51,17 @@ Ro4 ofs4in ofs4 1k
 Ro5 ofs5in ofs5 1k
 
 * -----------------------------------------------------------------------------
-* Clock through 50 ohm, 5 ns edges from the deck
+* Clock through 50 ohm, 5 ns edges from the deck, PD through 1 kohm
 * -----------------------------------------------------------------------------
 Rclk clkin clk 50
+Vpd pdin 0 dc {vdd * pd_start} pwl(0 {vdd * pd_start} {pd_edge} {vdd * pd_start} {pd_edge + 5n} {vdd * (1 - pd_start)})
+Rpd pdin pd 1k
 
 * -----------------------------------------------------------------------------
 * Channel, plate and load
 * -----------------------------------------------------------------------------
-Xdut vdd 0 vref ibias clk bias0 bias1 bias2 bias3 bias4
+Vpin vdd vdd_pin 0
+Xdut vdd_pin 0 vref ibias clk pd bias0 bias1 bias2 bias3 bias4
 + ofs0 ofs1 ofs2 ofs3 ofs4 ofs5 t1 t2 t3 t4 t5 b1 b2 b3 b4 b5 s1 s2 out riesh
 Vt1 t1 pt1 0
 Vt2 t2 pt2 0

@@ -48,7 +48,8 @@ Rb4      bias4in      bias4    1k
 * copies of those followers, biased from the preamplifier and filter copies
 * and from the offset DAC's copy, which this bench does not load.
 Xbias    ibias ib_ota ib_pre ib_flt ib_dac ib_ofs ib_drv vpref vpoff vnref vnoff
-+        vfp_bg vcn_bg vddb 0 biasgen
++        vfp_bg vcn_bg vpsrc pd pdn vddb 0 biasgen
+Vpd      pd           0        0
 * 20 kohm stands in for the replica diode that feeds each buffer
 Rsp      vpref        inp      20k
 Rsn      vnref        inn      20k
@@ -64,11 +65,11 @@ XMsn     outn pdd  vdd  vdd  sky130_fd_pr__pfet_g5v0d10v5 W=80 L=4 nf=4 as=23.2 
 * -----------------------------------------------------------------------------
 * Buffers, replica followers and loop breaks
 * -----------------------------------------------------------------------------
-Xbp      inp fbp gp ib_pre vdd vdd 0 levelbuf
+Xbp      inp fbp gp ib_pre vdd pdn vdd 0 levelbuf
 XMfr     vdd  gp   outp 0    sky130_fd_pr__nfet_g5v0d10v5 W=10 L=1 nf=1 as=2.9   ad=2.9   ps=20.58 pd=20.58
 Vinjp    outp         fbp      0        ac 0
 Iinjp    0            fbp      0        ac 0
-Xbn      inn fbn gn ib_flt 0 vdd 0 levelbuf
+Xbn      inn fbn gn ib_flt 0 pdn vdd 0 levelbuf
 XMcr     0    gn   outn outn sky130_fd_pr__pfet_g5v0d10v5 W=18 L=0.5 nf=1 as=5.22 ad=5.22 ps=36.58 pd=36.58
 XCqp     outp vdd  sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 XCqn     outn 0    sky130_fd_pr__cap_mim_m3_1 w=35 l=35
@@ -85,10 +86,10 @@ Istepn   0            gn       pulse(0 16.7u 200n 0.1n 0.1n 2.9n 1)
 * -----------------------------------------------------------------------------
 Vclk     clkin        0        {vdd}
 Rclk     clkin        clk      50
-Xdrv     clk pa pb na nb gp vpoff gn vnoff ib_drv vdd 0 chopdrv
+Xdrv     clk pa pb na nb gp vpoff gn vnoff ib_drv pd pdn vdd 0 chopdrv
 Xdac     ib_dac bias0 bias1 bias2 bias3 bias4 vpsrc outp vdd 0 biasdac
 Xstages  t1 t2 t3 t4 t5 b1 b2 b3 b4 b5 vpsrc ng pa pb na nb outp outn vdd 0 stages
-Xota     s1 vref ng ib_ota vdd 0 ota
+Xota     s1 vref ng ib_ota pd pdn vdd 0 ota
 Xcomp    ng b3 0 loopcomp
 Xplate   t1 t2 t3 t4 t5 b1 b2 b3 b4 b5 s1 s2 bfield 0 hall_plate
 

@@ -31,12 +31,13 @@ Vb3 bias3 0 {vdd * bit(bias_code, 3)}
 Vb4 bias4 0 {vdd * bit(bias_code, 4)}
 
 Xbias ibias ib_ota ib_pre ib_flt ib_dac ib_ofs ib_drv vpcas vpoff vncas vnoff
-+ vfp vcn vdd 0 biasgen
++ vfp vcn vpsrc pd pdn vdd 0 biasgen
+Vpd pd 0 0
 Xdac ib_dac bias0 bias1 bias2 bias3 bias4 vpsrc vpcas vdd 0 biasdac
-Xdrive clk pa pb na nb vfp vpoff vcn vnoff ib_drv vdd 0 chopdrv
+Xdrive clk pa pb na nb vfp vpoff vcn vnoff ib_drv pd pdn vdd 0 chopdrv
 Xstages t1 t2 t3 t4 t5 b1 b2 b3 b4 b5 vpsrc ng pa pb na nb vpcas vncas vdd 0
 + stages
-Xota s1 vref oa ib_ota vdd 0 ota
+Xota s1 vref oa ib_ota pd pdn vdd 0 ota
 Xcomp ng b3 0 loopcomp
 Xplate t1 t2 t3 t4 t5 b1 b2 b3 b4 b5 s1 s2 bfield 0 hall_plate
 

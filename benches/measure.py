@@ -398,6 +398,40 @@ def at_operating_point(t, out, current, out_op, current_op, band,
             and abs(current_end - current_op) <= current_share * abs(current_op))
 
 
+def wake_time(t, out, current, pd, out_op, current_op, band, drift_limit,
+              current_share=0.02, longest=20e-6, period=CHOP_PERIOD):
+    """Time from the PD release until the one-period averages of OUT and of
+    the plate current stay within band and current_share of the operating
+    point. A run that ends away from it, or whose OUT still moves more than
+    drift_limit over its last 2 us, returns the record's length after the
+    release, which must exceed longest so that such a run cannot read as
+    awake within it."""
+    if current_op == 0:
+        raise MeasureError("zero plate current at the operating point")
+    high = 0.5 * (np.max(pd) + np.min(pd))
+    if not (pd[0] > high and pd[-1] < high) or np.max(pd) - np.min(pd) < 1.0:
+        raise MeasureError("PD does not fall once from high to low")
+    release = float(t[np.nonzero(pd < high)[0][0]])
+    record = float(t[-1]) - release
+    if record <= longest:
+        raise MeasureError(f"record ends {record * 1e6:.2f} us after the release, at most {longest * 1e6:g} us")
+    final = window_average(t, out, t[-1] - period, t[-1])
+    earlier = window_average(t, out, t[-1] - 2e-6 - period, t[-1] - 2e-6)
+    if abs(final - earlier) > drift_limit:
+        return record
+    times = np.arange(release + period, t[-1], period / 20)
+    inside = np.array([abs(window_average(t, out, time - period, time) - out_op) <= band
+                       and abs(window_average(t, current, time - period, time) - current_op)
+                       <= current_share * abs(current_op)
+                       for time in times], dtype=bool)
+    if not inside[-1]:
+        return record
+    outside = np.nonzero(~inside)[0]
+    if len(outside) == 0:
+        return float(times[0]) - release
+    return float(times[outside[-1] + 1]) - release
+
+
 def headroom_margins(supply, field, current, hall, corner_vdd, step=2e-6, t=None):
     """Supply margins below corner_vdd before the plate current, or the Hall
     gain at S2, falls 1% below its value at the top of the staircase."""
@@ -521,8 +555,15 @@ def figures_startup(directory):
     drift = 1e-3 * SENSITIVITY_MV_PER_MT * 0.1
     t = table["x"]
     if not at_operating_point(t, table["out"], table["iplate"], out_op, iplate_op, band):
-        return {"settle_us": float(t[-1]) * 1e6}
-    return {"settle_us": startup_time(t, table["out"], band, drift) * 1e6}
+        settle = float(t[-1])
+    else:
+        settle = startup_time(t, table["out"], band, drift)
+    wake = []
+    for held in ("low", "high"):
+        run = read_table(os.path.join(directory, f"wake_{held}.txt"), ["out", "iplate", "pd"])
+        wake.append(wake_time(run["x"], run["out"], run["iplate"], run["pd"], out_op, iplate_op, band, drift))
+        print(f"wake-up with CLK held {held}: {wake[-1] * 1e6:.3f} us")
+    return {"settle_us": settle * 1e6, "wake_us": [time * 1e6 for time in wake]}
 
 
 def figures_headroom(directory):

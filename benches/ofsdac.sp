@@ -37,7 +37,9 @@ Rsrc  vref  inp   1.5k
 * DAC in the preamplifier's feedback
 Xdac  ibofs ofs0  ofs1  ofs2  ofs3  ofs4  ofs5  fbdac vdd   0     ofsdac
 Vfb   fbdac fb    0
-Xamp  inp   fb    pout  ibpre vdd   0     preamp
+Vpd   pd    0     0
+Vpdn  pdn   0     {vdd}
+Xamp  inp   fb    pout  ibpre pd    pdn   vdd   0     preamp
 Xnet  pout  fb    vref  0     gainnet
 
 * The Sallen-Key filter draws no DC current, so pout carries only its wire.

@@ -20,7 +20,9 @@ Vsig  sig   vref  0     ac 0
 Rsrc  sig   inp   1.5k  noisy=0
 
 * amplifier and loop break
-Xamp  inp   fb    ao    ibn   vdd   0     preamp
+Vpd   pd    0     0
+Vpdn  pdn   0     {vdd}
+Xamp  inp   fb    ao    ibn   pd    pdn   vdd   0     preamp
 Vinj  ld    ao    0     ac 0
 Iinj  0     ao    0     ac 0
 Xnet  ld    fb    vref  0     gainnet
@@ -29,7 +31,7 @@ Xnet  ld    fb    vref  0     gainnet
 Ifl   vdd   ibf   10u
 Rfl   vdd   ibf   10Meg
 Xsk   ld    pos   out   0     sallenkey
-Xfa   pos   out   out   ibf   vdd   0     filteramp
+Xfa   pos   out   out   ibf   pd    pdn   vdd   0     filteramp
 Cout  out   vref  10p
 Rout  out   vref  50k
 Cwire ld    0     30f

@@ -44,11 +44,13 @@ Ro5   o5    ofs5  1k
 Vsig  sig   vref  dc 0 ac 1
 Rsrc  sig   s2    1.5k
 
-Xamp  s2    fb    pout  ibpre vdd   0     preamp
+Vpd   pd    0     0
+Vpdn  pdn   0     {vdd}
+Xamp  s2    fb    pout  ibpre pd    pdn   vdd   0     preamp
 Xnet  pout  fb    vref  0     gainnet
 Xdac  ibofs ofs0  ofs1  ofs2  ofs3  ofs4  ofs5  fb vdd 0 ofsdac
 Xsk   pout  pos   out   0     sallenkey
-Xfa   pos   out   out   ibf   vdd   0     filteramp
+Xfa   pos   out   out   ibf   pd    pdn   vdd   0     filteramp
 Cout  out   vref  10p
 Rout  out   vref  50k
 Cws2  s2    0     30f

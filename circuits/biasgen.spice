@@ -3,7 +3,7 @@
 * -----------------------------------------------------------------------------
 
 .subckt biasgen ibias ib_ota ib_pre ib_flt ib_dac ib_ofs ib_drv vpcas vpoff
-+ vncas vnoff vfp vcn vdd vss
++ vncas vnoff vfp vcn vpsrc pd pdn vdd vss
 
 * -----------------------------------------------------------------------------
 * Input mirror
@@ -76,10 +76,10 @@ XRn   rn     vss    vss    sky130_fd_pr__res_high_po w=1 l=29.6
 *           PMOS one and its followers are at L 0.5, a quarter of the gate
 *           area on vcn, which kicked 10 mV at L 1; it sits in a well on its
 *           source, as its followers do
-Xbp   pref   vpcas  vfp    ib_bp  vdd    vdd    vss    levelbuf
+Xbp   pref   vpcas  vfp    ib_bp  vdd    pdn    vdd    vss    levelbuf
 XMfr  vdd    vfp    vpcas  vss  sky130_fd_pr__nfet_g5v0d10v5 W=10  L=1   nf=1 as=2.9   ad=2.9   ps=20.58 pd=20.58
 XMfrs vpcas  nin    vss    vss  sky130_fd_pr__nfet_g5v0d10v5 W=80  L=4   nf=4 as=23.2  ad=23.2  ps=162.32 pd=162.32
-Xbn   nref   vncas  vcn    ib_bn  vss    vdd    vss    levelbuf
+Xbn   nref   vncas  vcn    ib_bn  vss    pdn    vdd    vss    levelbuf
 XMcr  vss    vcn    vncas  vncas sky130_fd_pr__pfet_g5v0d10v5 W=24  L=0.5 nf=1 as=6.96  ad=6.96  ps=48.58 pd=48.58
 XMcrs vncas  pg     vdd    vdd  sky130_fd_pr__pfet_g5v0d10v5 W=80  L=4   nf=4 as=23.2  ad=23.2  ps=162.32 pd=162.32
 * quiet levels  5 pF each, their follower's pole stays at about four times
@@ -100,6 +100,22 @@ XMno  vnoff  vnoff  rno    vss  sky130_fd_pr__nfet_g5v0d10v5 W=20  L=0.5 nf=1 as
 XRno  rno    vss    vss    sky130_fd_pr__res_high_po w=1 l=13.5
 XMnos vnoff  pg     vdd    vdd  sky130_fd_pr__pfet_g5v0d10v5 W=40  L=4   nf=2 as=11.6  ad=11.6  ps=81.16 pd=81.16
 XCno  vnoff  vss         sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+
+* -----------------------------------------------------------------------------
+* Power-down
+* -----------------------------------------------------------------------------
+* PD high pulls the input mirror's gates to VSS, so IBIAS flows through XMinc
+* to VSS and every copy is off, and pulls the PMOS mirror, the stage sources
+* and the follower gate lines to the rails that turn them off. The switches
+* are minimum size; off, they only add junction leakage to their nodes.
+XMpdn_n pdn    pd     vss    vss  sky130_fd_pr__nfet_g5v0d10v5 W=1   L=0.5 nf=1 as=0.29  ad=0.29  ps=2.58  pd=2.58
+XMpdn_p pdn    pd     vdd    vdd  sky130_fd_pr__pfet_g5v0d10v5 W=2   L=0.5 nf=1 as=0.58  ad=0.58  ps=4.58  pd=4.58
+XMxnin  nin    pd     vss    vss  sky130_fd_pr__nfet_g5v0d10v5 W=2   L=0.5 nf=1 as=0.58  ad=0.58  ps=4.58  pd=4.58
+XMxpg   pg     pdn    vdd    vdd  sky130_fd_pr__pfet_g5v0d10v5 W=2   L=0.5 nf=1 as=0.58  ad=0.58  ps=4.58  pd=4.58
+* stage source gates, about 20 pF, pulled up within 1 us
+XMxvps  vpsrc  pdn    vdd    vdd  sky130_fd_pr__pfet_g5v0d10v5 W=4   L=0.5 nf=1 as=1.16  ad=1.16  ps=8.58  pd=8.58
+XMxvfp  vfp    pd     vss    vss  sky130_fd_pr__nfet_g5v0d10v5 W=1   L=0.5 nf=1 as=0.29  ad=0.29  ps=2.58  pd=2.58
+XMxvcn  vcn    pdn    vdd    vdd  sky130_fd_pr__pfet_g5v0d10v5 W=1   L=0.5 nf=1 as=0.29  ad=0.29  ps=2.58  pd=2.58
 
 * -----------------------------------------------------------------------------
 * Wire estimates
@@ -131,5 +147,7 @@ Cwvfp  vfp   vss 100f
 Cwvcn  vcn   vss 100f
 Cwvpo  vpoff vss 100f
 Cwvno  vnoff vss 100f
+Cwpd   pd    vss 20f
+Cwpdn  pdn   vss 20f
 
 .ends biasgen

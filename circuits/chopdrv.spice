@@ -60,7 +60,7 @@ Cwsq    sq      vss     5f
 * -----------------------------------------------------------------------------
 * Driver
 * -----------------------------------------------------------------------------
-.subckt chopdrv clk pa pb na nb vfp vpoff vcn vnoff ib vdd vss
+.subckt chopdrv clk pa pb na nb vfp vpoff vcn vnoff ib pd pdn vdd vss
 
 * ramp and delay bias from 10 uA
 XMbn      ib        ib        vss       vss  sky130_fd_pr__nfet_g5v0d10v5 W=4   L=1   nf=1 as=1.16 ad=1.16 ps=8.58  pd=8.58
@@ -164,6 +164,22 @@ Xpa       pa        a_sink    a_src     ib vbp vfp vcp vdd vss chopdrv_pline
 Xpb       pb        b_sink    b_src     ib vbp vfp vcp vdd vss chopdrv_pline
 Xna       na        an_src    an_sink   ib vbp vfn vcn vdd vss chopdrv_nline
 Xnb       nb        bn_src    bn_sink   ib vbp vfn vcn vdd vss chopdrv_nline
+
+* -----------------------------------------------------------------------------
+* Power-down
+* -----------------------------------------------------------------------------
+* The ramp sources and the off followers' gates go to the rails that turn them
+* off, and the lines park with their pair devices off. A held CLK leaves the
+* logic static.
+XMxib     ib        pd        vss       vss  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=0.5 nf=1 as=0.29 ad=0.29 ps=2.58  pd=2.58
+XMxvbp    vbp       pdn       vdd       vdd  sky130_fd_pr__pfet_g5v0d10v5 w=1   l=0.5 nf=1 as=0.29 ad=0.29 ps=2.58  pd=2.58
+XMxvcp    vcp       pdn       vdd       vdd  sky130_fd_pr__pfet_g5v0d10v5 w=1   l=0.5 nf=1 as=0.29 ad=0.29 ps=2.58  pd=2.58
+XMxvfn    vfn       pd        vss       vss  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=0.5 nf=1 as=0.29 ad=0.29 ps=2.58  pd=2.58
+* line switches add about 2 fF to lines of 0.5 to 0.8 pF
+XMxpa     pa        pdn       vdd       vdd  sky130_fd_pr__pfet_g5v0d10v5 w=2   l=0.5 nf=1 as=0.58 ad=0.58 ps=4.58  pd=4.58
+XMxpb     pb        pdn       vdd       vdd  sky130_fd_pr__pfet_g5v0d10v5 w=2   l=0.5 nf=1 as=0.58 ad=0.58 ps=4.58  pd=4.58
+XMxna     na        pd        vss       vss  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=0.5 nf=1 as=0.29 ad=0.29 ps=2.58  pd=2.58
+XMxnb     nb        pd        vss       vss  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=0.5 nf=1 as=0.29 ad=0.29 ps=2.58  pd=2.58
 
 * -----------------------------------------------------------------------------
 * Wire estimates

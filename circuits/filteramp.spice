@@ -2,7 +2,7 @@
 * filteramp.spice : rail-to-rail input follower amplifier of the low-pass
 * -----------------------------------------------------------------------------
 
-.subckt filteramp inp inn out ibn vdd vss
+.subckt filteramp inp inn out ibn pd pdn vdd vss
 
 * -----------------------------------------------------------------------------
 * Bias
@@ -69,6 +69,11 @@ XML   out       biasp     vdd   vdd   sky130_fd_pr__pfet_g5v0d10v5 w=150  l=1   
 * at 4 MHz that the second-order response lacks at the fast corner.
 XRZ   stage1    comp      vss         sky130_fd_pr__res_high_po    w=0.69 l=2.1                                           $ 1.5 kohm, Miller zero into the left half-plane
 XCC   comp      out                   sky130_fd_pr__cap_mim_m3_1   w=44.6 l=44.6                                          $ 4 pF, sets the pole with the 5 uA tails
+
+* power-down, bias and output stage off, so OUT follows its load
+XMXB  ibn       pd        vss   vss   sky130_fd_pr__nfet_g5v0d10v5 w=1    l=0.5  nf=1 as=0.29 ad=0.29 ps=2.58   pd=2.58
+XMXP  biasp     pdn       vdd   vdd   sky130_fd_pr__pfet_g5v0d10v5 w=1    l=0.5  nf=1 as=0.29 ad=0.29 ps=2.58   pd=2.58
+XMXO  stage1    pd        vss   vss   sky130_fd_pr__nfet_g5v0d10v5 w=1    l=0.5  nf=1 as=0.29 ad=0.29 ps=2.58   pd=2.58
 
 * wire loads
 Cwbiasp     biasp     vss 10f

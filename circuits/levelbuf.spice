@@ -2,7 +2,7 @@
 * levelbuf.spice : two-stage follower for the cascode levels
 * -----------------------------------------------------------------------------
 
-.subckt levelbuf inp inn out ibn ref vdd vss
+.subckt levelbuf inp inn out ibn ref pdn vdd vss
 
 * -----------------------------------------------------------------------------
 * Bias
@@ -30,6 +30,8 @@ XMm2  x     mir   vdd   vdd   sky130_fd_pr__pfet_g5v0d10v5 W=4   L=2 nf=1 as=1.1
 * -----------------------------------------------------------------------------
 * driver  eight times the mirror density, no systematic offset
 XMo   out   x     vdd   vdd   sky130_fd_pr__pfet_g5v0d10v5 W=32  L=2 nf=2 as=9.28 ad=9.28 ps=65.16  pd=65.16
+* power-down holds the driver off, as its gate would otherwise float
+XMx   x     pdn   vdd   vdd   sky130_fd_pr__pfet_g5v0d10v5 W=1   L=0.5 nf=1 as=0.29 ad=0.29 ps=2.58   pd=2.58
 
 * -----------------------------------------------------------------------------
 * Compensation and decoupling

@@ -5,7 +5,7 @@
 * Non-inverting input inp is sensing contact S1, because the NMOS sinks that
 * out drives invert. The NMOS input pair tolerates S1 at VDD during start-up.
 
-.subckt ota inp inn out ibn vdd vss
+.subckt ota inp inn out ibn pd pdn vdd vss
 
 * -----------------------------------------------------------------------------
 * Bias
@@ -46,6 +46,15 @@ XMc3 mirror vbnc bota vss sky130_fd_pr__nfet_g5v0d10v5 W=10 L=1 as=2.9 ad=2.9 ps
 XMc4 out vbnc botb vss sky130_fd_pr__nfet_g5v0d10v5 W=10 L=1 as=2.9 ad=2.9 ps=20.6 pd=20.6
 XMm1 bota mirror vss vss sky130_fd_pr__nfet_g5v0d10v5 W=30 L=20 nf=2 as=8.7 ad=8.7 ps=61.2 pd=61.2
 XMm2 botb mirror vss vss sky130_fd_pr__nfet_g5v0d10v5 W=30 L=20 nf=2 as=8.7 ad=8.7 ps=61.2 pd=61.2
+
+* -----------------------------------------------------------------------------
+* Power-down
+* -----------------------------------------------------------------------------
+* output to VSS, so the stage sinks are off; the bias and the folded sources
+* follow it off
+XMxo out pd vss vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMxb ibn pd vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMxp pbias pdn vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * -----------------------------------------------------------------------------
 * Wire estimates

@@ -2,7 +2,7 @@
 * preamp.spice : two-stage Miller preamplifier
 * -----------------------------------------------------------------------------
 
-.subckt preamp inp inn out ibn vdd vss
+.subckt preamp inp inn out ibn pd pdn vdd vss
 
 * bias mirror
 XM8  ibn  ibn  vss  vss  sky130_fd_pr__nfet_g5v0d10v5 w=10   l=2 nf=1  as=2.9   ad=2.9   ps=20.58   pd=20.58    $ unit, 10 uA
@@ -18,6 +18,10 @@ XM4  n1   mg   vdd  vdd  sky130_fd_pr__pfet_g5v0d10v5 w=160  l=8 nf=8  as=46.4  
 * output stage
 XM6  out  n1   vdd  vdd  sky130_fd_pr__pfet_g5v0d10v5 w=120  l=4 nf=6  as=34.8  ad=34.8  ps=243.48  pd=243.48   $ load's current density, 150 uA
 XC1  n1   out  sky130_fd_pr__cap_mim_m3_1 w=56.5 l=56.5                                                        $ 6.4 pF for 1 MHz closed loop at gain 51
+
+* power-down, bias mirror and output stage off
+XMxb ibn  pd   vss  vss  sky130_fd_pr__nfet_g5v0d10v5 w=1    l=0.5 nf=1 as=0.29  ad=0.29  ps=2.58    pd=2.58
+XMxo n1   pdn  vdd  vdd  sky130_fd_pr__pfet_g5v0d10v5 w=1    l=0.5 nf=1 as=0.29  ad=0.29  ps=2.58    pd=2.58
 
 * wire loads
 Cwtail tail vss 10f

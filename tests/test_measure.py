@@ -253,6 +253,9 @@ def startup_record(tmp_path, out, iplate, op_line):
     t = np.linspace(0, 25e-6, 25001)
     write_table(tmp_path / "startup.txt", t, out(t), iplate(t))
     (tmp_path / "startup_op.txt").write_text(op_line)
+    for held in ("low", "high"):
+        write_table(tmp_path / f"wake_{held}.txt", *wake_record(lambda a, t: 1.65 + 0 * t,
+                                                                lambda a, t: 1.7e-3 + 0 * t))
     return measure.figures_startup(str(tmp_path))["settle_us"]
 
 
@@ -290,6 +293,90 @@ def test_startup_operating_point_garbled(tmp_path):
 def test_startup_operating_point_missing(tmp_path):
     t = np.linspace(0, 25e-6, 101)
     write_table(tmp_path / "startup.txt", t, 1.65 + 0 * t, 1.7e-3 + 0 * t)
+    with pytest.raises(measure.MeasureError):
+        measure.figures_startup(str(tmp_path))
+
+
+def wake_record(out, iplate, release=0.5e-6, stop=21.5e-6):
+    t = np.linspace(0, stop, int(round(stop / 2e-9)) + 1)
+    after = np.clip(t - release, 0, None)
+    pd = np.where(t < release, 3.3, 0.0)
+    return t, out(after, t), iplate(after, t), pd
+
+
+def test_wake_time_of_first_order_recovery():
+    t, out, iplate, pd = wake_record(lambda a, t: 1.65 + 0.2 * np.exp(-a / 2e-6),
+                                     lambda a, t: 1.7e-3 + 0 * t)
+    wake = measure.wake_time(t, out, iplate, pd, 1.65, 1.7e-3, band=10e-3, drift_limit=1e-3)
+    # 0.2 exp(-a/tau) < 10 mV after tau ln 20, plus half a period of averaging
+    assert wake == pytest.approx(2e-6 * math.log(20) + 0.125e-6, rel=0.03)
+
+
+def test_wake_time_waits_for_the_plate_current():
+    # OUT is at once in band, the current reaches 98% after tau ln 50
+    t, out, iplate, pd = wake_record(lambda a, t: 1.65 + 0 * t,
+                                     lambda a, t: 1.7e-3 * (1 - np.exp(-a / 1e-6)))
+    wake = measure.wake_time(t, out, iplate, pd, 1.65, 1.7e-3, band=10e-3, drift_limit=1e-3)
+    assert wake == pytest.approx(1e-6 * math.log(50) + 0.125e-6, rel=0.03)
+
+
+def test_wake_time_counts_from_the_release():
+    for release in (0.5e-6, 3e-6):
+        t, out, iplate, pd = wake_record(lambda a, t: 1.65 + 0.2 * np.exp(-a / 2e-6),
+                                         lambda a, t: 1.7e-3 + 0 * t, release=release, stop=release + 21e-6)
+        wake = measure.wake_time(t, out, iplate, pd, 1.65, 1.7e-3, band=10e-3, drift_limit=1e-3)
+        assert wake == pytest.approx(2e-6 * math.log(20) + 0.125e-6, rel=0.03)
+
+
+def test_wake_time_away_from_the_operating_point_reports_the_record():
+    # either side of OUT, and a current 3% low
+    for out_op, current_op in ((1.67, 1.7e-3), (1.63, 1.7e-3), (1.65, 1.753e-3)):
+        t, out, iplate, pd = wake_record(lambda a, t: 1.65 + 0 * t, lambda a, t: 1.7e-3 + 0 * t)
+        wake = measure.wake_time(t, out, iplate, pd, out_op, current_op, band=10e-3, drift_limit=1e-3)
+        assert wake == pytest.approx(21e-6, rel=1e-3)
+
+
+def test_wake_time_of_a_drifting_output_reports_the_record():
+    t, out, iplate, pd = wake_record(lambda a, t: 1.65 + 1e3 * (a - 21e-6), lambda a, t: 1.7e-3 + 0 * t)
+    wake = measure.wake_time(t, out, iplate, pd, 1.65, 1.7e-3, band=10e-3, drift_limit=1e-3)
+    assert wake == pytest.approx(21e-6, rel=1e-3)
+
+
+def test_wake_time_short_record_or_no_release_fails():
+    t, out, iplate, pd = wake_record(lambda a, t: 1.65 + 0 * t, lambda a, t: 1.7e-3 + 0 * t, stop=15e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.wake_time(t, out, iplate, pd, 1.65, 1.7e-3, band=10e-3, drift_limit=1e-3)
+    t, out, iplate, pd = wake_record(lambda a, t: 1.65 + 0 * t, lambda a, t: 1.7e-3 + 0 * t)
+    for stuck in (3.3 + 0 * t, 0 * t, 3.3 - pd):
+        with pytest.raises(measure.MeasureError):
+            measure.wake_time(t, out, iplate, stuck, 1.65, 1.7e-3, band=10e-3, drift_limit=1e-3)
+
+
+def test_wake_tables_give_the_slower_run_in_either_order(tmp_path):
+    fast = lambda a, t: 1.65 + 0.2 * np.exp(-a / 1e-6)
+    slow = lambda a, t: 1.65 + 0.2 * np.exp(-a / 3e-6)
+    current = lambda a, t: 1.7e-3 + 0 * t
+    t = np.linspace(0, 25e-6, 25001)
+    write_table(tmp_path / "startup.txt", t, 1.65 + 0 * t, 1.7e-3 + 0 * t)
+    (tmp_path / "startup_op.txt").write_text("1.65 1.7e-3")
+    for low, high in ((fast, slow), (slow, fast)):
+        for name, out in (("low", low), ("high", high)):
+            rt, rout, riplate, rpd = wake_record(out, current)
+            write_table(tmp_path / f"wake_{name}.txt", rt, rout, riplate, rpd)
+        wake = measure.figures_startup(str(tmp_path))["wake_us"]
+        assert max(wake) == pytest.approx(3 * math.log(20) + 0.125, rel=0.03)
+        assert min(wake) == pytest.approx(math.log(20) + 0.125, rel=0.03)
+
+
+def test_wake_table_missing_or_garbled_fails(tmp_path):
+    t = np.linspace(0, 25e-6, 25001)
+    write_table(tmp_path / "startup.txt", t, 1.65 + 0 * t, 1.7e-3 + 0 * t)
+    (tmp_path / "startup_op.txt").write_text("1.65 1.7e-3")
+    rt, rout, riplate, rpd = wake_record(lambda a, t: 1.65 + 0 * t, lambda a, t: 1.7e-3 + 0 * t)
+    write_table(tmp_path / "wake_low.txt", rt, rout, riplate, rpd)
+    with pytest.raises(measure.MeasureError):
+        measure.figures_startup(str(tmp_path))
+    write_table(tmp_path / "wake_high.txt", rt, rout, riplate)
     with pytest.raises(measure.MeasureError):
         measure.figures_startup(str(tmp_path))
 
