@@ -6,33 +6,67 @@ import math
 
 import pytest
 
-from trim import procedure
+from trim import bench, procedure
 
 VREF = 1.65
 SUPPLY = 3.3
 
 
-def channel(sens16, offset_mv, readings=None, step_mv=procedure.OFS_STEP_MV):
+def channel(sens16, offset_mv, readings=None, step_mv=procedure.OFS_STEP_MV,
+            gains=None, offset_follows_bias=False):
     """Output of an ideal channel: sensitivity scales with the bias code,
-    the offset code moves the output by step_mv a step."""
+    the offset code moves the output by step_mv a step. gains gives the
+    sensitivity at chosen bias codes, and the offset can scale with the bias
+    code as the plate's would."""
 
     def read(field_mt, bias, ofs):
         if readings is not None:
             readings.append((field_mt, bias, ofs))
-        sens = sens16 * procedure.bias_scale(bias) / procedure.bias_scale(16)
-        return VREF + 1e-3 * (offset_mv + sens * field_mt + step_mv * (ofs - 32))
+        scale = procedure.bias_scale(bias) / procedure.bias_scale(16)
+        sens = (gains or {}).get(bias, sens16 * scale)
+        offset = offset_mv * scale if offset_follows_bias else offset_mv
+        return VREF + 1e-3 * (offset + sens * field_mt + step_mv * (ofs - 32))
 
     return read
 
 
+def channel_with_errors(offset_steps, errors):
+    """Ideal channel whose offset codes in `errors` read that many steps off,
+    as a differential nonlinearity at a carry would."""
+    step = procedure.OFS_STEP_MV
+
+    def read(field_mt, bias, ofs):
+        error = errors.get(ofs, 0.0) * step
+        return VREF + 1e-3 * (offset_steps * step + 10.0 * field_mt + step * (ofs - 32) + error)
+
+    return read
+
+
+def refusal(read):
+    with pytest.raises(procedure.TrimRefused) as caught:
+        procedure.trim(read, VREF, SUPPLY)
+    return caught.value
+
+
+def checks_of(read):
+    """The checks that refuse a part, empty when it trims."""
+    try:
+        procedure.trim(read, VREF, SUPPLY)
+    except procedure.TrimRefused as refused:
+        return refused.checks
+    return set()
+
+
 def test_known_codes():
-    # 12 mV/mT needs 0.84 + 0.01 bias = 10/12, bias -1 -> clamped 0;
-    # 9 mV/mT needs 1.111 -> bias 27; 15.5 mV of offset is 5 codes down
+    # 9 mV/mT needs 0.84 + 0.01 bias = 1.111 -> bias 27; 15.5 mV of offset
+    # is 5 codes down
     result = procedure.trim(channel(9.0, 15.5), VREF, SUPPLY)
     assert result.bias == 27
     assert result.ofs == 27
     assert result.sens_untrimmed_mv_per_mt == pytest.approx(9.0)
     assert result.offset_untrimmed_mv == pytest.approx(15.5)
+    assert result.sens_mv_per_mt == pytest.approx(9.99)
+    assert result.offset_mv == pytest.approx(0.0, abs=1e-9)
 
 
 def test_negative_offset_moves_code_up():
@@ -61,11 +95,127 @@ def test_bias_rounds_to_nearest_in_both_directions(sens, code):
     assert procedure.trim(channel(sens, 0.0), VREF, SUPPLY).bias == code
 
 
-def test_codes_clamp_at_the_ends():
-    result = procedure.trim(channel(14.0, -400.0), VREF, SUPPLY)
-    assert result.bias == 0
-    assert result.ofs == 63
+# -----------------------------------------------------------------------------
+# Parts the trim refuses
+# -----------------------------------------------------------------------------
 
+def test_part_beyond_both_codes_is_refused():
+    # 14 mV/mT asks for bias -13 and -400 mV for ofs 161, so the clamped
+    # codes 0 and 63 leave 11.76 mV/mT and -303.9 mV (-25.8 mT)
+    refused = refusal(channel(14.0, -400.0))
+    assert refused.checks == {"offset code", "bias code", "final offset", "final gain"}
+    assert (refused.trim.bias, refused.trim.ofs) == (0, 63)
+    assert refused.trim.sens_mv_per_mt == pytest.approx(11.76)
+    assert refused.trim.offset_mv == pytest.approx(-303.9)
+
+
+def test_clipped_gain_reading_is_refused():
+    # a good part whose +20 mT reading clips at 3.25 V reads 80 mV/mT
+    good = channel(10.0, 5.0)
+
+    def read(field_mt, bias, ofs):
+        return 3.25 if field_mt > 0 else good(field_mt, bias, ofs)
+
+    refused = refusal(read)
+    assert refused.checks == {"gain reading", "bias code", "final gain"}
+    assert refused.trim.sens_untrimmed_mv_per_mt == pytest.approx(80.06)
+    assert (refused.trim.bias, refused.trim.ofs) == (0, 30)
+    assert refused.trim.sens_mv_per_mt == pytest.approx(80.06)
+
+
+def test_offset_beyond_the_dac_is_refused():
+    # 150 mV asks for ofs -16, and code 0 leaves 50.8 mV (5.08 mT)
+    refused = refusal(channel(10.0, 150.0))
+    assert refused.checks == {"offset code", "final offset"}
+    assert (refused.trim.bias, refused.trim.ofs) == (16, 0)
+    assert refused.trim.offset_mv == pytest.approx(50.8)
+    assert refused.trim.sens_mv_per_mt == pytest.approx(10.0)
+
+
+# first offset code -0.4 and 63.4 round into range, -0.6 and 63.6 out
+@pytest.mark.parametrize("steps, refused", [(32.4, False), (32.6, True),
+                                             (-31.4, False), (-31.6, True)])
+def test_first_offset_code_limit(steps, refused):
+    checks = checks_of(channel(10.0, steps * procedure.OFS_STEP_MV))
+    assert ("offset code" in checks) == refused
+    assert bool(checks) == refused
+
+
+# The offset follows the bias code, and 9 mV/mT moves it to code 27 (1.11
+# times), so only the second offset code reads -0.4, -0.6, 63.4 or 63.6.
+@pytest.mark.parametrize("code, refused", [(-0.4, False), (-0.6, True), (63.4, False), (63.6, True)])
+def test_second_offset_code_limit(code, refused):
+    scale = procedure.bias_scale(27) / procedure.bias_scale(16)
+    offset = (procedure.OFS_ZERO - code) * procedure.OFS_STEP_MV / scale
+    checks = checks_of(channel(9.0, offset, offset_follows_bias=True))
+    assert ("offset code" in checks) == refused
+    assert bool(checks) == refused
+
+
+# bias codes -0.4 and 31.4 round into range, -0.6 and 31.6 out; the clamped
+# code still leaves the gain within 3%
+@pytest.mark.parametrize("wanted, refused", [(0.836, False), (0.834, True),
+                                              (1.154, False), (1.156, True)])
+def test_bias_code_limit(wanted, refused):
+    checks = checks_of(channel(10.0 / wanted, 0.0))
+    assert checks == ({"bias code"} if refused else set())
+
+
+@pytest.mark.parametrize("sens, refused", [(4.99, True), (5.01, False), (19.99, False), (20.01, True)])
+def test_gain_reading_limit(sens, refused):
+    # such parts are refused by the bias code as well
+    checks = refusal(channel(sens, 0.0)).checks
+    assert ("gain reading" in checks) == refused
+
+
+# the gain at the final bias code 20, where the DAC reads off
+@pytest.mark.parametrize("gain, refused", [(9.69, True), (9.71, False), (10.29, False), (10.31, True)])
+def test_final_gain_limit(gain, refused):
+    read = channel(10.0 / 1.04, 0.0, gains={20: gain})
+    checks = checks_of(read)
+    assert checks == ({"final gain"} if refused else set())
+
+
+def test_final_gain_is_read_at_the_final_codes():
+    readings = []
+    result = procedure.trim(channel(9.0, 15.5, readings), VREF, SUPPLY)
+    assert readings[-1] == (20.0, 27, 27)
+    assert len(readings) == len(set(readings)) + 1
+    assert result.sens_mv_per_mt == pytest.approx(9.99)
+
+
+# Codes 32 and 31 (or 33) read 0.49 and 0.51 steps either side of zero, so
+# the best code leaves 0.49 or 0.51 of a step.
+@pytest.mark.parametrize("errors, refused", [
+    ({32: 0.49, 31: 0.51}, False),
+    ({32: 0.51, 31: 0.49}, True),
+    ({32: -0.49, 33: -0.51}, False),
+    ({32: -0.51, 33: -0.49}, True),
+])
+def test_final_offset_limit(errors, refused):
+    checks = checks_of(channel_with_errors(0, errors))
+    assert checks == ({"final offset"} if refused else set())
+
+
+@pytest.mark.parametrize("offset", [37.7, -37.7])
+def test_final_offset_limit_is_half_the_measured_step(offset):
+    # a 3.6 mV step leaves 1.7 mV, beyond half the nominal step but within
+    # half the measured one
+    result = procedure.trim(channel(10.0, offset, step_mv=3.6), VREF, SUPPLY)
+    assert result.ofs_step_mv == pytest.approx(3.6)
+    assert result.offset_mv == pytest.approx(math.copysign(1.7, offset))
+
+
+@pytest.mark.parametrize("step, refused", [(1.5, True), (1.6, False), (6.1, False), (6.3, True)])
+def test_offset_step_limit(step, refused):
+    checks = checks_of(channel(10.0, 40.0, step_mv=step))
+    assert ("offset step" in checks) == refused
+    assert bool(checks) == refused
+
+
+# -----------------------------------------------------------------------------
+# Readings taken
+# -----------------------------------------------------------------------------
 
 def test_reading_order():
     readings = []
@@ -81,21 +231,10 @@ def test_gain_reading_shares_the_offset_code():
     assert readings[1][1:] == readings[2][1:] == (16, 19)
 
 
-def channel_with_errors(offset_steps, errors):
-    """Ideal channel whose offset codes in `errors` read that many steps off,
-    as a differential nonlinearity at a carry would."""
-    step = procedure.OFS_STEP_MV
-
-    def read(field_mt, bias, ofs):
-        error = errors.get(ofs, 0.0) * step
-        return VREF + 1e-3 * (offset_steps * step + 10.0 * field_mt + step * (ofs - 32) + error)
-
-    return read
-
-
 # The ideal code is 27 (or 37). It reads 0.8 steps off, so offset-again moves
 # one code on, where the verification finds 1.1 steps (go back) or 0.6 steps
-# (stay, since the neighbour's 0.8 is worse).
+# (stay, since the neighbour's 0.8 is worse). Either residual is beyond half
+# the measured step, so the part is refused with the better code.
 @pytest.mark.parametrize("offset_steps, errors, code", [
     (5, {27: 0.8, 26: -0.1}, 27),
     (5, {27: 0.8, 26: 0.4}, 26),
@@ -103,7 +242,9 @@ def channel_with_errors(offset_steps, errors):
     (-5, {37: -0.8, 38: -0.4}, 38),
 ])
 def test_verification_keeps_the_better_neighbour(offset_steps, errors, code):
-    assert procedure.trim(channel_with_errors(offset_steps, errors), VREF, SUPPLY).ofs == code
+    refused = refusal(channel_with_errors(offset_steps, errors))
+    assert refused.checks == {"final offset"}
+    assert refused.trim.ofs == code
 
 
 @pytest.mark.parametrize("bad", [math.nan, math.inf, None, "1.65", True, -0.1, 3.4])
@@ -111,13 +252,15 @@ def test_garbled_reading_fails(bad):
     def read(field_mt, bias, ofs):
         return bad if field_mt > 0 else VREF
 
-    with pytest.raises(procedure.TrimError):
+    with pytest.raises(procedure.TrimError) as caught:
         procedure.trim(read, VREF, SUPPLY)
+    assert not isinstance(caught.value, procedure.TrimRefused)
 
 
 def test_inverted_sensitivity_fails():
-    with pytest.raises(procedure.TrimError):
-        procedure.trim(channel(-10.0, 0.0), VREF, SUPPLY)
+    refused = refusal(channel(-10.0, 0.0))
+    assert "gain reading" in refused.checks
+    assert refused.trim.bias == procedure.BIAS_DEFAULT
 
 
 # -----------------------------------------------------------------------------
@@ -132,7 +275,6 @@ temperature = 27
 
 
 def test_reading_and_direct_average_are_read_apart():
-    from trim import bench
     assert bench.parse(RUN_OUTPUT, 3.3, 27.0) == (1.65104, 1.65121)
     swapped = RUN_OUTPUT.replace("1.65104", "X").replace("1.65121", "1.65104").replace("X", "1.65121")
     assert bench.parse(swapped, 3.3, 27.0) == (1.65121, 1.65104)
@@ -145,14 +287,70 @@ def test_reading_and_direct_average_are_read_apart():
     "",
 ])
 def test_a_missing_or_garbled_line_fails(text):
-    from trim import bench
     with pytest.raises(procedure.TrimError):
         bench.parse(text, 3.3, 27.0)
 
 
 def test_a_run_at_other_conditions_fails():
-    from trim import bench
     with pytest.raises(procedure.TrimError):
         bench.parse(RUN_OUTPUT, 3.0, 27.0)
     with pytest.raises(procedure.TrimError):
         bench.parse(RUN_OUTPUT, 3.3, 125.0)
+
+
+# -----------------------------------------------------------------------------
+# The bench on a refused part
+# -----------------------------------------------------------------------------
+
+class ChannelReadings(bench.SpiceReadings):
+    """The bench's cached readings, served by an ideal channel in place of
+    ngspice; the corner's VREF shifts the output."""
+
+    def __init__(self, read, garbled=False):
+        super().__init__("", "", "", "")
+        self.part = read
+        self.garbled = garbled
+
+    def _simulate(self, vdd, vref, temp, field_mt, bias, ofs, ibias_scale, duty, stop):
+        if self.garbled and field_mt > 0:
+            return math.nan, math.nan
+        value = self.part(field_mt, bias, ofs) - VREF + vref
+        return value, value
+
+
+FAST = (3.6, 1.8, -40.0, "fast")
+TYPICAL = (3.3, 1.65, 27.0, "tt")
+
+
+def test_bench_measures_a_refused_part_at_its_clamped_codes():
+    figures, refused = bench.measure(ChannelReadings(channel(10.0, 150.0)), *FAST)
+    assert figures["accepted"] == 0
+    assert refused.checks == {"offset code", "final offset"}
+    assert (figures["bias_code"], figures["ofs_code"]) == (16, 0)
+    assert figures["offset_27c_mt"] == pytest.approx(5.08)
+    assert figures["offset_mt"] == pytest.approx(5.08)
+    assert figures["sens_mv_per_mt"] == pytest.approx(10.0)
+    assert figures["offset_duty_mt"] == pytest.approx([5.08, 5.08])
+
+
+def test_bench_accepts_a_good_part():
+    figures, refused = bench.measure(ChannelReadings(channel(9.0, 15.5)), *FAST)
+    assert refused is None
+    assert figures["accepted"] == 1
+    assert (figures["bias_code"], figures["ofs_code"]) == (27, 27)
+    assert figures["sens_mv_per_mt"] == pytest.approx(9.99)
+
+
+# The final gain reading at 27 C is the corner's own reading at tt, and one
+# run more than the bench took before at the other corners.
+@pytest.mark.parametrize("corner, runs", [(TYPICAL, 12), (FAST, 15)])
+def test_bench_runs(corner, runs):
+    readings = ChannelReadings(channel(9.0, 15.5))
+    figures, _ = bench.measure(readings, *corner)
+    assert figures["readings"] == runs
+
+
+def test_bench_stops_on_a_garbled_reading():
+    with pytest.raises(procedure.TrimError) as caught:
+        bench.measure(ChannelReadings(channel(10.0, 150.0), garbled=True), *FAST)
+    assert not isinstance(caught.value, procedure.TrimRefused)

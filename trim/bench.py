@@ -21,6 +21,12 @@ their conditions and reused within the run.
 After the trim, two checks move what the trim cannot see: the CLK duty by
 DUTY_SHIFT either way at 27 C, and IBIAS by IBIAS_DRIFT either way at the
 corner.
+
+A part that the trim refuses prints accepted = 0 and is measured at the
+clamped codes that the trim chose, as it would leave a tester that ignored
+the refusal, so each row still judges its own figure. The refusal's reasons
+go to stderr. A garbled reading or a failed run still ends the bench with a
+non-zero exit.
 """
 
 import os
@@ -162,14 +168,10 @@ def signoff_environment():
             float(os.environ["SIGNOFF_VREF"]), float(os.environ["SIGNOFF_TEMP"]))
 
 
-def main():
-    try:
-        root, header, netlist, directory, vdd, vref, temp = signoff_environment()
-    except (KeyError, ValueError) as error:
-        print(f"trim: missing or bad environment: {error}", file=sys.stderr)
-        return 2
-
-    readings = SpiceReadings(root, header, netlist, directory)
+def measure(readings, vdd, vref, temp, corner):
+    """Trim at 27 C and 3.3 V, then every figure at the corner. A refused
+    part is measured at the clamped codes that the trim chose, and its
+    refusal returned beside the figures."""
     trim_vref = TRIM_VDD / 2
 
     def at_trim(field, bias, ofs):
@@ -178,33 +180,37 @@ def main():
     def at_corner(field, bias, ofs):
         return readings.read(vdd, vref, temp, field, bias, ofs)
 
+    refusal = None
     try:
         codes = procedure.trim(at_trim, trim_vref, TRIM_VDD)
-        zero_trimmed = procedure.check_reading(at_trim(0.0, codes.bias, codes.ofs), TRIM_VDD)
-        zero_default, sens_default = procedure.verify(
-            at_corner, procedure.BIAS_DEFAULT, procedure.OFS_ZERO, vdd)
-        zero, sens = procedure.verify(at_corner, codes.bias, codes.ofs, vdd)
-        checked = direct = None
-        if os.environ.get("SIGNOFF_CORNER") == CHECK_CORNER:
-            checked, direct = readings.check(vdd, vref, temp, 0.0, codes.bias, codes.ofs)
-            procedure.check_reading(checked, vdd)
-            procedure.check_reading(direct, vdd)
-        zero_duty = [procedure.check_reading(
-            readings.read(TRIM_VDD, trim_vref, TRIM_TEMP, 0.0, codes.bias, codes.ofs,
-                          duty=0.5 + shift), TRIM_VDD) for shift in (-DUTY_SHIFT, DUTY_SHIFT)]
-        sens_drift = []
-        for scale in (1 - IBIAS_DRIFT, 1 + IBIAS_DRIFT):
-            def drifted(field, bias, ofs, scale=scale):
-                return readings.read(vdd, vref, temp, field, bias, ofs, ibias_scale=scale)
-            sens_drift.append(procedure.verify(drifted, codes.bias, codes.ofs, vdd)[1])
-    except procedure.TrimError as error:
-        print(f"trim: {error}", file=sys.stderr)
-        return 1
+    except procedure.TrimRefused as refused:
+        codes, refusal = refused.trim, refused
+
+    # at the corner, default and final codes
+    zero_default, sens_default = procedure.verify(
+        at_corner, procedure.BIAS_DEFAULT, procedure.OFS_ZERO, vdd)
+    zero, sens = procedure.verify(at_corner, codes.bias, codes.ofs, vdd)
+    checked = direct = None
+    if corner == CHECK_CORNER:
+        checked, direct = readings.check(vdd, vref, temp, 0.0, codes.bias, codes.ofs)
+        procedure.check_reading(checked, vdd)
+        procedure.check_reading(direct, vdd)
+
+    # duty at 27 C, IBIAS at the corner
+    zero_duty = [procedure.check_reading(
+        readings.read(TRIM_VDD, trim_vref, TRIM_TEMP, 0.0, codes.bias, codes.ofs,
+                      duty=0.5 + shift), TRIM_VDD) for shift in (-DUTY_SHIFT, DUTY_SHIFT)]
+    sens_drift = []
+    for scale in (1 - IBIAS_DRIFT, 1 + IBIAS_DRIFT):
+        def drifted(field, bias, ofs, scale=scale):
+            return readings.read(vdd, vref, temp, field, bias, ofs, ibias_scale=scale)
+        sens_drift.append(procedure.verify(drifted, codes.bias, codes.ofs, vdd)[1])
 
     figures = {
+        "accepted": 0 if refusal else 1,
         "bias_code": codes.bias,
         "ofs_code": codes.ofs,
-        "offset_27c_mt": 1000 * (zero_trimmed - trim_vref) / procedure.TARGET_MV_PER_MT,
+        "offset_27c_mt": codes.offset_mv / procedure.TARGET_MV_PER_MT,
         "sens_untrimmed_mv_per_mt": sens_default,
         "offset_untrimmed_mt": 1000 * (zero_default - vref) / sens_default,
         "sens_mv_per_mt": sens,
@@ -216,6 +222,25 @@ def main():
     }
     if checked is not None:
         figures["reading_error_mt"] = 1000 * (checked - direct) / procedure.TARGET_MV_PER_MT
+    return figures, refusal
+
+
+def main():
+    try:
+        root, header, netlist, directory, vdd, vref, temp = signoff_environment()
+    except (KeyError, ValueError) as error:
+        print(f"trim: missing or bad environment: {error}", file=sys.stderr)
+        return 2
+
+    readings = SpiceReadings(root, header, netlist, directory)
+    try:
+        figures, refusal = measure(readings, vdd, vref, temp, os.environ.get("SIGNOFF_CORNER"))
+    except procedure.TrimError as error:
+        print(f"trim: {error}", file=sys.stderr)
+        return 1
+
+    if refusal is not None:
+        print(f"trim: refused, measured at the clamped codes: {refusal}", file=sys.stderr)
     for name, values in figures.items():
         for value in values if isinstance(values, list) else [values]:
             print(f"{name} = {value:.6g}")

@@ -13,6 +13,11 @@ tester. The codes follow the design's steps:
 
 The offset step follows the feedback resistor's corner, so once the first
 offset correction is large enough it is measured rather than assumed.
+
+The trim refuses a part whose codes fall beyond their ranges, whose gain
+reading lies outside 5 to 20 mV/mT, or whose offset and gain, read again at
+the final codes, miss half a step or 10 mV/mT +-3%. It still runs to its end
+on clamped codes, and TrimRefused carries them with the final readings.
 """
 
 import math
@@ -27,6 +32,11 @@ TARGET_MV_PER_MT = 10.0
 GAIN_FIELD_MT = 20.0
 STEP_MEASURE_CODES = 4
 
+# refusal limits
+GAIN_READING_MV_PER_MT = (5.0, 20.0)
+FINAL_GAIN_MV_PER_MT = (9.7, 10.3)
+FINAL_OFFSET_STEPS = 0.5
+
 
 class TrimError(Exception):
     pass
@@ -39,6 +49,22 @@ class Trim:
     offset_untrimmed_mv: float
     sens_untrimmed_mv_per_mt: float
     ofs_step_mv: float
+    offset_mv: float
+    sens_mv_per_mt: float
+
+
+class TrimRefused(TrimError):
+    """The part cannot be trimmed. trim holds the clamped codes and the final
+    readings, failures the (check, text) pairs that refused it."""
+
+    def __init__(self, trim, failures):
+        self.trim = trim
+        self.failures = list(failures)
+        super().__init__("; ".join(text for _, text in self.failures))
+
+    @property
+    def checks(self):
+        return {check for check, _ in self.failures}
 
 
 def check_reading(value, supply):
@@ -56,10 +82,9 @@ def bias_scale(code):
     return 0.84 + 0.01 * code
 
 
-def nearest_code(value, low, high):
-    """Round half away from zero, then clamp."""
-    code = math.floor(value + 0.5) if value >= 0 else -math.floor(-value + 0.5)
-    return max(low, min(high, code))
+def rounded(value):
+    """Round half away from zero."""
+    return math.floor(value + 0.5) if value >= 0 else -math.floor(-value + 0.5)
 
 
 def ofs_correction(offset_mv, step_mv=OFS_STEP_MV):
@@ -79,46 +104,83 @@ def measured_step(before, after, codes):
 
 
 def bias_for(sens_mv_per_mt, bias):
-    """Bias code that brings a sensitivity measured at code bias to target."""
+    """Bias code, before clamping, that brings a sensitivity measured at code
+    bias to target."""
     if sens_mv_per_mt <= 0:
         raise TrimError(f"sensitivity {sens_mv_per_mt:g} mV/mT is not positive")
     wanted = bias_scale(bias) * TARGET_MV_PER_MT / sens_mv_per_mt
-    return nearest_code((wanted - 0.84) / 0.01, 0, BIAS_MAX)
+    return rounded((wanted - 0.84) / 0.01)
 
 
 def trim(read, vref, supply):
-    """Run the trim on read(field_mt, bias, ofs) and return the codes."""
+    """Run the trim on read(field_mt, bias, ofs) and return the codes, or
+    raise TrimRefused with the clamped codes for a part it cannot trim."""
+    failures = []
 
     def reading(field, bias, ofs):
         return check_reading(read(field, bias, ofs), supply)
 
+    def code(value, high, name):
+        chosen = rounded(value)
+        if not 0 <= chosen <= high:
+            failures.append((name, f"{name} {chosen} is outside 0 to {high}"))
+        return max(0, min(high, chosen))
+
     # offset at zero field
     zero = reading(0.0, BIAS_DEFAULT, OFS_ZERO)
     offset_untrimmed = 1000 * (zero - vref)
-    ofs = nearest_code(OFS_ZERO + ofs_correction(offset_untrimmed), 0, OFS_MAX)
+    ofs = code(OFS_ZERO + ofs_correction(offset_untrimmed), OFS_MAX, "offset code")
 
     # gain at +20 mT against zero field, both at the new offset code
     zero_ofs = reading(0.0, BIAS_DEFAULT, ofs) if ofs != OFS_ZERO else zero
-    step = measured_step(zero, zero_ofs, ofs - OFS_ZERO)
-    high = reading(GAIN_FIELD_MT, BIAS_DEFAULT, ofs)
+    try:
+        step = measured_step(zero, zero_ofs, ofs - OFS_ZERO)
+    except TrimError as error:
+        failures.append(("offset step", str(error)))
+        step = OFS_STEP_MV
+    gain_codes = (BIAS_DEFAULT, ofs)
+    high = reading(GAIN_FIELD_MT, *gain_codes)
     sens = 1000 * (high - zero_ofs) / GAIN_FIELD_MT
-    bias = bias_for(sens, BIAS_DEFAULT)
+    low_limit, high_limit = GAIN_READING_MV_PER_MT
+    if not low_limit <= sens <= high_limit:
+        failures.append(("gain reading", f"gain reading {sens:.4g} mV/mT is outside "
+                                         f"{low_limit:g} to {high_limit:g} mV/mT"))
+    # a gain of the wrong sign has no code, so the default stays
+    bias = code(bias_for(sens, BIAS_DEFAULT), BIAS_MAX, "bias code") if sens > 0 else BIAS_DEFAULT
 
     # offset again, since the gain code moves it
     again = reading(0.0, bias, ofs)
-    ofs = nearest_code(ofs + ofs_correction(1000 * (again - vref), step), 0, OFS_MAX)
+    ofs = code(ofs + ofs_correction(1000 * (again - vref), step), OFS_MAX, "offset code")
 
     # verification, one code further where the step was not the DAC's own
-    residual = 1000 * (reading(0.0, bias, ofs) - vref)
-    if abs(residual) > 0.5 * step:
+    final_zero = reading(0.0, bias, ofs)
+    residual = 1000 * (final_zero - vref)
+    if abs(residual) > FINAL_OFFSET_STEPS * step:
         neighbour = max(0, min(OFS_MAX, ofs - (1 if residual > 0 else -1)))
         if neighbour != ofs:
-            other = 1000 * (reading(0.0, bias, neighbour) - vref)
+            other_zero = reading(0.0, bias, neighbour)
+            other = 1000 * (other_zero - vref)
             if abs(other) < abs(residual):
-                ofs = neighbour
+                ofs, final_zero, residual = neighbour, other_zero, other
 
-    return Trim(bias=bias, ofs=ofs, offset_untrimmed_mv=offset_untrimmed,
-                sens_untrimmed_mv_per_mt=sens, ofs_step_mv=step)
+    # offset and gain at the final codes; the gain reading is reused when
+    # the codes did not move
+    final_high = high if (bias, ofs) == gain_codes else reading(GAIN_FIELD_MT, bias, ofs)
+    final_sens = 1000 * (final_high - final_zero) / GAIN_FIELD_MT
+    if abs(residual) > FINAL_OFFSET_STEPS * step:
+        failures.append(("final offset", f"final offset {residual:.3g} mV is beyond "
+                                         f"{FINAL_OFFSET_STEPS:g} of the {step:.3g} mV step"))
+    low_limit, high_limit = FINAL_GAIN_MV_PER_MT
+    if not low_limit <= final_sens <= high_limit:
+        failures.append(("final gain", f"final gain {final_sens:.4g} mV/mT is outside "
+                                       f"{low_limit:g} to {high_limit:g} mV/mT"))
+
+    result = Trim(bias=bias, ofs=ofs, offset_untrimmed_mv=offset_untrimmed,
+                  sens_untrimmed_mv_per_mt=sens, ofs_step_mv=step,
+                  offset_mv=residual, sens_mv_per_mt=final_sens)
+    if failures:
+        raise TrimRefused(result, failures)
+    return result
 
 
 def verify(read, bias, ofs, supply):
