@@ -1002,6 +1002,12 @@ holds the two within 0.1 mT (design note 3.15). The steps are:
    residual exceeds half a step, the neighbouring OFS code is read as well
    and kept if its residual is smaller.
 
+The trim refuses a part, and the trim bench prints accepted = 0, when a code
+falls outside its range before clamping, when the gain reading of step 2 lies
+outside 5 to 20 mV/mT, or when OUT read at zero field and at +20 mT with the
+final codes leaves an offset beyond half the offset step or a sensitivity
+outside 9.7 to 10.3 mV/mT.
+
 The codes' steps are listed in the following table.
 
 .. list-table::

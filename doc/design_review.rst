@@ -11,11 +11,11 @@ RIESH design review
 
 The plan was worked through at the worst corner with real loads before any
 circuit was drawn, and later by a second reading of the plan. A third reading
-took the landed channel with the array extracted. Its findings R21, R22 and
-R24 are in the table, with R25 to R29 from a fourth reading of the ramp
-driver and the split levels; R19 (the trim accepts parts that it cannot trim), R20
-(the model's agreement row cannot see a fault ahead of the preamplifier) and
-R23 (the chopped pairs' wiring is not mirror-symmetric) are not yet taken up. The table
+took the landed channel with the array extracted. Its findings R19, R21, R22
+and R24 are in the table, with R25 to R29 from a fourth reading of the ramp
+driver and the split levels. R20 (the model's agreement row cannot see a
+fault ahead of the preamplifier) and R23 (the chopped pairs' wiring is not
+mirror-symmetric) are not yet taken up. The table
 below holds each finding that was shown with a failing case, its severity,
 the fix taken, and the bench or run that covers it. Figure names are those
 that ``signoff`` prints (bench.figure).
@@ -229,6 +229,25 @@ that ``signoff`` prints (bench.figure).
        3.0 V and 125 C (1.828 V).
      - ``offset.ibias_v`` over 30 samples at every corner, and in the
        crossings run.
+   * - R19
+     - The trim clamped both codes without a word and tried only the
+       neighbouring offset code, so it passed parts that it could not trim.
+       On the unit tests' ideal channel a good part whose +20 mT reading
+       clips at 3.25 V read 80.06 mV/mT and left with bias code 0, a part
+       with 150 mV of offset left with offset code 0 and 5.08 mT, and a
+       14 mV/mT part with -400 mV left at 11.76 mV/mT and -25.8 mT.
+     - Serious
+     - The trim refuses a part whose code falls outside 0 to 31 or 0 to 63
+       before clamping, whose gain reading lies outside 5 to 20 mV/mT, or
+       whose offset and sensitivity, read once more at the final codes,
+       miss half the offset step or 9.7 to 10.3 mV/mT. The trim bench then
+       prints accepted = 0 and measures the part at its clamped codes, so
+       the other trim rows still judge their figures.
+     - ``trim.accepted`` (trim_accepted) over six samples at every corner;
+       unit tests in which the clipped gain reading, the 150 mV offset and
+       the 14 mV/mT part with -400 mV each fail beside the garbled reading,
+       each limit tried just inside and just outside, and the bench on a
+       refused part.
    * - R21
      - The plate current dip had two parts that no row saw. Every edge's
        line charge landed on the shared on and off levels (vpcas kicked
