@@ -58,6 +58,7 @@ records: venv
 	$(PYTHON) model/records.py $(RUN) $(if $(MODEL),--model $(MODEL)) $(if $(COMMIT),--commit $(COMMIT))
 
 # drawn array: GDS and its picture, then Magic's extraction with the fingers merged
+# and the wiring capacitance of mirrored nets printed
 layout: gds
 	$(KLAYOUT_PYTHON) layout/snapshot.py build/layout/stages.gds doc/stages_layout.png
 
@@ -68,6 +69,7 @@ extracted: gds
 	signoff extract signoff/stages.toml stages -D merged=
 	python3 layout/merge_fingers.py build/extracted/stages.spice circuits/stages.spice \
 	  build/extracted/stages_merged.spice
+	python3 layout/stages.py --coupling build/extracted/stages_merged.spice
 
 # each block's shortest bench at the corner crossings, outside CI
 CROSSINGS := fast_hot_low,fast_hot,slow_low_rc,fast_high_rc

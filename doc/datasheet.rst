@@ -930,10 +930,71 @@ one n-well above the NMOS half, with T1 to T5 leaving the top edge and B1 to
 B5 the bottom edge in strip order. The sources and sinks are interleaved in
 rows ABCDE EDCBA, each row shifted by one stage, so that every stage's
 centroid falls on the array's centre. The degeneration resistors are split
-into four interleaved segments, and the chopper pairs of stages 1 and 5 (2
-and 4) are mirrored about the centre stage, so the strip lines of a chopped
-pair carry equal wiring capacitance and equal gate charge. The Miller
-capacitor and its nulling resistor stay schematic in loopcomp.
+into four interleaved segments. The Miller capacitor and its nulling
+resistor stay schematic in loopcomp.
+
+The chopper pairs of each half sit in one row, stages 1 to 5 from left to
+right with the centre cascode in the middle, and every pair island
+alternates its drains between the two strips of its chopped pair. The
+islands of stages 1 and 5 (2 and 4) are placed at mirrored positions about
+the centre, but their routing is not mirrored. The source and drain columns
+of each stage stand at equal distances either side of the centre, nearest
+for stage 1 and farthest for stage 5, the tracks in each row run in stage
+order, and every gate bus leaves at the left edge, with pa and na above
+their pair rows and pb and nb below. Mirrored nets therefore carry unequal
+wiring capacitance, and the two gate lines of a side unequal gate charge.
+
+The total capacitance of the strip and gate lines is listed below, with the
+largest difference between any two mirrored nets. The figures come from
+Magic's extraction of the array as drawn at commit 7080e8e, merged and read
+by ``make extracted``, whose last step prints every mirrored pair. The
+channel's rows in section 5 are simulated on this extraction, so they
+include these differences.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Net
+     - Total (fF)
+     - Mirror
+     - Total (fF)
+     - Difference (fF)
+   * - t1
+     - 99.20
+     - t5
+     - 94.98
+     - 4.22
+   * - t2
+     - 99.12
+     - t4
+     - 99.12
+     - 0.00
+   * - b1
+     - 48.60
+     - b5
+     - 51.42
+     - -2.82
+   * - b2
+     - 51.24
+     - b4
+     - 51.31
+     - -0.07
+   * - pa
+     - 91.94
+     - pb
+     - 90.22
+     - 1.72
+   * - na
+     - 51.25
+     - nb
+     - 47.20
+     - 4.04
+   * - sn1 (largest)
+     - 240.09
+     - sn5
+     - 255.12
+     - -15.02
 
 The extraction holds capacitance only, so rail drop is never simulated. The
 layout script computes the largest difference in rail drop between stages

@@ -11,11 +11,11 @@ RIESH design review
 
 The plan was worked through at the worst corner with real loads before any
 circuit was drawn, and later by a second reading of the plan. A third reading
-took the landed channel with the array extracted. Its findings R21, R22 and
-R24 are in the table, with R25 to R29 from a fourth reading of the ramp
-driver and the split levels; R19 (the trim accepts parts that it cannot trim), R20
-(the model's agreement row cannot see a fault ahead of the preamplifier) and
-R23 (the chopped pairs' wiring is not mirror-symmetric) are not yet taken up. The table
+took the landed channel with the array extracted. Its findings R21 to R24
+are in the table, with R25 to R29 from a fourth reading of the ramp driver
+and the split levels; R19 (the trim accepts parts that it cannot trim) and
+R20 (the model's agreement row cannot see a fault ahead of the
+preamplifier) are not yet taken up. The table
 below holds each finding that was shown with a failing case, its severity,
 the fix taken, and the bench or run that covers it. Figure names are those
 that ``signoff`` prints (bench.figure).
@@ -322,3 +322,24 @@ that ``signoff`` prints (bench.figure).
      - The locked row now names the four corners.
      - ``array.offset_mv`` over 30 samples at tt, slow, slow_cold and fast
        in the array's configuration.
+   * - R23
+     - The datasheet stated that the chopper pairs of stages 1 and 5 (2 and
+       4) are mirrored, so that the strip lines of a chopped pair carry equal
+       wiring capacitance and gate charge. Only the pair islands are placed
+       mirrored, not their columns, tracks and gate buses. The merged
+       extraction reads cn1 to b5 14.9 fF against cn5 to b1 6.7 fF, cp1 to
+       t5 18.0 fF against cp5 to t1 26.3 fF, and pa to vpcas 12.0 fF against
+       pb to vpcas 0.2 fF. The third reading estimated the effect at about
+       0.9 fC an edge (about 0.01 mT), and the channel's rows already run on
+       this extraction.
+     - Minor
+     - The array is not redrawn. The datasheet's layout section states what
+       is drawn and lists the extracted totals of the strip and gate lines.
+       ``make extracted`` prints the total capacitance of every mirrored
+       pair of nets and the largest difference, 15.02 fF (sn1 against sn5)
+       for the array as drawn at commit 7080e8e, and stops on a missing
+       file or net or an unread line.
+     - ``make extracted`` (``layout/stages.py --coupling``); unit tests of
+       the totals against a known netlist, the largest difference in either
+       order and sign, continuation lines and dot-cards, and a missing file,
+       a missing net and garbled lines.

@@ -5,7 +5,13 @@
 import os
 import sys
 
-import klayout.db as db
+from merge_fingers import MergeError, logical_lines, spice_number
+
+# the coupling mode reads text only and runs without klayout
+try:
+    import klayout.db as db
+except ImportError:
+    db = None
 
 # -----------------------------------------------------------------------------
 # Sizes
@@ -662,7 +668,112 @@ def build():
     return canvas, rails, rail_x, size
 
 
+# -----------------------------------------------------------------------------
+# Mirrored wiring capacitance
+# -----------------------------------------------------------------------------
+STAGE_NETS = ("t", "b", "cp", "cn", "sp", "sn")
+CHOPPED_LINES = (("pa", "pb"), ("na", "nb"))
+PLAIN_CARDS = (".ends", ".end", ".global")
+
+
+class CouplingError(Exception):
+    pass
+
+
+def mirrored_pairs():
+    """Nets of stage k against those of its mirror stage, then the chopper lines."""
+    pairs = []
+    for stage in range(1, (STAGES + 1) // 2):
+        pairs += [(f"{net}{stage}", f"{net}{STAGES + 1 - stage}") for net in STAGE_NETS]
+    return pairs + list(CHOPPED_LINES)
+
+
+def net_capacitance(text):
+    """Total capacitance on each net, every capacitor counted on both its nets."""
+    try:
+        lines = logical_lines(text)
+    except MergeError as error:
+        raise CouplingError(str(error)) from None
+
+    totals = {}
+    subckts = 0
+    for number, line in lines:
+        if not line or line.startswith("*") or line[0] in "Xx":
+            continue
+        fields = line.split()
+        card = fields[0].lower()
+        if card == ".subckt":
+            subckts += 1
+            if subckts > 1:
+                raise CouplingError(f"line {number}: a second .subckt")
+            continue
+        if card in PLAIN_CARDS:
+            continue
+        if line[0] not in "Cc" or len(fields) != 4:
+            raise CouplingError(f"line {number}: '{line}' is not a capacitor between two nets")
+        if not subckts:
+            raise CouplingError(f"line {number}: capacitor outside the .subckt")
+        first, second = fields[1].lower(), fields[2].lower()
+        if first == second:
+            raise CouplingError(f"line {number}: capacitor from {first} to itself")
+        try:
+            value = spice_number(fields[3])
+        except ValueError:
+            raise CouplingError(f"line {number}: capacitor value '{fields[3]}'") from None
+        if value < 0:
+            raise CouplingError(f"line {number}: negative capacitor value '{fields[3]}'")
+        for net in (first, second):
+            totals[net] = totals.get(net, 0.0) + value
+    return totals
+
+
+def mirrored_differences(totals):
+    """Rows of (net, its mirror, their totals) for every mirrored pair."""
+    rows = []
+    for net, mirror in mirrored_pairs():
+        for name in (net, mirror):
+            if name not in totals:
+                raise CouplingError(f"net {name} has no capacitor in the netlist")
+        rows.append((net, mirror, totals[net], totals[mirror]))
+    return rows
+
+
+def largest_difference(rows):
+    """The row whose totals differ most, the first one on a tie."""
+    if not rows:
+        raise CouplingError("no mirrored pair to compare")
+    return max(rows, key=lambda row: abs(row[2] - row[3]))
+
+
+def coupling_main(arguments):
+    if len(arguments) != 1:
+        print("usage: stages.py --coupling NETLIST", file=sys.stderr)
+        return 2
+    path = arguments[0]
+    try:
+        with open(path) as handle:
+            rows = mirrored_differences(net_capacitance(handle.read()))
+        net, mirror, value, other = largest_difference(rows)
+    except (OSError, UnicodeDecodeError, CouplingError) as error:
+        print(f"stages: {path}: {error}", file=sys.stderr)
+        return 1
+
+    print(f"mirrored wiring capacitance in {path}")
+    print(f"{'net':<6}{'fF':>9}  {'mirror':<6}{'fF':>9}  {'difference fF':>14}")
+    for row in rows:
+        difference = round((row[2] - row[3]) * 1e15, 2) + 0.0
+        print(f"{row[0]:<6}{row[2] * 1e15:9.2f}  {row[1]:<6}{row[3] * 1e15:9.2f}  {difference:14.2f}")
+    print(f"largest mirrored capacitance difference = {abs(value - other) * 1e15:.2f} fF "
+          f"({net} against {mirror})")
+    return 0
+
+
 def main():
+    if sys.argv[1:2] == ["--coupling"]:
+        return coupling_main(sys.argv[2:])
+    if db is None:
+        print("stages: the klayout module is missing, the array cannot be drawn", file=sys.stderr)
+        return 1
     path = sys.argv[1] if len(sys.argv) > 1 else "build/layout/stages.gds"
     canvas, rails, rail_x, size = build()
     canvas.write(path)
