@@ -403,8 +403,11 @@ def document(results, coefficients, commit, where, run_view, cpu_seconds):
         f"{coefficients['NMOS'] * 1e3:.1f} mV um for the thick-oxide NMOS. Each pair's rectified "
         "sigma is each device's sensitivity times its own threshold sigma, added in quadrature, "
         "which is the sensitivity times the sigma of the pair's threshold difference where the two "
-        "sensitivities are equal and opposite. Stages 1 and 5 are mirror twins, as are stages 2 "
+        "sensitivities are equal and opposite. Stages 1 and 5 are taken as twins, as are stages 2 "
         "and 4, so the eight pairs add in quadrature as four measured pairs counted twice. The "
+        "array places their pair islands mirrored, but its wiring is not mirrored, and the "
+        "extracted capacitances of mirrored nets differ, so the twin of a measured pair "
+        "is assumed, not measured. The "
         "prediction is linear in each gate offset and takes no account of the pairs' current "
         "factor mismatch.")
     text += "2. Summary\n==========\n\n"

@@ -6,7 +6,9 @@ startup bench
 * Their average is where the running channel must end, so a channel that
 * never starts, or latches at a rail, cannot pass on a quiet output. The two
 * wake-up runs start from the operating point in power-down, with CLK held
-* low and then held high, and release PD as the clock starts.
+* low and then held high, and release PD as the clock starts. Every record
+* runs past 20 us from its ramp or release, so a run that never settles reads
+* above the limit.
 .include ../circuits/riesh.spice
 .include $ROOT/benches/hall_plate.spice
 .include $ROOT/benches/fixture.spice
@@ -27,7 +29,7 @@ Vfield  bfield 0 dc 0
 
 .options method=gear
 .save v(out) v(vdd) v(pd) i(vt1) i(vt2) i(vt3) i(vt4) i(vt5)
-.tran 2n 25u uic
+.tran 2n 21.5u uic
 
 .control
 run

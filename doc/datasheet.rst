@@ -49,6 +49,16 @@ ramp current flowing: the driver draws 0.58 to 0.60 mA over the four corners
 (driver bench, make test run of commit 86c45ca, array extracted, other
 blocks schematic).
 
+A high level on PD powers the macro down. The bias generator's input mirror
+is turned off, so IBIAS flows to VSS and every copy of it stops. The PMOS
+stage sources and the OTA's output are pulled to the rails that turn the
+stages off, the chopper lines are parked with their pair devices off, and
+the preamplifier and the filter amplifier lose their bias and their output
+stages, so OUT falls to VREF through its load. The supply current in
+power-down and the wake-up time after PD falls are rows of section 5
+(powerdown_current and wakeup). CLK may be held at either level in
+power-down and may start with the release.
+
 2. Block diagram
 ================
 
@@ -64,6 +74,7 @@ The signal and bias paths are drawn below.
                         +--> diodes ------> vpoff vnoff       (off levels: gates of the off followers
                                                                through diode replicas, no line charge)
     BIAS[4:0] --> biasdac --> vpsrc (PMOS source gates)
+    PD --> biasgen, levelbuf, chopdrv, ota, preamp, filteramp (every current off)
     CLK --> chopdrv --> pa pb (PMOS pairs)  na nb (NMOS pairs)
                each line ramps from a switched current source and is caught by a source
                follower at its on or off level, so the line charge goes to the rails
@@ -101,6 +112,9 @@ low holds the choppers in phase A or B.
    * - CLK
      - input
      - 4 MHz chopping clock, 3.3 V CMOS
+   * - PD
+     - input
+     - power-down, 3.3 V CMOS, high for power-down
    * - BIAS[4:0]
      - input
      - plate current trim, static, default 16

@@ -915,6 +915,23 @@ RIESH design notes
    against 158.2 mV and the start-up time at 12.425 us against 12.425 us in
    that CI run, and took 114 and 105 s of CPU time.
 
+3.23 Power-down current read while the plate still settles
+   The powerdown bench first read 0.423 uA at tt, more than the junction
+   and subthreshold leakage of the switched-off devices suggested. A copy
+   of its deck read 0.397 uA at 10 us and 9 nA at 300 us, and an operating
+   point with PD high read 23 nA, so the bench's window 9 to 10 us after PD
+   rises still holds the slow discharge of the plate and stage nodes
+   through devices in subthreshold. The row keeps that window, which gives
+   the larger figure, because a chip that powers RIESH down for 10 us sees
+   that current (schematic but the array, tt).
+
+3.24 Held CLK level lost in the power-down operating point
+   The first wake-up deck gave the CLK source a DC value of 0 and a pulse
+   that starts high for the CLK-held-high run. ngspice takes the DC value
+   for the operating point, so both wake-up runs started from the CLK-low
+   state and gave the same figure. The source's DC value now follows the
+   held level (schematic but the array, tt).
+
 4. Layout
 =========
 

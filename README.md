@@ -15,6 +15,7 @@ The signal and bias paths are drawn below. Every block is a hand-written SPICE s
                      +--> diodes ------> vpoff vnoff       (off levels: gates of the off followers
                                                             through diode replicas, no line charge)
  BIAS[4:0] --> biasdac --> vpsrc (PMOS source gates)
+ PD --> biasgen, levelbuf, chopdrv, ota, preamp, filteramp (every current off)
  CLK --> chopdrv --> pa pb (PMOS pairs)  na nb (NMOS pairs)
             each line ramps from a switched current source and is caught by a source
             follower at its on or off level, so the line charge goes to the rails
@@ -103,11 +104,14 @@ The macro's ports are listed in the following table. The plate contacts are port
 | VREF | input | VDD/2, source resistance at most 100 ohm |
 | IBIAS | input | 10 uA sourced into the pin, drift at most 0.5% over supply and temperature from its 27 C, 3.3 V value; the pin sits at 1.82 to 2.33 V (1.950 to 2.321 V over 30 samples at the four corners, and 1.828 V at ff, 3.0 V, 125 C in the crossings run; offset bench, array extracted, other blocks schematic) |
 | CLK | input | 4 MHz, 3.3 V CMOS, 50% duty that moves at most 0.25% after trim; high is chopper phase A; the benches drive 5 ns ramps from rail to rail, 4 ns from 10 to 90%, and the driver bench 1 ns ramps as well |
+| PD | input | power-down, 3.3 V CMOS, high for power-down; CLK may be held at either level and may start with the release |
 | BIAS[4:0] | input | plate current trim, static, stage current I0 (0.84 + 0.01 code), default 16 |
 | OFS[5:0] | input | offset trim, static, offset-binary, 32 is zero, 3.1 mV (0.31 mT) a step |
 | T1..T5, B1..B5 | output | top (source) and bottom (sink) strip contacts |
 | S1, S2 | input | sensing contacts, S1 held at VREF, S2 carries the Hall voltage |
 | OUT | output | VREF + 10 mV/mT, load 10 pF in parallel with 50 kohm to VREF |
+
+PD high turns off the bias generator's input mirror, so IBIAS flows to VSS and every copy of it stops. It pulls the PMOS stage sources and the OTA's output to the rails that turn the stages off, parks the chopper lines with their pair devices off, and turns off the preamplifier's and the filter amplifier's bias and output stages, so OUT falls to VREF through its load. The powerdown bench reads the VDD pin's current, without the IBIAS reference, 9 to 10 us after PD rises, with CLK held low and then held high. The start-up bench keeps the supply ramp and adds two PD releases, one from each held CLK level, in which the clock starts as PD falls; the wakeup row holds OUT within 1 mT and the plate current within 2% of the operating point within 20 us of the release.
 
 ## 4. Offset, noise and crossings
 
