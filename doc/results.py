@@ -365,9 +365,8 @@ MODEL_FIGURES = [
     ("settle_us", "model settling, 10 mT step", "us"),
     ("channel_settle_us", "channel settling, 20 mT step of func", "us"),
     ("ripple_mt_pp", "model ripple", "mT"),
-    ("channel_ripple_mt_pp", "channel ripple at -10 mT", "mT"),
+    ("channel_ripple_mt_pp", "channel ripple at -10 mT (func)", "mT"),
     ("nonlinearity_pct", "model nonlinearity, +-20 mT", "%"),
-    ("channel_nonlinearity_pct", "channel nonlinearity, +-20 mT (dc)", "%"),
 ]
 
 

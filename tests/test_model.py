@@ -10,7 +10,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from model import runner
+from model import bench, runner
 from trim import procedure
 
 TYPICAL = runner.read_parameters(os.path.join(os.path.dirname(__file__), "cases", "model_typical.params"))
@@ -219,3 +219,155 @@ def test_bad_code_fails(readings):
         readings.read(0.0, 32, 32)
     with pytest.raises(runner.ModelError):
         readings.read(0.0, 16, 64.0)
+
+
+# -----------------------------------------------------------------------------
+# Model bench: parameters from the block decks
+# -----------------------------------------------------------------------------
+
+FIELDS_T = np.array(bench.HELD_FIELDS_MT) * 1e-3
+
+
+def held(slope, offset, plate, cubic=0.0):
+    hall = slope * FIELDS_T + cubic * FIELDS_T ** 3 + offset
+    return {"x": FIELDS_T.copy(), "hall": hall, "plate": np.full(len(FIELDS_T), plate)}
+
+
+CODES = {"plate_code0_a": 1.45e-3, "plate_code31_a": 2.0e-3}
+
+
+def test_plate_parameters_known_answer():
+    plate = bench.plate_parameters(held(0.20, 1e-6, 1.7e-3), held(0.21, 3e-6, 1.8e-3), CODES)
+    assert plate["held_slope_v_per_t"] == pytest.approx(0.205, rel=1e-9)
+    assert plate["plate_current_a"] == pytest.approx(1.75e-3, rel=1e-9)
+    assert plate["hall_gain_v_per_at"] == pytest.approx(0.205 / 1.75e-3, rel=1e-9)
+    assert plate["bias_step"] == pytest.approx(0.55e-3 / (31 * 1.75e-3), rel=1e-9)
+    assert plate["s2_offset_v"] == pytest.approx(2e-6, rel=1e-9)
+
+
+@pytest.mark.parametrize("phase_a, phase_b, codes", [
+    (held(-0.20, 0.0, 1.7e-3), held(-0.20, 0.0, 1.7e-3), CODES),
+    (held(0.20, 0.0, -1.7e-3), held(0.20, 0.0, -1.7e-3), CODES),
+    (held(0.20, 0.0, 1.7e-3), held(0.20, 0.0, 1.7e-3),
+     {"plate_code0_a": 2.0e-3, "plate_code31_a": 1.45e-3}),
+])
+def test_plate_parameters_refuse_a_wrong_sign(phase_a, phase_b, codes):
+    with pytest.raises(bench.BenchError):
+        bench.plate_parameters(phase_a, phase_b, codes)
+
+
+@pytest.mark.parametrize("edit", [
+    lambda table: {name: values[:-1] for name, values in table.items()},
+    lambda table: {name: values[::-1] if name == "x" else values for name, values in table.items()},
+    lambda table: dict(table, x=table["x"] * 1e3),
+])
+def test_plate_parameters_refuse_another_sweep(edit):
+    with pytest.raises(bench.BenchError):
+        bench.plate_parameters(held(0.2, 0.0, 1.7e-3), edit(held(0.2, 0.0, 1.7e-3)), CODES)
+
+
+def chopped_table(hall, ripple=1e-3, stop=1.5e-6):
+    """A chopped run settling onto hall from 10% away, with a square ripple."""
+    t = np.arange(0.0, stop + 0.5e-9, 1e-9)
+    square = ripple * np.where((t % runner.PERIOD) < runner.PERIOD / 2, 1.0, -1.0)
+    settling = 0.1 * hall * np.exp(-t / 50e-9)
+    return {"x": t, "s2": 1.65 + hall + settling + square, "vref": np.full(t.size, 1.65)}
+
+
+def test_switch_loss_known_answer():
+    chopped = bench.chopped_parameters(chopped_table(-2.0e-3), chopped_table(1.9e-3), 0.2)
+    assert chopped["chopped_slope_v_per_t"] == pytest.approx(0.195, rel=1e-3)
+    assert chopped["switch_loss"] == pytest.approx(0.025, rel=0.02)
+
+
+def test_switch_loss_refuses_a_reversed_field():
+    with pytest.raises(bench.BenchError):
+        bench.chopped_parameters(chopped_table(1.9e-3), chopped_table(-2.0e-3), 0.2)
+    with pytest.raises(bench.BenchError):
+        bench.chopped_parameters(chopped_table(-2.0e-3), chopped_table(1.9e-3), -0.2)
+
+
+def test_switch_loss_refuses_a_short_record():
+    with pytest.raises(runner.measure.MeasureError):
+        bench.chopped_parameters(chopped_table(-2.0e-3), chopped_table(1.9e-3, stop=1.25e-6), 0.2)
+
+
+def chain_table(linear, cubic, span=5e-3):
+    x = np.linspace(-span, span, 11)
+    return {"x": x, "out": 1.65 + linear * x + cubic * x ** 3, "vref": np.full(x.size, 1.65)}
+
+
+@pytest.mark.parametrize("plate_cubic, chain_cubic", [(5.0, 2000.0), (-5.0, 2000.0), (5.0, -2000.0)])
+def test_cubic_composed_from_plate_and_chain(plate_cubic, chain_cubic):
+    phase = held(0.2, 0.0, 1.7e-3, plate_cubic)
+    plate = bench.plate_parameters(phase, phase, CODES)
+    field, out = bench.composed_transfer(plate, chain_table(51.0, chain_cubic))
+    expected = chain_cubic / 51.0 ** 3 + plate_cubic / (51.0 ** 2 * 0.2 ** 3)
+    assert bench.cubic_parameters(field, out)["cubic_per_v2"] == pytest.approx(expected, rel=0.02)
+
+
+def test_cubic_refuses_a_chain_sweep_short_of_the_plate():
+    plate = bench.plate_parameters(held(0.2, 0.0, 1.7e-3), held(0.2, 0.0, 1.7e-3), CODES)
+    with pytest.raises(bench.BenchError):
+        bench.composed_transfer(plate, chain_table(51.0, 0.0, span=2e-3))
+
+
+def test_cubic_refuses_a_falling_transfer():
+    field = np.array(bench.HELD_FIELDS_MT)
+    with pytest.raises(bench.BenchError):
+        bench.cubic_parameters(field, -0.01 * field)
+
+
+def func_table(stop=16e-6):
+    t = np.arange(0.0, stop + 0.5e-9, 1e-9)
+    out = 1.55 + 0.5e-3 * np.where((t % runner.PERIOD) < runner.PERIOD / 2, 1.0, -1.0)
+    return {"x": t, "out": out}
+
+
+def test_channel_ripple_known_answer():
+    assert bench.channel_ripple_mt(func_table()) == pytest.approx(0.1, rel=1e-9)
+
+
+def test_channel_ripple_refuses_a_short_record():
+    with pytest.raises(bench.BenchError):
+        bench.channel_ripple_mt(func_table(stop=7e-6))
+
+
+@pytest.mark.parametrize("output", ["gain = 51\n", "gain = 51\noffset = nan\n", "gain = 51\noffset = 1,5\n"])
+def test_printed_refuses_a_missing_or_garbled_number(output):
+    with pytest.raises(bench.BenchError):
+        bench.printed(output, ["gain", "offset"], "deck")
+
+
+# -----------------------------------------------------------------------------
+# Model bench: block decks
+# -----------------------------------------------------------------------------
+
+def test_parameter_decks_hold_no_channel(tmp_path):
+    for deck in ("plate.sp", "section.sp"):
+        assert "riesh.spice" not in bench.compose(deck, "header.spice", "cells.spice")
+    with pytest.raises(bench.BenchError):
+        bench.compose("func.sp", "header.spice", "cells.spice")
+    assert "circuits/riesh.spice" in bench.compose("func.sp", "header.spice", "cells.spice", channel=True)
+
+
+def instances(path):
+    """Subcircuit instances of a deck as name: nodes, continuation lines
+    joined and the ground written 0."""
+    with open(path) as handle:
+        text = re.sub(r"\n\+", " ", handle.read())
+    found = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if fields and fields[0].startswith("X") and not line.startswith("*"):
+            found[fields[0]] = ["0" if node == "vss" else node for node in fields[1:]]
+    return found
+
+
+def test_plate_deck_wires_the_blocks_as_riesh():
+    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    channel = instances(os.path.join(root, "circuits", "riesh.spice"))
+    plate = instances(os.path.join(root, "benches", "plate.sp"))
+    blocks = ["Xbias", "Xdac", "Xdrive", "Xstages", "Xota", "Xcomp", "Xpre", "Xgain"]
+    for name in blocks:
+        assert plate[name] == channel[name], name
