@@ -4,7 +4,7 @@ plate bench
 * -----------------------------------------------------------------------------
 * The preamplifier and its gain network stay on S2 as its load, because their
 * input (6 to 9 pF from 1 to 50 MHz) moves the chopped average at S2. With
-* only the wire load the switching loss read 1.65% against 1.89% at tt.
+* only the wire load the switching loss read 1.65% against 1.90% at tt.
 .include ../circuits/biasgen.spice
 .include ../circuits/levelbuf.spice
 .include ../circuits/biasdac.spice

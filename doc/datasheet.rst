@@ -1104,18 +1104,69 @@ Q) stepped at a fixed 2.5 ns gives the response, and a square wave that
 follows CLK, filtered the same way, gives the ripple. An unknown bit on BIAS,
 OFS or CLK, or a parameter out of its range, stops the model with a message.
 
-The model bench takes every parameter from short transistor runs at the same
-corner. The Hall gain, plate current and its code step come from the channel
-with its choppers held, L from a chopped run that compares the average at S2
-with the held one, the gain, offset step and f0 and Q from the S2-to-OUT
-chain (a fit of the second-order magnitude up to 1.2 times its -3 dB point),
-and the cubic term from the DC sweep. The square wave's amplitude is set so
-that the model's peak-to-peak ripple at OUT equals the channel's in the same
-chopped run, because the channel's ripple is mostly the edges' 8 MHz second
-harmonic, which a square wave at 4 MHz does not hold. The bench then runs the
-func deck on the transistors and prints the model's sensitivity error (the
-model_agreement row). The model's parameters at each corner are listed in the
-following table, beside the transistor figures that the same bench measures.
+The model bench takes every parameter from short transistor runs of the
+blocks at the same corner and none from a run of the whole channel, except
+the ripple's amplitude. The plate deck wires the bias generator with its
+level buffers, the bias DAC, the chopper driver, the stage array, the OTA and
+the loop compensation on the plate exactly as the top level does. The
+preamplifier and its gain network stay on S2 as its load, because their
+input capacitance moves the chopped average at S2, and the offset DAC and
+the filter are left out. The section bench holds the chain from S2 to OUT.
+The source of each parameter is listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 20 56
+
+   * - Parameter
+     - Run
+     - Taken as
+   * - I(BIAS)
+     - plate deck, held
+     - plate current at code 16 and zero field, both phases averaged
+   * - bias step
+     - plate deck, held
+     - plate current at code 31 less code 0, over 31 times I(BIAS)
+   * - G_H
+     - plate deck, held
+     - slope at S2 between -10 and +10 mT, both phases averaged, over
+       I(BIAS)
+   * - L
+     - plate deck, chopped
+     - one less the chopped slope at S2 over the held one, from two runs
+       of 1.5 us at -10 and +10 mT, each averaged over 0.75 to 1.5 us
+   * - Voff
+     - plate deck and section bench
+     - held offset at S2, plus the preamplifier's output offset over its
+       gain
+   * - gain, offset step
+     - section bench
+     - DC gain at offset code 32, and the step between codes 0 and 63
+   * - f0, Q
+     - section bench
+     - fit of the second-order magnitude up to 1.2 times its -3 dB point
+   * - cubic term
+     - plate deck and section bench
+     - cubic fitted to the plate's held transfer over +-20 mT passed
+       through a cubic fit of the section's DC transfer over +-5 mV at S2
+   * - ripple
+     - func deck (whole channel)
+     - square wave scaled so that the model's peak-to-peak ripple at OUT
+       equals the channel's over six periods at -10 mT
+
+The square wave's amplitude is the one parameter taken from the whole
+channel. The channel's ripple is mostly the edges' 8 MHz second harmonic,
+which a square wave at 4 MHz does not hold, and it reaches OUT through the
+bias paths of the whole channel as well as through S2. The ripple has no
+mean, so it does not enter the sensitivity. The bench then runs the func
+deck on the whole channel and prints the model's sensitivity error (the
+model_agreement row), so a fault of the top level ahead of S2 moves the
+transistors and not the model. A planted fault that exchanges bias code bits
+3 and 4 in the top level must fail that row. The model's parameters at each
+corner are listed in the next table, beside the transistor figures
+that the same bench measures. The generated table comes from a run before
+the plate deck, in which the Hall gain, plate current and switching loss
+came from the whole channel and the cubic term from its DC sweep.
 The records too long for CI (the trim procedure over a thousand parameter
 draws, the linearity over +-40 mT and the ripple spectrum) run on the model
 and are kept, with their plots, in RIESH model records.

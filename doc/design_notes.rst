@@ -988,3 +988,29 @@ RIESH design notes
    Its first form, without a constant term, read Q 0.3605 for a known 0.36
    in its test, because the response at the first frequency already lies
    below the DC level, so the fit now takes the level as a third term.
+
+5.6 Model parameters from block runs
+   The plate deck first left S2 with its wire load alone. Its held figures
+   matched the channel's held run to every printed digit at tt (1.73171 mA
+   and 0.20237 V/T), but its switching loss read 1.65% against the
+   channel's 1.88%, and 2 pF on S2 gave 1.84% and 10 pF 1.92%. The
+   preamplifier's input, measured on the section bench, is 6 to 9 pF from
+   1 to 50 MHz. With the preamplifier and its gain network on S2 the
+   chopped averages at -10 and +10 mT agreed with the channel's within
+   0.1 uV, so the deck keeps them as the load and reads nothing behind S2.
+   One run with the field stepped at 1.25 us had not settled at slow, where
+   the average at S2 still moved 3 uV a period 1 us after the step, because
+   the preamplifier's output settles behind it. Two runs of 1.5 us, each
+   from its operating point at its own field, settle: at slow the difference
+   of their averages moved by 1e-5 of itself after 1 us. The channel's own
+   ripple at S2, averaged over six periods and passed through the section's
+   response up to 400 MHz, gave 0.21 mV peak-to-peak at OUT against 0.37 mV
+   for the channel's OUT averaged the same way, with the 8 MHz harmonic at a
+   fifth of the channel's, so
+   the ripple's amplitude stays scaled on the channel, now on the func run
+   at -10 mT (6.0 to 7.5 us, after OUT has settled). These were runs on
+   copies at tt and slow outside CI, schematic blocks with the array
+   extracted, on the way to commit d4f8b7a. With this deck the bench took
+   78 to 92 s of user time at tt in four runs (two of them on the copy with
+   the planted fault), against 134 and 137 s for the bench before it, one
+   run at a time on a machine shared with other work.

@@ -11,10 +11,9 @@ RIESH design review
 
 The plan was worked through at the worst corner with real loads before any
 circuit was drawn, and later by a second reading of the plan. A third reading
-took the landed channel with the array extracted. Its findings R19 and R21
-to R24 are in the table, with R25 to R29 from a fourth reading of the ramp
-driver and the split levels. R20 (the model's agreement row cannot see a
-fault ahead of the preamplifier) is not yet taken up. The table
+took the landed channel with the array extracted. Its findings R19 to R24
+are in the table, with R25 to R29 from a fourth reading of the ramp driver
+and the split levels. The table
 below holds each finding that was shown with a failing case, its severity,
 the fix taken, and the bench or run that covers it. Figure names are those
 that ``signoff`` prints (bench.figure).
@@ -247,6 +246,39 @@ that ``signoff`` prints (bench.figure).
        the 14 mV/mT part with -400 mV each fail beside the garbled reading,
        each limit tried just inside and just outside, and the bench on a
        refused part.
+   * - R20
+     - The model took its Hall gain and plate current from a held run of
+       the whole channel and its switching loss from a chopped run of it,
+       so their product was the channel's own chopped slope at S2, and a
+       fault ahead of the preamplifier moved the model with the
+       transistors. With bias bits 3 and 4 exchanged in the top level (the
+       plate current of code 8 at code 16), the model bench of commit
+       d7e9760 at tt read 9.373 mV/mT on func and 9.335 mV/mT on the
+       model, an error of -0.40% that met the 2% row (schematic blocks with
+       the array extracted, on a patched copy).
+     - Serious
+     - Every parameter comes from runs of its own blocks. A plate deck
+       wires the bias generator, bias DAC, chopper driver, stage array, OTA
+       and loop compensation on the plate as the top level does, and gives
+       the plate current, its code step, the Hall gain, the offset at S2
+       and the switching loss from two chopped runs of 1.5 us. The
+       preamplifier stays on S2 as its load, because with S2 unloaded the
+       switching loss read 1.65% at tt against 1.90% with it and 1.88% in
+       the channel's own chopped run. The section bench
+       gives the gain, offset step, f0 and Q, and its DC transfer with the
+       plate's sets the cubic term. The bench refuses a parameter deck that
+       includes the top level. Only the ripple's amplitude is still scaled
+       on the whole channel, on the func run's OUT, because the channel's
+       own S2 ripple through the section gives about half of its ripple at
+       OUT. The ripple has no mean and leaves the sensitivity alone.
+     - ``model.sens_error_pct`` (model_agreement) at every corner, which
+       read -0.42, -0.36, -0.39 and -0.47% at tt, slow, slow_cold and fast
+       (commit d4f8b7a, one bench run a corner outside CI), and
+       the planted fault ``tests/faults/bias_bits_swapped.patch``, which
+       fails model_agreement (8.01% at tt on a patched copy of commit
+       d4f8b7a). Unit tests hold each parameter to a known answer, the
+       composed cubic in both signs, the decks' block wiring against the
+       top level, and a deck that includes the top level.
    * - R21
      - The plate current dip had two parts that no row saw. Every edge's
        line charge landed on the shared on and off levels (vpcas kicked
