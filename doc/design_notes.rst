@@ -569,6 +569,19 @@ RIESH design notes
    (make spread at the same commit). Both stay above the 1.0 mT target, which is
    listed in the pending list with these figures.
 
+1.30 Offset rows met on another draw of the same spread
+   The power-down switches added devices to the netlist, so the six
+   mismatch samples of the trim bench are new draws. Single trim runs at
+   each corner on the power-down circuits (signoff sim, array extracted,
+   other blocks schematic) trimmed every sample within offset_27c,
+   offset_temperature and offset_duty, and the trim accepted all six. The
+   chopped untrimmed offsets still read 10.3 to 11.0 mT at 3 sigma over
+   the four corners against the chopped_offset_spread limit of 8.2 mT, and
+   the rectified part of note 1.28 is unchanged, so only the draw moved
+   the three rows. A draw like the earlier fast sample 4, whose chopped
+   offset lies beyond the offset DAC's range, now fails trim_accepted as
+   well as the offset rows.
+
 1.29 Ramp currents and the NMOS ceiling's replica
    Operating points of the chop deck at tt read the ramp currents at 201
    and 172 uA on a PMOS line (sink and source) and 102 and 85 uA on an NMOS
