@@ -945,6 +945,17 @@ RIESH design notes
    state and gave the same figure. The source's DC value now follows the
    held level (schematic but the array, tt).
 
+3.25 CI run time with power-down and the block-level model
+   Single runs before the CI run put the start-up bench at about 200 s of
+   CPU time a corner with its two PD releases, against 105 s for the ramp
+   alone, and the new planted fault reruns the model bench at every
+   corner, so the estimate came near the budget. The S1 excursion row now
+   takes the ripple row's six samples, which share their runs and drop the
+   chop bench's nominal run at each corner. The CI run on a clean clone of
+   commit 00a61e3 took 19.7 minutes and 132.5 core-minutes, below the
+   138.2 of commit 8d28bfd, because the block-level model bench ran in
+   75.6 s at tt against 159.3 s for the bench before it.
+
 4. Layout
 =========
 

@@ -214,13 +214,57 @@ def draw_step(run, data, path):
 
 
 # -----------------------------------------------------------------------------
+# Wake-up
+# -----------------------------------------------------------------------------
+
+def load_wakeup(run, corner="tt"):
+    folder = os.path.join(run.bench("startup"), corner)
+    out_op, current_op = measure.read_values(os.path.join(folder, "startup_op.txt"), 2)
+    curves = {}
+    for held in ("low", "high"):
+        table = measure.read_table(os.path.join(folder, f"wake_{held}.txt"), ["out", "iplate", "pd"])
+        t = table["x"]
+        release = t[np.nonzero(table["pd"] < 0.5 * table["pd"][0])[0][0]]
+        times = np.arange(release + measure.CHOP_PERIOD, t[-1], 25e-9)
+        curves[held] = {
+            "time": times - release,
+            "out_mt": (measure.period_average(t, table["out"], times) - out_op)
+            * 1000 / measure.SENSITIVITY_MV_PER_MT,
+            "current_pct": 100 * (measure.period_average(t, table["iplate"], times) / current_op - 1),
+        }
+    return {"curves": curves, "corner": corner}
+
+
+def draw_wakeup(run, data, path):
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.4), sharex=True)
+    for held, style in (("low", "-"), ("high", "--")):
+        curve = data["curves"][held]
+        top.plot(curve["time"] * 1e6, curve["out_mt"], style, lw=1, label=f"CLK held {held}")
+        bottom.plot(curve["time"] * 1e6, curve["current_pct"], style, lw=1, label=f"CLK held {held}")
+    top.axhspan(-1, 1, color="C2", alpha=0.2, label="1 mT")
+    bottom.axhspan(-2, 2, color="C2", alpha=0.2, label="2%")
+    top.set_ylabel("OUT from op (mT)")
+    bottom.set_ylabel("plate current\nfrom op (%)")
+    bottom.set_xlabel("time from PD release (us)")
+    for axis in (top, bottom):
+        axis.axvline(20, color="0.3", lw=0.8)
+        axis.grid(alpha=0.3)
+        axis.tick_params(labelsize=7)
+        axis.legend(fontsize=7)
+    top.set_title(caption(run, "startup", f"one-period averages after PD falls, {data['corner']}"),
+                  fontsize=8)
+    finish(figure, path)
+
+
+# -----------------------------------------------------------------------------
 # Ripple
 # -----------------------------------------------------------------------------
 
 def load_ripple(run):
-    places = ["tt"]
+    # the chop bench runs only mismatch samples, so tt's first sample stands for tt
+    places = ["tt sample 1"]
     worst = worst_place(run, "chop.ripple_mt_pp")
-    if "sample" in worst:
+    if worst not in places:
         places.append(worst)
     data = {}
     for place in places:
@@ -240,7 +284,7 @@ def load_ripple(run):
 def draw_ripple(run, data, path):
     figure, axis = plt.subplots(figsize=SIZE)
     for place, (t, out, ripple) in data.items():
-        label = "tt, nominal" if place == "tt" else f"{place}, worst ripple"
+        label = place if place == "tt sample 1" else f"{place}, worst ripple"
         axis.plot(t, out, lw=0.9, label=f"{label}, {ripple:.3f} mT pp")
     axis.set_xlabel("time over the last eight periods less half a period at each end (us)")
     axis.set_ylabel("OUT less its running one-period mean (mV)")
@@ -385,6 +429,7 @@ FIGURES = [
     ("transfer_tt.png", load_transfer, draw_transfer),
     ("ac_corners.png", load_ac, draw_ac),
     ("step_tt.png", load_step, draw_step),
+    ("wakeup_tt.png", load_wakeup, draw_wakeup),
     ("ripple.png", load_ripple, draw_ripple),
     ("trim_codes.png", load_trim, draw_trim_codes),
     ("trim_samples.png", load_trim, draw_trim_results),

@@ -6,11 +6,13 @@ import json
 import os
 import sys
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "doc"))
 import plots  # noqa: E402
 import runs  # noqa: E402
+from wrdata import write_table  # noqa: E402
 
 
 class FakeRun:
@@ -154,3 +156,46 @@ def test_missing_table_draws_nothing(tmp_path):
     assert plots.main([str(spec), "--commit", "abc1234", "--out", str(out)]) == 1
     assert plots.main([str(tmp_path / "none"), "--commit", "abc1234", "--out", str(out)]) == 1
     assert list(out.iterdir()) == []
+
+
+# -----------------------------------------------------------------------------
+# Wake-up curves
+# -----------------------------------------------------------------------------
+
+class FolderRun:
+    def __init__(self, folder):
+        self.folder = folder
+
+    def bench(self, name):
+        return os.path.join(self.folder, name)
+
+
+def write_wake(folder, out_op="1.65 1.7e-3"):
+    corner = folder / "startup" / "tt"
+    corner.mkdir(parents=True)
+    (corner / "startup_op.txt").write_text(out_op)
+    t = np.linspace(0, 21.5e-6, 10751)
+    after = np.clip(t - 0.5e-6, 0, None)
+    pd = np.where(t < 0.5e-6, 3.3, 0.0)
+    for held, sign in (("low", 1), ("high", -1)):
+        write_table(corner / f"wake_{held}.txt", t, 1.65 + sign * 0.02 * np.exp(-after / 2e-6),
+                    1.7e-3 * (1 - 0.5 * np.exp(-after / 1e-6)), pd)
+
+
+def test_wakeup_curves_known_answer(tmp_path):
+    write_wake(tmp_path)
+    data = plots.load_wakeup(FolderRun(str(tmp_path)))
+    for held, sign in (("low", 1), ("high", -1)):
+        curve = data["curves"][held]
+        index = np.argmin(np.abs(curve["time"] - 4e-6))
+        # 20 mV at 10 mV/mT is 2 mT, over exp(2) at 4 us, averaged over the period before
+        assert curve["out_mt"][index] == pytest.approx(sign * 2 * np.exp(-(4e-6 - 0.125e-6) / 2e-6), rel=0.01)
+        assert curve["current_pct"][index] == pytest.approx(-50 * np.exp(-(4e-6 - 0.125e-6) / 1e-6), rel=0.02)
+
+
+def test_wakeup_curves_missing_or_garbled_fail(tmp_path):
+    with pytest.raises(plots.measure.MeasureError):
+        plots.load_wakeup(FolderRun(str(tmp_path)))
+    write_wake(tmp_path, out_op="1.65")
+    with pytest.raises(plots.measure.MeasureError):
+        plots.load_wakeup(FolderRun(str(tmp_path)))
