@@ -325,14 +325,6 @@ def pairs(devices, sensitivities, coefficients):
 # Document
 # -----------------------------------------------------------------------------
 
-def list_table(header, rows):
-    lines = [".. list-table::", "   :header-rows: 1", ""]
-    for cells in [header] + rows:
-        lines.append(f"   * - {cells[0]}")
-        lines += [f"     - {cell}".rstrip() for cell in cells[1:]]
-    return "\n".join(lines) + "\n"
-
-
 def paragraph(text):
     return textwrap.fill(" ".join(text.split()), 78) + "\n\n"
 
@@ -357,12 +349,12 @@ def corner_tables(corner, base, readings, devices, pair_results, total):
     return (f"{title}\n{'-' * len(title)}\n\n"
             + paragraph(f"The shift of the chopped output at {corner} for +{GATE_OFFSET_MV:g} mV on each "
                         "device's gate, and the plate current dip of each copy, are listed below.")
-            + list_table([f"Gate offset of +{GATE_OFFSET_MV:g} mV on", "Shift (mT)", "Sensitivity (mT/mV)",
+            + runs.list_table([f"Gate offset of +{GATE_OFFSET_MV:g} mV on", "Shift (mT)", "Sensitivity (mT/mV)",
                           "Dip (%)"], device_rows)
             + "\n"
             + paragraph(f"The predicted rectified offset at {corner} is listed below, each pair "
                         "counted once for itself and once for its mirror twin.")
-            + list_table(["Pair", "W/L (um)", "Threshold difference sigma (mV)", "Device a (mT/mV)",
+            + runs.list_table(["Pair", "W/L (um)", "Threshold difference sigma (mV)", "Device a (mT/mV)",
                           "Device b (mT/mV)", "Rectified sigma (mT)"], pair_rows)
             + "\n")
 
@@ -413,7 +405,7 @@ def document(results, coefficients, commit, where, run_view, cpu_seconds):
     text += "2. Summary\n==========\n\n"
     text += paragraph("The sensitivities of device a and device b of each measured pair, and the "
                       "predicted sigma of the rectified offset, are listed below for each corner.")
-    text += list_table(["Corner", "PMOS stage 1 (mT/mV)", "NMOS stage 1 (mT/mV)", "PMOS stage 2 (mT/mV)",
+    text += runs.list_table(["Corner", "PMOS stage 1 (mT/mV)", "NMOS stage 1 (mT/mV)", "PMOS stage 2 (mT/mV)",
                         "NMOS stage 2 (mT/mV)", "Rectified sigma (mT)"], summary_rows(results))
     text += "\n3. Corners\n==========\n\n"
     for corner, (tables, _, _) in results.items():
@@ -442,14 +434,6 @@ def run_commit(commit=None):
         return runs.clean_commit(INPUTS, commit)
     except runs.RunError as error:
         raise SensitivityError(str(error)) from None
-
-
-def view(chop):
-    cells = runs.extracted_cells(chop)
-    if not cells:
-        return "every block on its schematic"
-    names = " and ".join(runs.CELL_NAMES.get(cell, cell) for cell in cells)
-    return f"the {names} extracted and every other block on its schematic"
 
 
 def measure_corner(run, copies, corner, names, cores):
@@ -500,7 +484,7 @@ def main(argv=None):
             fet_text = handle.read()
         coefficients = {kind: threshold_coefficient(global_text, fet_text, model)
                         for kind, model in KINDS.values()}
-        commit, run_view = run_commit(args.commit), view(chop)
+        commit, run_view = run_commit(args.commit), runs.described_view(chop)
 
         results = {}
         for corner in corners:

@@ -974,7 +974,8 @@ untrimmed offset's 3 sigma above the offset DAC's smallest range less half
 a step (8.2 mT), so a part in the tail of the spread can reach the end of
 the offset DAC at the fast corner. Both are open items (section 10). The
 power-down switches changed the netlist and so the six mismatch draws of the
-trim bench. In the make test run of commit 00a61e3 every draw's chopped
+trim bench. In the make test run of commit 00a61e3 (array extracted, other
+blocks schematic) every draw's chopped
 offset lies within the offset DAC's range, the trim accepts all six, and
 offset_27c, offset_temperature and offset_duty are met at every corner,
 while chopped_offset_spread still reads 10.31 to 11.03 mT at 3 sigma
@@ -984,9 +985,10 @@ while chopped_offset_spread still reads 10.31 to 11.03 mT at 3 sigma
 -----------
 
 The start-up bench releases PD from the power-down operating point with CLK
-held low and then held high, and starts the clock as PD falls. At tt the
-plate current is within 2% of its operating point about 2.5 us after the
-release, OUT stays at its upper rail from about 4 to 6 us and then settles,
+held low and then held high, and starts the clock as PD falls. At tt in the
+make test run of commit 00a61e3 (array extracted, other blocks schematic) the
+plate current stays within 2% of its operating point from about 3 us after
+the release, OUT stays at its upper rail from about 4 to 5.5 us and then settles,
 and it enters the 1 mT band for good about 10.5 us after the release. The
 two held CLK levels give curves that differ by less than a line width.
 

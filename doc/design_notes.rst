@@ -956,6 +956,13 @@ RIESH design notes
    138.2 of commit 8d28bfd, because the block-level model bench ran in
    75.6 s at tt against 159.3 s for the bench before it.
 
+3.26 Ripple curve on a run that is no longer made
+   With the S1 excursion row on the ripple row's samples the chop bench no
+   longer makes its nominal run, and the datasheet's ripple curve, which
+   read that run at tt, stopped the plots of the CI run of commit 00a61e3
+   with a missing table. The curve now takes the first mismatch sample at
+   tt beside the sample of the largest ripple.
+
 4. Layout
 =========
 
@@ -980,6 +987,16 @@ RIESH design notes
    VDD while their body is the substrate (VSS). A dummy is now a device whose
    conducting terminals and gate share one net; any other device that the
    schematic lacks still stops the merge.
+
+4.4 Mirrored coupling on the wrong pairs of nets
+   The first cut of the array's coupling print compared the capacitance
+   between pairs of nets under a mirror mapping that did not follow the
+   schematic's stages, and stopped at the extraction's unnamed internal
+   nets. It now sums every capacitor on each named net of a mirrored pair
+   (stage 1 against 5, 2 against 4, pa against pb, na against nb), passes
+   over unnamed nets, and prints each pair's totals and the largest
+   difference, 15.02 fF on sn1 against sn5 (make extracted at commit
+   7080e8e).
 
 5. Model
 ========

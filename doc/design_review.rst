@@ -264,7 +264,8 @@ that ``signoff`` prints (bench.figure).
        and the switching loss from two chopped runs of 1.5 us. The
        preamplifier stays on S2 as its load, because with S2 unloaded the
        switching loss read 1.65% at tt against 1.90% with it and 1.88% in
-       the channel's own chopped run. The section bench
+       the channel's own chopped run (copies of the plate deck outside CI,
+       schematic blocks with the array extracted). The section bench
        gives the gain, offset step, f0 and Q, and its DC transfer with the
        plate's sets the cubic term. The bench refuses a parameter deck that
        includes the top level. Only the ripple's amplitude is still scaled
@@ -273,7 +274,8 @@ that ``signoff`` prints (bench.figure).
        OUT. The ripple has no mean and leaves the sensitivity alone.
      - ``model.sens_error_pct`` (model_agreement) at every corner, which
        read -0.42, -0.36, -0.39 and -0.47% at tt, slow, slow_cold and fast
-       (commit d4f8b7a, one bench run a corner outside CI), and
+       (commit d4f8b7a, one bench run a corner outside CI, schematic blocks
+       with the array extracted), and
        the planted fault ``tests/faults/bias_bits_swapped.patch``, which
        fails model_agreement (8.01% at tt on a patched copy of commit
        d4f8b7a). Unit tests hold each parameter to a known answer, the
@@ -377,7 +379,7 @@ that ``signoff`` prints (bench.figure).
        4) are mirrored, so that the strip lines of a chopped pair carry equal
        wiring capacitance and gate charge. Only the pair islands are placed
        mirrored, not their columns, tracks and gate buses. The merged
-       extraction reads cn1 to b5 14.9 fF against cn5 to b1 6.7 fF, cp1 to
+       extraction (make extracted at commit 7080e8e) reads cn1 to b5 14.9 fF against cn5 to b1 6.7 fF, cp1 to
        t5 18.0 fF against cp5 to t1 26.3 fF, and pa to vpcas 12.0 fF against
        pb to vpcas 0.2 fF. The third reading estimated the effect at about
        0.9 fC an edge (about 0.01 mT), and the channel's rows already run on

@@ -97,6 +97,16 @@ def extracted_cells(folder):
         return sorted(set(EXTRACTED_CELL.findall(handle.read())))
 
 
+def described_view(folder):
+    """The blocks that a bench ran on their extraction, as a clause for a
+    document's run sentence."""
+    cells = extracted_cells(folder)
+    if not cells:
+        return "every block on its schematic"
+    names = " and ".join(CELL_NAMES.get(cell, cell) for cell in cells)
+    return f"the {names} extracted and every other block on its schematic"
+
+
 def corners(folder):
     """Corner runs of a bench folder without samples, in the usual order."""
     if not os.path.isdir(folder):
@@ -208,3 +218,12 @@ def clean_commit(inputs, commit=None):
     if git("status", "--porcelain", "--", *inputs).decode().strip():
         raise RunError("inputs differ from HEAD, so name the run's commit with --commit")
     return git("rev-parse", "--short", "HEAD").decode().strip()
+
+
+def list_table(header, rows):
+    """A reStructuredText list-table with one header row."""
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for cells in [header] + rows:
+        lines.append(f"   * - {cells[0]}")
+        lines += [f"     - {cell}".rstrip() for cell in cells[1:]]
+    return "\n".join(lines) + "\n"

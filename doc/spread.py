@@ -137,26 +137,14 @@ def run_commit(commit=None):
 
 def view(spec):
     try:
-        cells = runs.extracted_cells(os.path.join(spec, BENCH))
+        return runs.described_view(os.path.join(spec, BENCH))
     except runs.RunError as error:
         raise SpreadError(str(error)) from None
-    if not cells:
-        return "every block on its schematic"
-    names = " and ".join(runs.CELL_NAMES.get(cell, cell) for cell in cells)
-    return f"the {names} extracted and every other block on its schematic"
 
 
 # -----------------------------------------------------------------------------
 # Document
 # -----------------------------------------------------------------------------
-
-def list_table(header, rows):
-    lines = [".. list-table::", "   :header-rows: 1", ""]
-    for cells in [header] + rows:
-        lines.append(f"   * - {cells[0]}")
-        lines += [f"     - {cell}".rstrip() for cell in cells[1:]]
-    return "\n".join(lines) + "\n"
-
 
 def document(samples, result, commit, where, run_view, corner=CORNER):
     failed = [sample for sample in samples if sample.failure is not None]
@@ -181,8 +169,8 @@ def document(samples, result, commit, where, run_view, corner=CORNER):
             + textwrap.fill(" ".join(PARAGRAPH.format(
                 corner=corner, count=len(samples), commit=commit, where=where,
                 view=run_view, failures=failures).split()), 78) + "\n\n"
-            + SPREAD_SECTION + list_table(["Figure", "Offset (mT)"], summary)
-            + SAMPLES_SECTION + list_table(["Sample", "Offset (mT)", "Sensitivity (mV/mT)"], rows))
+            + SPREAD_SECTION + runs.list_table(["Figure", "Offset (mT)"], summary)
+            + SAMPLES_SECTION + runs.list_table(["Sample", "Offset (mT)", "Sensitivity (mV/mT)"], rows))
 
 
 HEADER = """.. ----------------------------------------------------------------------------

@@ -225,14 +225,22 @@ def measure(readings, vdd, vref, temp, corner):
     return figures, refusal
 
 
-def main():
+def open_readings(name):
+    """Readings in signoff's run folder with the corner's supply, VREF and
+    temperature, or None after saying which entry is missing or bad."""
     try:
         root, header, netlist, directory, vdd, vref, temp = signoff_environment()
     except (KeyError, ValueError) as error:
-        print(f"trim: missing or bad environment: {error}", file=sys.stderr)
-        return 2
+        print(f"{name}: missing or bad environment: {error}", file=sys.stderr)
+        return None
+    return SpiceReadings(root, header, netlist, directory), vdd, vref, temp
 
-    readings = SpiceReadings(root, header, netlist, directory)
+
+def main():
+    opened = open_readings("trim")
+    if opened is None:
+        return 2
+    readings, vdd, vref, temp = opened
     try:
         figures, refusal = measure(readings, vdd, vref, temp, os.environ.get("SIGNOFF_CORNER"))
     except procedure.TrimError as error:

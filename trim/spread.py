@@ -12,7 +12,7 @@ eleven to sixteen.
 import sys
 
 from trim import procedure
-from trim.bench import SpiceReadings, signoff_environment
+from trim.bench import open_readings
 
 
 def untrimmed(read, vref, supply):
@@ -25,13 +25,10 @@ def untrimmed(read, vref, supply):
 
 
 def main():
-    try:
-        root, header, netlist, directory, vdd, vref, temp = signoff_environment()
-    except (KeyError, ValueError) as error:
-        print(f"spread: missing or bad environment: {error}", file=sys.stderr)
+    opened = open_readings("spread")
+    if opened is None:
         return 2
-
-    readings = SpiceReadings(root, header, netlist, directory)
+    readings, vdd, vref, temp = opened
 
     def at_corner(field, bias, ofs):
         return readings.read(vdd, vref, temp, field, bias, ofs)
