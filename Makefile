@@ -10,7 +10,7 @@ TYPICAL := func ac dc idd step chop noise loop preamp filter
 CORES   ?= 2
 
 .PHONY: all venv typical test unit model signoff plots records layout gds extracted crossings spread \
-        sensitivity clean
+        drift sensitivity clean
 
 all: typical
 
@@ -88,6 +88,16 @@ spread: venv extracted
 	-PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim signoff/spread.toml spread --corner tt \
 	  --samples $(SPREAD_SAMPLES) -j $(CORES) --out build/signoff/spread
 	$(PYTHON) doc/spread.py build/signoff/spread/spec --samples $(SPREAD_SAMPLES)
+
+# trimmed offset at the supply and temperature ends over 16 draws, outside CI;
+# a missed or failed sample still leaves the others, so the record is written
+# either way
+DRIFT_SAMPLES := 16
+DRIFT_CORNERS := slow,typical_cold
+drift: venv extracted
+	-PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim signoff/drift.toml drift --corner $(DRIFT_CORNERS) \
+	  --samples $(DRIFT_SAMPLES) -j $(CORES) --out build/signoff/drift
+	$(PYTHON) doc/drift.py build/signoff/drift/spec --samples $(DRIFT_SAMPLES)
 
 # chopper pair sensitivities on copies of the chop bench's runs, outside CI
 SENSITIVITY_CORNERS := tt,slow,slow_cold,fast

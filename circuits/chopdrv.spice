@@ -95,13 +95,17 @@ XMbuf_p   clk_buf   clk_n     vdd       vdd  sky130_fd_pr__pfet_g5v0d10v5 w=8   
 * -----------------------------------------------------------------------------
 * Turn-off delay
 * -----------------------------------------------------------------------------
-* 10 uA into 18 fF and the sense gate, so the delay follows IBIAS like the
-* ramps; the sense PMOS is four times its NMOS, which balances the rise and
-* fall delays
-XMdp      dp        vbp       vdd       vdd  sky130_fd_pr__pfet_g5v0d10v5 w=8   l=1   nf=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
-XMdpe     clk_rc    clk_n     dp        vdd  sky130_fd_pr__pfet_g5v0d10v5 w=2   l=0.5 nf=1 as=0.58 ad=0.58 ps=4.58  pd=4.58
-XMdne     clk_rc    clk_n     dn        vss  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=0.5 nf=1 as=0.29 ad=0.29 ps=2.58  pd=2.58
-XMdn      dn        ib        vss       vss  sky130_fd_pr__nfet_g5v0d10v5 w=4   l=1   nf=1 as=1.16 ad=1.16 ps=8.58  pd=8.58
+* Each edge charges 18 fF through a switch and a poly resistor, and the sense
+* inverter trips near half the supply, so the delay is an RC time that does
+* not follow VDD. The switches are long, so part of each path is MOS channel,
+* whose resistance rises with temperature as the pair devices' gm/I falls;
+* the rectified offset of the pairs' threshold mismatch then stays near its
+* 27 C value over temperature. The NMOS path is longer, which balances the
+* rise and fall delays.
+XRdp      vdd       dp        vss  sky130_fd_pr__res_high_po w=0.35 l=72
+XMdpe     clk_rc    clk_n     dp        vdd  sky130_fd_pr__pfet_g5v0d10v5 w=1   l=0.9 nf=1 as=0.29 ad=0.29 ps=2.58  pd=2.58
+XMdne     clk_rc    clk_n     dn        vss  sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=1.4 nf=1 as=0.15 ad=0.15 ps=1.58  pd=1.58
+XRdn      dn        vss       vss  sky130_fd_pr__res_high_po w=0.35 l=98
 XCdelay   clk_rc    vss       sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 * long channels hold the crowbar current on the slow ramp
 XMsense_n late_n    clk_rc    vss       vss  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=1   nf=1 as=0.29 ad=0.29 ps=2.58  pd=2.58

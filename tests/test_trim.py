@@ -7,6 +7,7 @@ import math
 import pytest
 
 from trim import bench, procedure
+from trim import drift as drift_bench
 
 VREF = 1.65
 SUPPLY = 3.3
@@ -353,4 +354,49 @@ def test_bench_runs(corner, runs):
 def test_bench_stops_on_a_garbled_reading():
     with pytest.raises(procedure.TrimError) as caught:
         bench.measure(ChannelReadings(channel(10.0, 150.0), garbled=True), *FAST)
+    assert not isinstance(caught.value, procedure.TrimRefused)
+
+
+# -----------------------------------------------------------------------------
+# The drift bench
+# -----------------------------------------------------------------------------
+
+class DriftingReadings(ChannelReadings):
+    """An ideal channel whose offset away from 27 C is `drift` times its
+    27 C value, as a rectified offset that follows temperature would be."""
+
+    def __init__(self, read, drift, garbled=False):
+        super().__init__(read, garbled)
+        self.drift = drift
+
+    def _simulate(self, vdd, vref, temp, field_mt, bias, ofs, ibias_scale, duty, stop):
+        value, _ = super()._simulate(vdd, vref, temp, field_mt, bias, ofs, ibias_scale, duty, stop)
+        if temp != bench.TRIM_TEMP:
+            value += 1e-3 * (self.drift - 1) * 15.5
+        return value, value
+
+
+# 15.5 mV trims to exactly five codes at 27 C, so the corner keeps the drift
+# alone: 20% of 15.5 mV at 9.99 mV/mT is 0.31 mT, of the drift's own sign.
+@pytest.mark.parametrize("drift, offset", [(1.2, 0.3103), (0.8, -0.3103), (1.0, 0.0)])
+def test_drift_bench_reads_the_residual_at_the_corner(drift, offset):
+    figures, refused = drift_bench.measure(DriftingReadings(channel(9.0, 15.5), drift), *FAST[:3])
+    assert refused is None
+    assert (figures["bias_code"], figures["ofs_code"]) == (27, 27)
+    assert figures["offset_27c_mt"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["offset_untrimmed_27c_mt"] == pytest.approx(15.5 / 9.0)
+    assert figures["offset_mt"] == pytest.approx(offset, abs=1e-4)
+    assert figures["sens_mv_per_mt"] == pytest.approx(9.99)
+
+
+def test_drift_bench_measures_a_refused_part_at_its_clamped_codes():
+    figures, refused = drift_bench.measure(DriftingReadings(channel(10.0, 150.0), 1.0), *FAST[:3])
+    assert figures["accepted"] == 0
+    assert refused.checks == {"offset code", "final offset"}
+    assert figures["offset_mt"] == pytest.approx(5.08)
+
+
+def test_drift_bench_stops_on_a_garbled_reading():
+    with pytest.raises(procedure.TrimError) as caught:
+        drift_bench.measure(DriftingReadings(channel(10.0, 15.5), 1.2, garbled=True), *FAST[:3])
     assert not isinstance(caught.value, procedure.TrimRefused)

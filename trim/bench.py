@@ -71,7 +71,7 @@ Rtemp thermo 0 1k tc1=0.01
 
 * Gear at steps of at most 4 ns reads within 0.2 mV of gear at 1 ns, where
 * trapezoidal steps were up to 4.4 mV off on a mismatch sample.
-.options method=gear
+.options method=gear{options}
 .save v(out) v(vdd) v(thermo) v(xdut.pout) v(xdut.pos)
 .tran 1n {stop} 0 4n
 
@@ -118,11 +118,12 @@ def parse(text, vdd, temp):
 
 
 class SpiceReadings:
-    def __init__(self, root, header, netlist, directory):
+    def __init__(self, root, header, netlist, directory, options=""):
         self.root = root
         self.header = header
         self.netlist = netlist
         self.directory = directory
+        self.options = options
         self.cache = {}
 
     def read(self, vdd, vref, temp, field_mt, bias, ofs, ibias_scale=1.0, duty=0.5):
@@ -143,7 +144,7 @@ class SpiceReadings:
         deck = os.path.join(self.directory, name + ".sp")
         with open(deck, "w") as handle:
             handle.write(DECK.format(
-                header=self.header, netlist=self.netlist, root=self.root,
+                header=self.header, netlist=self.netlist, root=self.root, options=self.options,
                 vdd=vdd, vref=vref, temp=temp, bias=bias, ofs=ofs,
                 ibias_scale=ibias_scale, duty=duty,
                 field=field_mt * 1e-3, settle=SETTLE, window=SETTLE + AVERAGE,
@@ -168,23 +169,30 @@ def signoff_environment():
             float(os.environ["SIGNOFF_VREF"]), float(os.environ["SIGNOFF_TEMP"]))
 
 
+def trimmed(readings):
+    """Codes from the trim at 27 C and 3.3 V, and the refusal where the trim
+    refused the part, whose codes are then the clamped ones."""
+    trim_vref = TRIM_VDD / 2
+
+    def at_trim(field, bias, ofs):
+        return readings.read(TRIM_VDD, trim_vref, TRIM_TEMP, field, bias, ofs)
+
+    try:
+        return procedure.trim(at_trim, trim_vref, TRIM_VDD), None
+    except procedure.TrimRefused as refused:
+        return refused.trim, refused
+
+
 def measure(readings, vdd, vref, temp, corner):
     """Trim at 27 C and 3.3 V, then every figure at the corner. A refused
     part is measured at the clamped codes that the trim chose, and its
     refusal returned beside the figures."""
     trim_vref = TRIM_VDD / 2
 
-    def at_trim(field, bias, ofs):
-        return readings.read(TRIM_VDD, trim_vref, TRIM_TEMP, field, bias, ofs)
-
     def at_corner(field, bias, ofs):
         return readings.read(vdd, vref, temp, field, bias, ofs)
 
-    refusal = None
-    try:
-        codes = procedure.trim(at_trim, trim_vref, TRIM_VDD)
-    except procedure.TrimRefused as refused:
-        codes, refusal = refused.trim, refused
+    codes, refusal = trimmed(readings)
 
     # at the corner, default and final codes
     zero_default, sens_default = procedure.verify(
@@ -225,7 +233,7 @@ def measure(readings, vdd, vref, temp, corner):
     return figures, refusal
 
 
-def open_readings(name):
+def open_readings(name, options=""):
     """Readings in signoff's run folder with the corner's supply, VREF and
     temperature, or None after saying which entry is missing or bad."""
     try:
@@ -233,7 +241,7 @@ def open_readings(name):
     except (KeyError, ValueError) as error:
         print(f"{name}: missing or bad environment: {error}", file=sys.stderr)
         return None
-    return SpiceReadings(root, header, netlist, directory), vdd, vref, temp
+    return SpiceReadings(root, header, netlist, directory, options), vdd, vref, temp
 
 
 def main():
@@ -247,12 +255,17 @@ def main():
         print(f"trim: {error}", file=sys.stderr)
         return 1
 
-    if refusal is not None:
-        print(f"trim: refused, measured at the clamped codes: {refusal}", file=sys.stderr)
-    for name, values in figures.items():
-        for value in values if isinstance(values, list) else [values]:
-            print(f"{name} = {value:.6g}")
+    report("trim", figures, refusal)
     return 0
+
+
+def report(name, figures, refusal):
+    """Figures as signoff reads them, a refusal's reasons to stderr."""
+    if refusal is not None:
+        print(f"{name}: refused, measured at the clamped codes: {refusal}", file=sys.stderr)
+    for figure, values in figures.items():
+        for value in values if isinstance(values, list) else [values]:
+            print(f"{figure} = {value:.6g}")
 
 
 if __name__ == "__main__":

@@ -1,0 +1,257 @@
+# -----------------------------------------------------------------------------
+# drift.py : trimmed offset across temperature over many draws
+# -----------------------------------------------------------------------------
+"""Writes doc/drift.rst from the spec folder that `make drift` leaves in
+build/signoff/drift/spec. Every sample of each corner is listed, one that
+left no figure as failed with the last line its bench wrote, and every
+residual beyond the limit is marked as a miss."""
+
+import argparse
+import math
+import os
+import re
+import sys
+import textwrap
+from dataclasses import dataclass
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import runs  # noqa: E402
+
+ROOT = runs.ROOT
+DEFAULT_SPEC = os.path.join(ROOT, "build", "signoff", "drift", "spec")
+OUTPUT = os.path.join(ROOT, "doc", "drift.rst")
+BENCH = "drift"
+CORNERS = ["slow", "typical_cold"]
+SAMPLES = 16
+LIMIT_MT = 1.5
+RESIDUAL_ROW = "offset_temperature_draws"
+UNTRIMMED_ROW = "offset_untrimmed_27c_draws"
+INPUTS = ["circuits", "benches", "trim", "layout", "signoff"]
+CONDITIONS = {
+    "slow": "ss, 3.0 V, 125 C, high R and C",
+    "typical_cold": "tt, 3.6 V, -40 C, typical R and C",
+}
+
+
+class DriftError(Exception):
+    pass
+
+
+@dataclass
+class Sample:
+    corner: str
+    number: int
+    residual: float = None
+    untrimmed: float = None
+    failure: str = None
+
+    @property
+    def missed(self):
+        return self.failure is None and abs(self.residual) > LIMIT_MT
+
+
+@dataclass
+class Summary:
+    corner: str
+    count: int
+    ran: int
+    worst: Sample
+    misses: list
+
+
+# -----------------------------------------------------------------------------
+# Samples
+# -----------------------------------------------------------------------------
+
+def failure_reason(spec, corner, number):
+    """Last line that a failed sample's bench wrote."""
+    folder = os.path.join(spec, BENCH, f"{corner}_sample_{number}")
+    if not os.path.isdir(folder):
+        return "no run folder"
+    log = os.path.join(folder, "command.log")
+    if not os.path.isfile(log):
+        return "no command.log"
+    with open(log, errors="replace") as handle:
+        lines = [line.strip() for line in handle if line.strip()]
+    if not lines:
+        return "empty command.log"
+    ours = [line for line in lines if line.startswith(("drift:", "trim:"))]
+    return (ours or lines)[-1]
+
+
+def read_samples(spec, count, corners=CORNERS):
+    """{corner: [Sample 1 .. count]}, with the figures or the failure."""
+    try:
+        entries = runs.read_values(os.path.join(spec, "values.csv"))
+    except runs.RunError as error:
+        raise DriftError(str(error)) from None
+    found = {}
+    for entry in entries:
+        if entry["row"] not in (RESIDUAL_ROW, UNTRIMMED_ROW):
+            raise DriftError(f"values.csv holds row {entry['row']}, not a drift row")
+        match = re.fullmatch(r"(\w+) sample (\d+)", entry["where"].strip())
+        if not match or match.group(1) not in corners:
+            raise DriftError(f"values.csv place {entry['where']!r} is not a sample of "
+                             f"{' or '.join(corners)}")
+        corner, number = match.group(1), int(match.group(2))
+        if not 1 <= number <= count:
+            raise DriftError(f"{corner} sample {number} lies outside 1 to {count}")
+        if not math.isfinite(entry["value"]):
+            raise DriftError(f"{corner} sample {number}: {entry['row']} is {entry['value']}")
+        key = (entry["row"], corner, number)
+        if key in found:
+            raise DriftError(f"{corner} sample {number}: {entry['row']} appears twice")
+        found[key] = entry["value"]
+
+    samples = {}
+    for corner in corners:
+        samples[corner] = []
+        for number in range(1, count + 1):
+            residual = found.get((RESIDUAL_ROW, corner, number))
+            untrimmed = found.get((UNTRIMMED_ROW, corner, number))
+            if (residual is None) != (untrimmed is None):
+                raise DriftError(f"{corner} sample {number} has only one of its two figures")
+            if residual is None:
+                samples[corner].append(Sample(corner, number,
+                                              failure=failure_reason(spec, corner, number)))
+            else:
+                samples[corner].append(Sample(corner, number, residual, untrimmed))
+    return samples
+
+
+def summary(corner, samples):
+    """The residual furthest from zero and the misses of one corner."""
+    ran = [sample for sample in samples if sample.failure is None]
+    if not ran:
+        raise DriftError(f"no sample ran at {corner}")
+    worst = max(ran, key=lambda sample: abs(sample.residual))
+    return Summary(corner, len(samples), len(ran), worst,
+                   [sample for sample in ran if sample.missed])
+
+
+# -----------------------------------------------------------------------------
+# Document
+# -----------------------------------------------------------------------------
+
+def residual_cell(sample):
+    if sample.failure is not None:
+        return f"failed, {sample.failure}"
+    text = f"{sample.residual:.3f}"
+    return text + " (miss)" if sample.missed else text
+
+
+def document(samples, commit, where, run_view, corners=CORNERS):
+    summaries = [summary(corner, samples[corner]) for corner in corners]
+    misses = sum(len(result.misses) for result in summaries)
+    failed = sum(result.count - result.ran for result in summaries)
+    if misses == 1:
+        outcome = f"One residual lies beyond {LIMIT_MT} mT and is marked as a miss."
+    elif misses:
+        outcome = f"{misses} residuals lie beyond {LIMIT_MT} mT and are marked as misses."
+    else:
+        outcome = f"Every residual lies within {LIMIT_MT} mT."
+    if failed:
+        outcome += (" One sample failed and is" if failed == 1 else f" {failed} samples failed and are")
+        outcome += " listed as failed, without a figure."
+    summary_rows = []
+    for result in summaries:
+        worst = result.worst
+        summary_rows.append([
+            result.corner, CONDITIONS.get(result.corner, ""), f"{result.ran} of {result.count}",
+            f"{worst.residual:.3f} (sample {worst.number})", str(len(result.misses))])
+    sample_rows = []
+    count = len(samples[corners[0]])
+    for index in range(count):
+        cells = [str(index + 1)]
+        for corner in corners:
+            sample = samples[corner][index]
+            untrimmed = "" if sample.failure is not None else f"{sample.untrimmed:.3f}"
+            cells += [untrimmed, residual_cell(sample)]
+        sample_rows.append(cells)
+    sample_header = ["Sample"]
+    for corner in corners:
+        sample_header += [f"{corner} untrimmed at 27 C (mT)", f"{corner} residual (mT)"]
+    return (HEADER
+            + textwrap.fill(" ".join(PARAGRAPH.format(
+                count=count, commit=commit, where=where, view=run_view,
+                outcome=outcome, limit=LIMIT_MT).split()), 78) + "\n\n"
+            + SUMMARY_SECTION
+            + runs.list_table(["Corner", "Conditions", "Samples that ran", "Worst residual (mT)",
+                               "Misses"], summary_rows)
+            + SAMPLES_SECTION + runs.list_table(sample_header, sample_rows))
+
+
+HEADER = """.. ----------------------------------------------------------------------------
+.. drift.rst : trimmed offset across temperature over many draws
+.. ----------------------------------------------------------------------------
+.. Generated by doc/drift.py (make drift); do not edit.
+
+=========================================
+RIESH trimmed offset over many draws
+=========================================
+
+"""
+
+PARAGRAPH = """This file is generated by doc/drift.py (make drift). Each draw is
+trimmed at 27 C and 3.3 V by the trim procedure of the datasheet on its own
+process corner, and its residual offset is then read at the corner's supply
+and temperature at the final codes. The readings are the trim bench's, at a
+relative tolerance of 1e-4. The untrimmed offset is the trim's first reading
+at 27 C and 3.3 V at the default codes. The figures come from the signoff sim
+run of signoff/drift.toml at commit {commit} ({where}), over {count}
+fixed-seed mismatch samples at each corner, with {view}. The limit is the
+specification's {limit} mT across temperature. {outcome}
+
+"""
+
+SUMMARY_SECTION = """1. Residual offset
+==================
+
+The worst residual and the number of misses at each corner are listed
+below.
+
+"""
+
+SAMPLES_SECTION = """
+2. Samples
+==========
+
+Each draw's untrimmed offset at 27 C and its residual at the corner are
+listed below. The same sample number is the same draw at both corners.
+
+"""
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="doc/drift.rst from the run of make drift")
+    parser.add_argument("spec", nargs="?", default=DEFAULT_SPEC,
+                        help="spec folder of the run of signoff/drift.toml")
+    parser.add_argument("--samples", type=int, default=SAMPLES, help="samples the run drew")
+    parser.add_argument("--commit", help="commit of the run, where HEAD is not")
+    parser.add_argument("--output", default=OUTPUT, help="file to write")
+    args = parser.parse_args(argv)
+    spec = os.path.abspath(args.spec)
+    try:
+        samples = read_samples(spec, args.samples)
+        text = document(samples, runs.clean_commit(INPUTS, args.commit),
+                        os.path.relpath(spec, ROOT),
+                        runs.described_view(os.path.join(spec, BENCH)))
+    except (DriftError, runs.RunError, OSError) as error:
+        print(f"drift: {error}", file=sys.stderr)
+        return 1
+    with open(args.output, "w") as handle:
+        handle.write(text)
+    results = [summary(corner, samples[corner]) for corner in CORNERS]
+    print(f"wrote {os.path.relpath(args.output, ROOT)}: " + ", ".join(
+        f"{result.corner} worst {result.worst.residual:.3f} mT, {len(result.misses)} misses"
+        for result in results))
+    failed = [f"{sample.corner} {sample.number}" for corner in CORNERS
+              for sample in samples[corner] if sample.failure is not None]
+    if failed:
+        print(f"drift: samples {', '.join(failed)} failed", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
