@@ -93,7 +93,7 @@ spread: venv extracted
 # a missed or failed sample still leaves the others, so the record is written
 # either way
 DRIFT_SAMPLES := 16
-DRIFT_CORNERS := slow,typical_cold
+DRIFT_CORNERS := slow,slow_cold,typical_cold
 drift: venv extracted
 	-PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim signoff/drift.toml drift --corner $(DRIFT_CORNERS) \
 	  --samples $(DRIFT_SAMPLES) -j $(CORES) --out build/signoff/drift

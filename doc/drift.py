@@ -21,7 +21,7 @@ ROOT = runs.ROOT
 DEFAULT_SPEC = os.path.join(ROOT, "build", "signoff", "drift", "spec")
 OUTPUT = os.path.join(ROOT, "doc", "drift.rst")
 BENCH = "drift"
-CORNERS = ["slow", "typical_cold"]
+CORNERS = ["slow", "slow_cold", "typical_cold"]
 SAMPLES = 16
 LIMIT_MT = 1.5
 RESIDUAL_ROW = "offset_temperature_draws"
@@ -29,6 +29,7 @@ UNTRIMMED_ROW = "offset_untrimmed_27c_draws"
 INPUTS = ["circuits", "benches", "trim", "layout", "signoff"]
 CONDITIONS = {
     "slow": "ss, 3.0 V, 125 C, high R and C",
+    "slow_cold": "ss, 3.0 V, -40 C, high R and C",
     "typical_cold": "tt, 3.6 V, -40 C, typical R and C",
 }
 

@@ -1,0 +1,1 @@
+* stages, extracted by the project
