@@ -45,6 +45,7 @@ class Sample:
     residual: float = None
     untrimmed: float = None
     failure: str = None
+    accepted: bool = None
 
     @property
     def missed(self):
@@ -78,6 +79,19 @@ def failure_reason(spec, corner, number):
         return "empty command.log"
     ours = [line for line in lines if line.startswith(("drift:", "trim:"))]
     return (ours or lines)[-1]
+
+
+def accepted(spec, corner, number):
+    """Whether the trim accepted a sample that ran, from its bench's output;
+    a missing or garbled line raises."""
+    log = os.path.join(spec, BENCH, f"{corner}_sample_{number}", "command.log")
+    if not os.path.isfile(log):
+        raise DriftError(f"{corner} sample {number}: no command.log")
+    with open(log, errors="replace") as handle:
+        found = re.findall(r"^accepted = (\S+)$", handle.read(), re.M)
+    if len(found) != 1 or found[0] not in ("0", "1"):
+        raise DriftError(f"{corner} sample {number}: no single accepted line of 0 or 1")
+    return found[0] == "1"
 
 
 def read_samples(spec, count, corners=CORNERS):
@@ -116,7 +130,8 @@ def read_samples(spec, count, corners=CORNERS):
                 samples[corner].append(Sample(corner, number,
                                               failure=failure_reason(spec, corner, number)))
             else:
-                samples[corner].append(Sample(corner, number, residual, untrimmed))
+                samples[corner].append(Sample(corner, number, residual, untrimmed,
+                                              accepted=accepted(spec, corner, number)))
     return samples
 
 
@@ -137,8 +152,9 @@ def summary(corner, samples):
 def residual_cell(sample):
     if sample.failure is not None:
         return f"failed, {sample.failure}"
-    text = f"{sample.residual:.3f}"
-    return text + " (miss)" if sample.missed else text
+    notes = [note for note, flag in (("miss", sample.missed), ("refused", not sample.accepted))
+             if flag]
+    return f"{sample.residual:.3f}" + (f" ({', '.join(notes)})" if notes else "")
 
 
 def document(samples, commit, where, run_view, corners=CORNERS):
@@ -151,6 +167,12 @@ def document(samples, commit, where, run_view, corners=CORNERS):
         outcome = f"{misses} residuals lie beyond {LIMIT_MT} mT and are marked as misses."
     else:
         outcome = f"Every residual lies within {LIMIT_MT} mT."
+    refused = [sample for corner in corners for sample in samples[corner]
+               if sample.failure is None and not sample.accepted]
+    if refused:
+        outcome += (" The trim refused " + ", ".join(f"{sample.corner} sample {sample.number}"
+                                                    for sample in refused)
+                    + ", whose residual is read at the clamped codes that it chose.")
     if failed:
         outcome += (" One sample failed and is" if failed == 1 else f" {failed} samples failed and are")
         outcome += " listed as failed, without a figure."
@@ -218,7 +240,8 @@ SAMPLES_SECTION = """
 ==========
 
 Each draw's untrimmed offset at 27 C and its residual at the corner are
-listed below. The same sample number is the same draw at both corners.
+listed below. The same sample number is the same mismatch draw at every
+corner.
 
 """
 
