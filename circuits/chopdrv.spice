@@ -95,7 +95,7 @@ XMbuf_p   clk_buf   clk_n     vdd       vdd  sky130_fd_pr__pfet_g5v0d10v5 w=8   
 * -----------------------------------------------------------------------------
 * Turn-off delay
 * -----------------------------------------------------------------------------
-* Each edge charges 18 fF through a long switch and a poly resistor, with a
+* Each edge charges 22 fF through a long switch and a poly resistor, with a
 * 5 uA copy of IBIAS beside the resistor, and the sense inverter trips near
 * half the supply. The RC part alone shortens with VDD through the switch's
 * overdrive and the current part lengthens with it, so together they hold
@@ -109,7 +109,7 @@ XMdpe     clk_rc    clk_n     dp        vdd  sky130_fd_pr__pfet_g5v0d10v5 w=1   
 XMdne     clk_rc    clk_n     dn        vss  sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=2.3 nf=1 as=0.15 ad=0.15 ps=1.58  pd=1.58
 XMdn      dn        ib        vss       vss  sky130_fd_pr__nfet_g5v0d10v5 w=2   l=1   nf=1 as=0.58 ad=0.58 ps=4.58  pd=4.58
 XRdn      dn        vss       vss  sky130_fd_pr__res_high_po w=0.35 l=86
-XCdelay   clk_rc    vss       sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCdelay   clk_rc    vss       sky130_fd_pr__cap_mim_m3_1 w=3.3 l=3.3
 * long channels hold the crowbar current on the slow ramp
 XMsense_n late_n    clk_rc    vss       vss  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=1   nf=1 as=0.29 ad=0.29 ps=2.58  pd=2.58
 XMsense_p late_n    clk_rc    vdd       vdd  sky130_fd_pr__pfet_g5v0d10v5 w=4   l=1   nf=1 as=1.16 ad=1.16 ps=8.58  pd=8.58
