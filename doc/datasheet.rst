@@ -925,9 +925,9 @@ current while both conduct. This part of the offset is invisible in the held
 phases, so it is measured on the chopped channel. The table below gives each
 pair device's chopped offset per millivolt of gate offset and the rectified
 sigma that the kit's threshold mismatch predicts (RIESH chopper pair offset
-sensitivity, section 2, make sensitivity at commit 8d28bfd, no mismatch),
+sensitivity, section 2, make sensitivity at commit aea44a7, no mismatch),
 with the chopped untrimmed offset over 30 mismatch samples at tt (RIESH
-chopped untrimmed offset spread, section 1, make spread at commit 8d28bfd).
+chopped untrimmed offset spread, section 1, make spread at commit aea44a7).
 Both are schematic runs of every block but the array, which is extracted.
 
 .. list-table::
@@ -941,45 +941,78 @@ Both are schematic runs of every block but the array, which is extracted.
      - NMOS stage 2 (mT/mV)
      - Rectified sigma (mT)
    * - tt
-     - 0.70
-     - 0.73
-     - 0.32
-     - 0.33
-     - 3.17
+     - 0.50
+     - 0.52
+     - 0.23
+     - 0.24
+     - 2.26
    * - slow
-     - 0.66
-     - 0.60
-     - 0.29
-     - 0.26
-     - 2.74
+     - 0.68
+     - 0.62
+     - 0.30
+     - 0.27
+     - 2.84
    * - slow_cold
-     - 0.79
-     - 0.85
-     - 0.35
-     - 0.38
-     - 3.62
+     - 0.67
+     - 0.71
+     - 0.30
+     - 0.32
+     - 3.06
    * - fast
-     - 0.80
-     - 0.88
-     - 0.36
      - 0.39
-     - 3.72
+     - 0.42
+     - 0.18
+     - 0.20
+     - 1.82
 
-Over 30 samples at tt the chopped untrimmed offset has a mean of -0.60 mT
-and a sigma of 3.92 mT, so its 3 sigma bounds about the mean are -12.34 and
-11.15 mT, and the samples span -12.48 to 9.79 mT. Every sample ran.
+Over 30 samples at tt the chopped untrimmed offset has a mean of 0.08 mT
+and a sigma of 2.83 mT, so its 3 sigma bounds about the mean are -8.41 and
+8.57 mT, and the samples span -5.50 to 5.50 mT. Every sample ran.
+
+The time that both pair devices conduct is set by the driver's turn-off
+delay. Its capacitor charges through a long switch and a poly resistor with
+a 5 uA source beside the resistor, which together hold the delay over the
+supply, and the switch's share grows with temperature as the pair devices'
+gm/I falls. On copies without mismatch a pair's rectified offset stays
+between -3% and +13% of its value at 27 C and 3.3 V on the same process
+(design note 1.31). The residual offset after the trim at 27 C is read over
+16 mismatch draws at the three corners where that move is largest (RIESH
+trimmed offset over many draws, section 1, make drift at commit aea44a7,
+readings at a relative tolerance of 1e-4). Its worst values are listed
+below. The trim refused one draw on the slow process, whose first
+correction was too small to measure the offset step, so its final offset of
+-1.75 mV was held to half the nominal 3.1 mV step, and its residual at the
+clamped codes is listed with the others.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 38 20 20
+
+   * - Corner
+     - Conditions
+     - Worst residual (mT)
+     - Limit (mT)
+   * - slow
+     - ss, 3.0 V, 125 C, high R and C
+     - -0.503
+     - 1.5
+   * - slow_cold
+     - ss, 3.0 V, -40 C, high R and C
+     - 0.799
+     - 1.5
+   * - typical_cold
+     - tt, 3.6 V, -40 C, typical R and C
+     - 0.253
+     - 1.5
 
 The rectified part stays above its target of 1.0 mT sigma, and the chopped
 untrimmed offset's 3 sigma above the offset DAC's smallest range less half
 a step (8.2 mT), so a part in the tail of the spread can reach the end of
-the offset DAC at the fast corner. Both are open items (section 10). The
-power-down switches changed the netlist and so the six mismatch draws of the
-trim bench. In the make test run of commit 00a61e3 (array extracted, other
-blocks schematic) every draw's chopped
-offset lies within the offset DAC's range, the trim accepts all six, and
-offset_27c, offset_temperature and offset_duty are met at every corner,
-while chopped_offset_spread still reads 10.31 to 11.03 mT at 3 sigma
-(design note 1.30).
+the offset DAC at the fast corner. Both are open items (section 10). In the
+make test run of section 5 every draw's chopped offset lies within the
+offset DAC's range, the trim accepts all six, and offset_27c,
+offset_temperature and offset_duty are met at every corner, while
+chopped_offset_spread reads 10.76 to 16.78 mT at 3 sigma.
 
 6.8 Wake-up
 -----------

@@ -597,6 +597,138 @@ RIESH design notes
    left the NMOS lines 21 to 34 mV below vncas. The replica is now 24 um,
    the ceilings' density and finger width.
 
+1.31 Trimmed offset across temperature beyond six draws
+   The trim bench holds offset_temperature over six draws a corner. A run
+   of 16 draws at slow and at tt with 3.6 V and -40 C (make drift, readings
+   at a relative tolerance of 1e-4, note 3.27) read -1.653 mT at slow
+   sample 15 against 1.5 mT on the driver of commit f5e64d4, and up to
+   1.485 mT at the cold corner. That draw's chopped untrimmed offset reads
+   6.6 mT at 27 C on the slow process. Its residual is the move of the
+   rectified part (note 1.28) from the trim's 27 C and 3.3 V to the corner,
+   because the offset DAC's correction moves only a few percent.
+
+   Copies of the chop bench without mismatch, with 5 mV on the gate of
+   stage 1's PMOS or NMOS pair device a as in make sensitivity, gave each
+   pair's sensitivity against supply and temperature. The turn-off delay
+   charged 18 fF from a 10 uA source up to the sense inverter's threshold,
+   which follows VDD, so the sensitivity moved +-12% from 3.0 to 3.6 V;
+   with the delay chain on an ideal 3.3 V supply (a copy only) it moved
+   -5 and +3%. Temperature moved it +12 and +17% at -40 C, as the pair
+   devices' gm/I rises while both gates sit at the on level, and by -3 and
+   -12% at 125 C. The drift bench gained slow_cold once the first attempt
+   moved the largest residual there.
+
+   Attempt 1 (commit c4c33b4) charged the capacitor through a long switch
+   and a poly resistor on each side (PMOS W 1, L 0.9 with 72 um of
+   res_high_po, NMOS W 0.5, L 1.4 with 98 um), an RC time up to a threshold
+   near half the supply, whose MOS share grows with temperature. It held
+   the supply at 3.3 and 3.6 V, but the switches' resistance rose at
+   3.0 V, so at 3.0 V and -40 C the cold and the low supply added. Attempt
+   2 (commit af0f127) adds a 5 uA copy of IBIAS beside each resistor, which
+   lengthens the delay with VDD as the first driver's source did, and gives
+   the switches more of the delay (L 1.45 and 2.3, with 64 and 86 um). The
+   form kept is attempt 2 with the capacitor at 3.3 um square in place of
+   3 um (commit aea44a7), because make crossings then read the slowest edge
+   at 5.048 ns at fast_hot_low and the PMOS crossing 101.3 mV from vpcas at
+   fast_hot, both met on the circuits of commit f5e64d4 (4.62 ns and
+   56.0 mV at worst), and the larger capacitor brings them to 4.931 ns and
+   84.3 mV. The table below gives the ratio of each corner's sensitivity
+   (PMOS, NMOS) to that of the same process at 27 C and 3.3 V, the
+   sensitivity at tt and fast, and the nominal dip at tt and fast.
+
+   ================================  ==========  ==========  ==========  ==========
+   Corner                            f5e64d4     attempt 1   attempt 2   kept
+   ================================  ==========  ==========  ==========  ==========
+   tt, 3.0 V, 27 C                   0.89 0.88   1.05 1.03   1.04 1.02   1.04 1.03
+   tt, 3.6 V, 27 C                   1.12 1.12   0.97 0.97   0.97 0.98   0.98 0.98
+   tt, 3.3 V, -40 C                  1.12 1.17   1.04 1.09   1.01 1.05   1.02 1.07
+   tt, 3.6 V, -40 C                  1.24 1.31   1.00 1.05   0.98 1.03   0.99 1.04
+   tt, 3.0 V, -40 C                  1.00 1.04   1.11 1.15   1.06 1.09   1.06 1.10
+   tt, 3.0 V, 125 C                  0.86 0.75   1.12 0.99   1.14 1.01   1.13 1.00
+   slow (ss, 3.0 V, 125 C)           0.84 0.74   1.08 0.96   1.10 0.98   1.08 0.96
+   slow_cold (ss, 3.0 V, -40 C)      1.01 1.05   1.12 1.16   1.08 1.11   1.07 1.11
+   tt sensitivity (mT/mV)            0.70 0.73   0.53 0.55   0.45 0.46   0.50 0.52
+   fast sensitivity (mT/mV)          0.80 0.88   0.41 0.44   0.35 0.37   0.40 0.42
+   dip at tt and fast (%)            4.58 4.70   4.68 4.83   4.63 4.75   4.63 4.76
+   ================================  ==========  ==========  ==========  ==========
+
+   Each form was judged on the drift bench's 16 draws, whose worst
+   residual and sigma at each corner are listed below (the drift bench on
+   the circuits of each commit; typical_cold is tt at 3.6 V and -40 C, and
+   the first driver's slow_cold run was made once the corner was added).
+
+   ====================  ============  ============  ============  ============
+   Corner (mT)           f5e64d4       attempt 1     attempt 2     kept
+   ====================  ============  ============  ============  ============
+   slow, worst           -1.653        0.285         -0.403        -0.503
+   slow, sigma           0.547         0.167         0.187         0.195
+   slow_cold, worst      0.461         1.420         0.652         0.799
+   slow_cold, sigma      0.174         0.547         0.312         0.398
+   typical_cold, worst   1.485         0.319         -0.251        0.253
+   typical_cold, sigma   0.578         0.120         0.136         0.111
+   ====================  ============  ============  ============  ============
+
+   Forms tried on the same copies before attempt 1 were not run on the
+   drift bench:
+
+   - Poly resistors behind the short switches (95 and 130 um) held the
+     supply within 2% but left +5 and +10% at 3.6 V and -40 C and -9% on
+     the NMOS pair at slow.
+   - Long-channel NMOS and PMOS resistors beside the 10 uA sources (W 0.42
+     and 0.8, L 20) cut the delay to 3.9 to 4.9 ns, mostly through the
+     charge that their channels share with the capacitor, and read 0.40 and
+     0.42 mT/mV at tt within 9% over the corners, but the dip at fast read
+     5.27%.
+   - A long-channel inverter on the delay node in parallel loaded clk_n,
+     lengthened the delay to 8 ns and read 0.80 mT/mV at tt.
+   - Switches at L 3 and 4.5 with 67 and 91 um of poly gave a 9 ns delay
+     and turned the temperature move over (0.94 at 3.6 V and -40 C, 1.14 at
+     3.0 V and 125 C), and at a third of that resistance the delay fell to
+     3.4 ns and the dip rose to 8 to 14%, break before make.
+
+   The kept form lowers the rectified sigma at every corner but slow
+   (make sensitivity at commit aea44a7: 2.26, 2.84, 3.06 and 1.82 mT at
+   tt, slow, slow_cold and fast, against 3.17, 2.74, 3.62 and 3.72 mT), and
+   over 30 draws at tt the chopped untrimmed offset's sigma falls to
+   2.83 mT (make spread at commit aea44a7) from 3.92 mT (commit 8d28bfd).
+   Its largest move is still +13% on the PMOS pair at 3.0 V and 125 C and
+   +11% on the NMOS pair at slow_cold, because the two pairs follow
+   temperature in opposite directions at the hot end and share one delay.
+
+   The drift runs' trim refused a few draws that it trims within the row.
+   With attempt 2 it refused tt sample 1, whose final offset read 1.61 mV
+   against half its measured 3.21 mV step. With the kept form it refused
+   sample 15 on the slow process, whose first correction was too small to
+   measure the step, so the final offset of -1.75 mV was held to half of
+   the nominal 3.1 mV step, while the high R corner's step is about
+   3.6 mV. Both are the trim's own limits (design review R19), not the
+   offset's, and neither draw is among the trim bench's six.
+
+   The delay devices changed the netlist, so every later device drew new
+   mismatch in both attempts. The CI run of attempt 1 read
+   chopped_offset_spread at 16.78 mT at slow_cold on its draw, where two of
+   six draws read 7.41 and 7.43 mT, against 11.03 mT before. Copies of the
+   first driver and of attempt 1 with the other's delay devices left as
+   unconnected dummies draw the same mismatch everywhere else. Over those
+   30 draws the chopped untrimmed offset (make spread's bench) has a sigma
+   of 3.49 mT with the first delay and 2.92 mT with attempt 1 at tt, and
+   3.84 and 3.69 mT at slow_cold, and the difference between the two
+   drivers on the same draw has a sigma of 0.68 and 0.28 mT. So the larger
+   figure came from the draw, and the change narrowed the spread.
+
+1.32 Off-level kick at the hot crossings
+   Since the off_level_kick row reads the off followers' gates vcp and vfn
+   (design review R27), the crossings had not been run until the make
+   crossings run of commit aea44a7, which read vfn's kick at 22.15 mV at
+   fast_hot (ff, 3.6 V, 125 C, low R and C), 22.05 mV at fast_hot_low and
+   21.93 mV at slow_low_rc against 20 mV. The same benches on the circuits
+   of commit f5e64d4 read 22.82 mV at fast_hot, so the turn-off delay's
+   change did not cause it. The case is listed in the pending list and is
+   not yet mended. The same run met chopper_edge_fast at fast_high_rc
+   (3.033 ns), whose pending row came from the driver of commit 2b85488,
+   and the circuits of commit f5e64d4 read 3.034 ns there, so that row left
+   the list.
+
 2. Blocks
 =========
 
@@ -962,6 +1094,22 @@ RIESH design notes
    read that run at tt, stopped the plots of the CI run of commit 00a61e3
    with a missing table. The curve now takes the first mismatch sample at
    tt beside the sample of the largest ripple.
+
+3.27 Trim readings at ngspice's default tolerance
+   A trim reading of slow sample 15 at 27 C and 3.3 V (default codes) read
+   1.71617 V at ngspice's default relative tolerance of 1e-3, 1.71736,
+   1.71745 and 1.71763 V at 3e-4, 2e-4 and 1e-4, and 1.71755 V with trtol
+   at 1 in place of 7. A step limit of 1 ns in place of 4 ns moved it by
+   0.04 mV. The run at 1e-4 took 22.6 s of CPU against 11.8 s. The drift
+   bench reads at 1e-4, because its residual is the small difference of two
+   readings at different conditions. On slow_cold sample 2 of the kept
+   driver it trims to codes 17 and 14 (0.158 mT at 27 C) and reads
+   1.420 mT, where the CI trim bench at the default tolerance trimmed the
+   same draw to codes 16 and 14 (-0.010 mT at 27 C) and read 1.177 mT.
+   The trim bench in CI keeps the default, since 1e-4 would double its
+   share of the CI budget, so its readings can be off by about 1.5 mV
+   (0.15 mT) and its codes by one step, and the drift record is the
+   reference for offset_temperature.
 
 4. Layout
 =========

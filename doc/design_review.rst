@@ -13,7 +13,7 @@ The plan was worked through at the worst corner with real loads before any
 circuit was drawn, and later by a second reading of the plan. A third reading
 took the landed channel with the array extracted. Its findings R19 to R24
 are in the table, with R25 to R29 from a fourth reading of the ramp driver
-and the split levels. The table
+and the split levels, and R30 from a run over more mismatch draws. The table
 below holds each finding that was shown with a failing case, its severity,
 the fix taken, and the bench or run that covers it. Figure names are those
 that ``signoff`` prints (bench.figure).
@@ -319,15 +319,25 @@ that ``signoff`` prints (bench.figure).
        sigma from the kit's threshold mismatch, which no held-phase bench
        sees.
      - Serious
-     - Not yet mended. Shorter and supply-independent turn-off delays cut
-       the sensitivity 1.4 to 1.9 times but each missed a met row in its
-       whole run, and three recorded attempts on faster handovers raised
-       the plate current dip past its row (design note 1.28). The 1.0 mT
-       sigma target and the offset rows stay in the pending list.
+     - Partly mended. The turn-off delay charges through long switches
+       and poly resistors beside a 5 uA source (design note 1.31), which
+       puts the rectified sigma at 1.82 to 3.06 mT over the corners against
+       2.74 to 3.72 mT, and three recorded attempts on faster handovers
+       raised the plate current dip past its row (design note 1.28). The
+       1.0 mT sigma target and chopped_offset_spread stay in the pending
+       list.
      - ``trim.offset_untrimmed_mt`` under chopped_offset_spread (3 sigma
        within 8.2 mT over six samples at every corner), offset_27c,
        offset_temperature and offset_duty; ``make sensitivity`` and
        ``make spread`` outside CI.
+   * - R30
+     - Over 16 draws the trimmed offset read -1.65 mT at slow, as the
+       rectified offset followed the delay's VDD-tracking threshold and the
+       pairs' gm/I.
+     - Minor
+     - Turn-off delay through long switches, poly and a 5 uA source
+       (design note 1.31).
+     - ``drift.offset_mt`` over 16 draws at three corners, ``make drift``.
    * - R26
      - The NMOS lines sit 21 to 34 mV below vncas, because their ceilings
        and the replica run at 1.7 and 2.3 uA/um, and the crossing row

@@ -170,9 +170,11 @@ def document(samples, commit, where, run_view, corners=CORNERS):
     refused = [sample for corner in corners for sample in samples[corner]
                if sample.failure is None and not sample.accepted]
     if refused:
-        outcome += (" The trim refused " + ", ".join(f"{sample.corner} sample {sample.number}"
-                                                    for sample in refused)
-                    + ", whose residual is read at the clamped codes that it chose.")
+        names = [f"{sample.corner} sample {sample.number}" for sample in refused]
+        listed = names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
+        outcome += (f" The trim refused {listed}, whose "
+                    + ("residual is" if len(names) == 1 else "residuals are")
+                    + " read at the clamped codes that it chose.")
     if failed:
         outcome += (" One sample failed and is" if failed == 1 else f" {failed} samples failed and are")
         outcome += " listed as failed, without a figure."
