@@ -835,7 +835,11 @@ in the following table.
 .. end of characteristics
 
 The noise row is an estimate from the unchopped .noise of phase A, because
-ngspice has no periodic noise analysis.
+ngspice has no periodic noise analysis. The rows offset_27c,
+offset_temperature and trim_accepted hold on the run's six draws at each
+corner; a draw whose chopped offset lies beyond the offset DAC's range
+(chopped_offset_spread, an open item of section 10) is refused by the trim
+and misses offset_27c.
 
 6. Typical performance curves
 =============================
@@ -1006,13 +1010,17 @@ clamped codes is listed with the others.
      - 1.5
 
 The rectified part stays above its target of 1.0 mT sigma, and the chopped
-untrimmed offset's 3 sigma above the offset DAC's smallest range less half
-a step (8.2 mT), so a part in the tail of the spread can reach the end of
-the offset DAC at the fast corner. Both are open items (section 10). In the
-make test run of section 5 every draw's chopped offset lies within the
-offset DAC's range, the trim accepts all six, and offset_27c,
-offset_temperature and offset_duty are met at every corner, while
-chopped_offset_spread reads 10.76 to 16.78 mT at 3 sigma.
+untrimmed offset's 3 sigma bounds reach past the offset DAC's smallest range
+less half a step (8.2 mT): -8.41 and 8.57 mT over the 30 samples at tt
+above, and up to 8.30 mT at slow_cold over the six draws of the make test
+run of section 5. A part in the tail of the spread therefore lies beyond the
+offset DAC's range at any corner, and the trim refuses it (section 8), so it
+misses offset_27c. Both are open items (section 10). In the make test run of
+section 5 every draw's chopped offset lies within the offset DAC's range,
+the trim accepts all six, and offset_27c, offset_temperature and
+offset_duty are met at every corner on these six draws. The 30 samples of
+make spread (-5.50 to 5.50 mT) and the 16 draws a corner of make drift
+(-6.19 to 6.28 mT untrimmed) also lie within the range.
 
 6.8 Wake-up
 -----------

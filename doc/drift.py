@@ -6,8 +6,6 @@ build/signoff/drift/spec. Every sample of each corner is listed, one that
 left no figure as failed with the last line its bench wrote, and every
 residual beyond the limit is marked as a miss."""
 
-import argparse
-import math
 import os
 import re
 import sys
@@ -21,6 +19,7 @@ ROOT = runs.ROOT
 DEFAULT_SPEC = os.path.join(ROOT, "build", "signoff", "drift", "spec")
 OUTPUT = os.path.join(ROOT, "doc", "drift.rst")
 BENCH = "drift"
+OWN_LINES = ("drift:", "trim:")  # prefixes of the bench's own lines
 CORNERS = ["slow", "slow_cold", "typical_cold"]
 SAMPLES = 16
 LIMIT_MT = 1.5
@@ -65,22 +64,6 @@ class Summary:
 # Samples
 # -----------------------------------------------------------------------------
 
-def failure_reason(spec, corner, number):
-    """Last line that a failed sample's bench wrote."""
-    folder = os.path.join(spec, BENCH, f"{corner}_sample_{number}")
-    if not os.path.isdir(folder):
-        return "no run folder"
-    log = os.path.join(folder, "command.log")
-    if not os.path.isfile(log):
-        return "no command.log"
-    with open(log, errors="replace") as handle:
-        lines = [line.strip() for line in handle if line.strip()]
-    if not lines:
-        return "empty command.log"
-    ours = [line for line in lines if line.startswith(("drift:", "trim:"))]
-    return (ours or lines)[-1]
-
-
 def accepted(spec, corner, number):
     """Whether the trim accepted a sample that ran, from its bench's output;
     a missing or garbled line raises."""
@@ -97,40 +80,20 @@ def accepted(spec, corner, number):
 def read_samples(spec, count, corners=CORNERS):
     """{corner: [Sample 1 .. count]}, with the figures or the failure."""
     try:
-        entries = runs.read_values(os.path.join(spec, "values.csv"))
+        found = runs.sample_figures(spec, (RESIDUAL_ROW, UNTRIMMED_ROW), corners, count)
     except runs.RunError as error:
         raise DriftError(str(error)) from None
-    found = {}
-    for entry in entries:
-        if entry["row"] not in (RESIDUAL_ROW, UNTRIMMED_ROW):
-            raise DriftError(f"values.csv holds row {entry['row']}, not a drift row")
-        match = re.fullmatch(r"(\w+) sample (\d+)", entry["where"].strip())
-        if not match or match.group(1) not in corners:
-            raise DriftError(f"values.csv place {entry['where']!r} is not a sample of "
-                             f"{' or '.join(corners)}")
-        corner, number = match.group(1), int(match.group(2))
-        if not 1 <= number <= count:
-            raise DriftError(f"{corner} sample {number} lies outside 1 to {count}")
-        if not math.isfinite(entry["value"]):
-            raise DriftError(f"{corner} sample {number}: {entry['row']} is {entry['value']}")
-        key = (entry["row"], corner, number)
-        if key in found:
-            raise DriftError(f"{corner} sample {number}: {entry['row']} appears twice")
-        found[key] = entry["value"]
-
     samples = {}
     for corner in corners:
         samples[corner] = []
         for number in range(1, count + 1):
-            residual = found.get((RESIDUAL_ROW, corner, number))
-            untrimmed = found.get((UNTRIMMED_ROW, corner, number))
-            if (residual is None) != (untrimmed is None):
-                raise DriftError(f"{corner} sample {number} has only one of its two figures")
-            if residual is None:
-                samples[corner].append(Sample(corner, number,
-                                              failure=failure_reason(spec, corner, number)))
+            figures = found.get((corner, number))
+            if figures is None:
+                reason = runs.failure_reason(spec, BENCH, corner, number, OWN_LINES)
+                samples[corner].append(Sample(corner, number, failure=reason))
             else:
-                samples[corner].append(Sample(corner, number, residual, untrimmed,
+                samples[corner].append(Sample(corner, number, figures[RESIDUAL_ROW],
+                                              figures[UNTRIMMED_ROW],
                                               accepted=accepted(spec, corner, number)))
     return samples
 
@@ -249,13 +212,8 @@ corner.
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="doc/drift.rst from the run of make drift")
-    parser.add_argument("spec", nargs="?", default=DEFAULT_SPEC,
-                        help="spec folder of the run of signoff/drift.toml")
-    parser.add_argument("--samples", type=int, default=SAMPLES, help="samples the run drew")
-    parser.add_argument("--commit", help="commit of the run, where HEAD is not")
-    parser.add_argument("--output", default=OUTPUT, help="file to write")
-    args = parser.parse_args(argv)
+    args = runs.sample_table_arguments(argv, "doc/drift.rst", "signoff/drift.toml",
+                                       DEFAULT_SPEC, SAMPLES, OUTPUT)
     spec = os.path.abspath(args.spec)
     try:
         samples = read_samples(spec, args.samples)

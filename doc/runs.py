@@ -2,9 +2,11 @@
 # runs.py : sign-off run folders, their commit and view
 # -----------------------------------------------------------------------------
 
+import argparse
 import csv
 import hashlib
 import json
+import math
 import os
 import re
 import subprocess
@@ -124,6 +126,65 @@ def sample_folder(where):
         raise RunError(f"place {where!r} is not a corner or a corner's sample")
     corner, sample = match.groups()
     return f"{corner}_sample_{sample}" if sample else corner
+
+
+def sample_table_arguments(argv, table, config, spec, samples, output):
+    """Arguments of a generator that writes table from a sampled run of
+    config: the spec folder, the samples drawn, the commit and the output."""
+    parser = argparse.ArgumentParser(description=f"{table} from the run of {config}")
+    parser.add_argument("spec", nargs="?", default=spec,
+                        help=f"spec folder of the run of {config}")
+    parser.add_argument("--samples", type=int, default=samples, help="samples the run drew")
+    parser.add_argument("--commit", help="commit of the run, where HEAD is not")
+    parser.add_argument("--output", default=output, help="file to write")
+    return parser.parse_args(argv)
+
+
+def sample_figures(spec, rows, corners, count):
+    """{(corner, number): {row: value}} from spec/values.csv for samples 1 to
+    count of the corners, each holding every one of rows; a sample that holds
+    none of them is left out as failed. Any other row or place, a sample
+    outside 1 to count, a value that is not finite, a row given twice or a
+    sample holding only some of the rows raises."""
+    found = {}
+    for entry in read_values(os.path.join(spec, "values.csv")):
+        if entry["row"] not in rows:
+            raise RunError(f"values.csv holds row {entry['row']}, not one of {', '.join(rows)}")
+        match = re.fullmatch(r"(\w+) sample (\d+)", entry["where"].strip())
+        if not match or match.group(1) not in corners:
+            raise RunError(f"values.csv place {entry['where']!r} is not a sample of "
+                           f"{' or '.join(corners)}")
+        corner, number = match.group(1), int(match.group(2))
+        if not 1 <= number <= count:
+            raise RunError(f"{corner} sample {number} lies outside 1 to {count}")
+        if not math.isfinite(entry["value"]):
+            raise RunError(f"{corner} sample {number}: {entry['row']} is {entry['value']}")
+        figures = found.setdefault((corner, number), {})
+        if entry["row"] in figures:
+            raise RunError(f"{corner} sample {number}: {entry['row']} appears twice")
+        figures[entry["row"]] = entry["value"]
+    for (corner, number), figures in found.items():
+        if set(figures) != set(rows):
+            raise RunError(f"{corner} sample {number} has only {', '.join(sorted(figures))} "
+                           f"of its figures")
+    return found
+
+
+def failure_reason(spec, bench, corner, number, prefixes):
+    """Last line that a failed sample's command wrote, the last of its own
+    lines (those starting with one of prefixes) where it wrote any."""
+    folder = os.path.join(spec, bench, f"{corner}_sample_{number}")
+    if not os.path.isdir(folder):
+        return "no run folder"
+    log = os.path.join(folder, "command.log")
+    if not os.path.isfile(log):
+        return "no command.log"
+    with open(log, errors="replace") as handle:
+        lines = [line.strip() for line in handle if line.strip()]
+    if not lines:
+        return "empty command.log"
+    ours = [line for line in lines if line.startswith(tuple(prefixes))]
+    return (ours or lines)[-1]
 
 
 def read_values(path):

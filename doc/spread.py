@@ -6,8 +6,6 @@ build/signoff/spread/spec. Every sample from 1 to the run's count is listed,
 and one that left no figure is listed as failed with the last line its
 bench wrote."""
 
-import argparse
-import math
 import os
 import re
 import statistics
@@ -22,6 +20,7 @@ ROOT = runs.ROOT
 DEFAULT_SPEC = os.path.join(ROOT, "build", "signoff", "spread", "spec")
 OUTPUT = os.path.join(ROOT, "doc", "spread.rst")
 BENCH = "spread"
+OWN_LINES = ("spread:", "trim:")  # prefixes of the bench's own lines
 CORNER = "tt"
 SAMPLES = 30
 OFFSET_ROW = "chopped_offset_untrimmed"
@@ -62,54 +61,20 @@ class Spread:
 # Samples
 # -----------------------------------------------------------------------------
 
-def failure_reason(spec, number, corner=CORNER):
-    """Last line that a failed sample's bench wrote."""
-    folder = os.path.join(spec, BENCH, f"{corner}_sample_{number}")
-    if not os.path.isdir(folder):
-        return "no run folder"
-    log = os.path.join(folder, "command.log")
-    if not os.path.isfile(log):
-        return "no command.log"
-    with open(log, errors="replace") as handle:
-        lines = [line.strip() for line in handle if line.strip()]
-    if not lines:
-        return "empty command.log"
-    ours = [line for line in lines if line.startswith(("spread:", "trim:"))]
-    return (ours or lines)[-1]
-
-
 def read_samples(spec, count, corner=CORNER):
     """Every sample from 1 to count, with its figures or its failure."""
     try:
-        entries = runs.read_values(os.path.join(spec, "values.csv"))
+        found = runs.sample_figures(spec, (OFFSET_ROW, SENSITIVITY_ROW), (corner,), count)
     except runs.RunError as error:
         raise SpreadError(str(error)) from None
-    found = {}
-    for entry in entries:
-        if entry["row"] not in (OFFSET_ROW, SENSITIVITY_ROW):
-            raise SpreadError(f"values.csv holds row {entry['row']}, not a spread row")
-        match = re.fullmatch(rf"{corner} sample (\d+)", entry["where"].strip())
-        if not match:
-            raise SpreadError(f"values.csv place {entry['where']!r} is not a {corner} sample")
-        number = int(match.group(1))
-        if not 1 <= number <= count:
-            raise SpreadError(f"sample {number} lies outside 1 to {count}")
-        if not math.isfinite(entry["value"]):
-            raise SpreadError(f"sample {number}: {entry['row']} is {entry['value']}")
-        key = (entry["row"], number)
-        if key in found:
-            raise SpreadError(f"sample {number}: {entry['row']} appears twice")
-        found[key] = entry["value"]
-
     samples = []
     for number in range(1, count + 1):
-        offset, sensitivity = found.get((OFFSET_ROW, number)), found.get((SENSITIVITY_ROW, number))
-        if (offset is None) != (sensitivity is None):
-            raise SpreadError(f"sample {number} has only one of its two figures")
-        if offset is None:
-            samples.append(Sample(number, failure=failure_reason(spec, number, corner)))
+        figures = found.get((corner, number))
+        if figures is None:
+            reason = runs.failure_reason(spec, BENCH, corner, number, OWN_LINES)
+            samples.append(Sample(number, failure=reason))
         else:
-            samples.append(Sample(number, offset, sensitivity))
+            samples.append(Sample(number, figures[OFFSET_ROW], figures[SENSITIVITY_ROW]))
     return samples
 
 
@@ -213,13 +178,8 @@ Each sample's offset and its sensitivity at default codes are listed below.
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="doc/spread.rst from the run of make spread")
-    parser.add_argument("spec", nargs="?", default=DEFAULT_SPEC,
-                        help="spec folder of the run of signoff/spread.toml")
-    parser.add_argument("--samples", type=int, default=SAMPLES, help="samples the run drew")
-    parser.add_argument("--commit", help="commit of the run, where HEAD is not")
-    parser.add_argument("--output", default=OUTPUT, help="file to write")
-    args = parser.parse_args(argv)
+    args = runs.sample_table_arguments(argv, "doc/spread.rst", "signoff/spread.toml",
+                                       DEFAULT_SPEC, SAMPLES, OUTPUT)
     spec = os.path.abspath(args.spec)
     try:
         samples = read_samples(spec, args.samples)

@@ -3,28 +3,21 @@
 # -----------------------------------------------------------------------------
 
 import os
-import shutil
 import sys
 
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "doc"))
+sys.path.insert(0, os.path.dirname(__file__))
 import spread  # noqa: E402
+from casecopy import case, copy_case, rewrite_values  # noqa: E402
 
-CASE = os.path.join(os.path.dirname(__file__), "cases", "spread", "spec")
+CASE = case("spread")
 
 
 @pytest.fixture
 def spec(tmp_path):
-    folder = tmp_path / "spec"
-    shutil.copytree(CASE, folder)
-    return folder
-
-
-def rewrite_values(spec, edit):
-    path = spec / "values.csv"
-    lines = path.read_text().splitlines()
-    path.write_text("\n".join(edit(lines)) + "\n")
+    return copy_case("spread", tmp_path)
 
 
 # -----------------------------------------------------------------------------

@@ -94,7 +94,7 @@ The rows are judged at the corners tt (3.3 V, 27 C), slow (ss, 3.0 V, 125 C, hig
 | array_offset | ≥ -8 and ≤ 8 mV | 6.938666 mV | slow, 3sigma of 30 samples | extracted | met |
 <!-- end of results -->
 
-Rows that are not met are listed in `signoff/pending` with their best figure and reason, and CI prints that list. The noise row is a stretch row: its figure is an estimate from the unchopped .noise of phase A, because ngspice has no periodic noise analysis.
+Rows that are not met are listed in `signoff/pending` with their best figure and reason, and CI prints that list. The rows offset_27c, offset_temperature and trim_accepted hold on the run's six draws at each corner; a draw whose chopped offset lies beyond the offset DAC's range (chopped_offset_spread, pending) is refused by the trim and misses offset_27c. The noise row is a stretch row: its figure is an estimate from the unchopped .noise of phase A, because ngspice has no periodic noise analysis.
 
 The [RIESH five-strip Hall front end datasheet](doc/datasheet.rst) gives the operating conditions, the min, typical and max of every row, the performance curves, the layout, the trim procedure and the open items.
 
@@ -131,7 +131,9 @@ The untrimmed offset and each block's share of it come from the offset bench (DC
 | filter amplifier | -0.017 | 0.210 |
 <!-- end of offset shares -->
 
-The offset bench averages the held phases, so it cannot see the offset that the chopper's edges make. In every edge both devices of a pair conduct, and the one of lower threshold takes more of the stage current in both edges, so each pair rectifies its threshold mismatch (design review R25). `make sensitivity` measures each pair device's chopped offset per millivolt of gate offset on copies of the chop bench and, with the kit's threshold mismatch, predicts the rectified part's sigma; `make spread` reads the chopped untrimmed offset over 30 samples at tt. Their tables are in `doc/sensitivity.rst` and `doc/spread.rst`, and the datasheet's section 6.7 gives their figures. The rectified part stays above its target of 1.0 mT sigma, and the attempts to reduce it are recorded in design note 1.28.
+The offset bench averages the held phases, so it cannot see the offset that the chopper's edges make. In every edge both devices of a pair conduct, and the one of lower threshold takes more of the stage current in both edges, so each pair rectifies its threshold mismatch (design review R25). `make sensitivity` measures each pair device's chopped offset per millivolt of gate offset on copies of the chop bench and, with the kit's threshold mismatch, predicts the rectified part's sigma; `make spread` reads the chopped untrimmed offset over 30 samples at tt. Their tables are in `doc/sensitivity.rst` and `doc/spread.rst`, and the datasheet's section 6.7 gives their figures. The rectified part stays above its target of 1.0 mT sigma, and the attempts to reduce it are recorded in design notes 1.28 and 1.31.
+
+The rectified part follows the time that both pair devices conduct, which the driver's turn-off delay sets. Its capacitor charges through a long switch and a poly resistor with a 5 uA copy of IBIAS beside the resistor, so that the delay, and with it the chopped offset, moves little over supply and temperature and a trim at 27 C holds across temperature. `make drift` trims 16 mismatch draws at 27 C and 3.3 V and reads each residual offset at slow, slow_cold and typical_cold (tt, 3.6 V, -40 C), the three corners where the chopped offset moves most, with readings at a relative tolerance of 1e-4; its table is in `doc/drift.rst` and the datasheet's section 6.7 gives its worst figures. The trim bench of CI reads at the sign-off's relative tolerance of 1e-3, at which a reading of slow sample 15 lay 1.5 mV (0.15 mT) from its value at 1e-4 (design note 3.27).
 
 The trim refuses a part whose offset or sensitivity needs a code beyond its DAC's range, whose gain reading lies outside 5 to 20 mV/mT, or whose offset and sensitivity read at the final codes miss half an offset step or 9.7 to 10.3 mV/mT, so a draw whose chopped offset lies beyond the offset DAC's range fails the trim_accepted row instead of passing as trimmed (design review R19).
 
@@ -164,6 +166,7 @@ RIESH needs `signoff`, the sign-off command installed on the project's machines,
 | `make crossings` | each block's shortest bench at the corner crossings, then `doc/crossings.rst` |
 | `make spread` | the chopped untrimmed offset at default codes over 30 mismatch samples at tt, outside CI, then `doc/spread.rst` (`CORES`, by default 2, sets the parallel runs) |
 | `make sensitivity` | the chop bench at the four corners without mismatch, then copies with +5 mV on one chopper pair device's gate each, giving each device's chopped offset in mT per mV of gate offset and, with the kit's threshold mismatch, the rectified offset's sigma, into `doc/sensitivity.rst`, outside CI |
+| `make drift` | the trim at 27 C and the residual offset at slow, slow_cold and typical_cold over 16 mismatch draws, outside CI, then `doc/drift.rst` (`DRIFT_CORNERS` and `DRIFT_SAMPLES` set the corners and draws) |
 | `make plots` | redraws the datasheet's curves in `doc/` and rewrites the generated tables of this file and `doc/datasheet.rst` from a run's spec folder (`RUN`, by default `build/signoff/riesh/spec`, with the array's run beside it), naming the run by the newest commit that holds its inputs unless `COMMIT` is given |
 | `make model` | runs the model's self-checking testbench in Icarus (part of `make unit`) |
 | `make records` | the long records on the model (trim over a thousand parameter draws, linearity over +-40 mT, ripple spectrum), outside CI, into `doc/records.rst` |
@@ -176,7 +179,7 @@ RIESH needs `signoff`, the sign-off command installed on the project's machines,
 | `circuits/` | one block a file: `stages`, `loopcomp`, `ota`, `biasdac`, `biasgen`, `levelbuf`, `chopdrv`, `preamp`, `gainnet`, `ofsdac`, `sallenkey`, `filteramp`, and the top level `riesh` |
 | `layout/` | the array's layout script, its snapshot and the finger merge of its extraction |
 | `benches/` | the plate model, the common fixture, one deck per bench, `measure.py` and `dnl.py` for the figures that decks leave as tables |
-| `trim/` | the trim procedure (`procedure.py`) and the trim bench that drives it with transistor readings (`bench.py`) |
+| `trim/` | the trim procedure (`procedure.py`), the trim bench that drives it with transistor readings (`bench.py`) and the drift bench that reads the trimmed offset at a corner's supply and temperature (`drift.py`) |
 | `model/` | the real-number SystemVerilog model (`riesh_model.sv`), its self-checking testbench and figures testbench, the Python runner, the model bench (`bench.py`) and the long records (`records.py`) |
 | `signoff/` | the channel's, the array's and the crossings' configurations, the locked limits (unchanged copies) and the pending list |
 | `tests/` | unit tests, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
