@@ -716,6 +716,14 @@ RIESH design notes
    drivers on the same draw has a sigma of 0.68 and 0.28 mT. So the larger
    figure came from the draw, and the change narrowed the spread.
 
+   The turn-off delay costs supply headroom at the slow corner. The
+   headroom row's margin before the Hall gain at S2 falls 1% is 34.65 mV at
+   slow in the CI run of commit 3510018 (kept form), 46.99 mV with the
+   3 um capacitor of commit 4a6316f and 9.35 mV with attempt 1 (CI run of
+   commit c4c33b4), against 152.65 mV with the first delay (CI run of
+   commit 00a61e3); slow_cold keeps 159.04 mV. The row is met, and its
+   cause within the delay was not traced in these runs.
+
 1.32 Off-level kick at the hot crossings
    Since the off_level_kick row reads the off followers' gates vcp and vfn
    (design review R27), the crossings had not been run until the make
