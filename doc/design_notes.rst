@@ -1119,6 +1119,33 @@ RIESH design notes
    (0.15 mT) and its codes by one step, and the drift record is the
    reference for offset_temperature.
 
+3.28 CI over its core-minute budget on a slower machine
+   The CI run of commit 3510018 on a clean clone held to 2 cores took 88.1
+   minutes and 167.7 core-minutes, and the run of the landed commit
+   f5e64d4 on 8 cores took 156.6 core-minutes the same day, where it took
+   126.8 when it was committed. Copies of the start-up bench at tt and of
+   one trim reading with either chopper driver took 265 and 253 s and
+   13.3 and 13.1 s of CPU time, so the machine, not the driver, had grown
+   slower. The trim bench was half of the channel's share (76 of 157
+   core-minutes over its 369 readings), and slow and slow_cold trim the
+   same draw on the same process at 27 C and 3.3 V, so each of their six
+   draws ran its eight or nine trim and duty readings twice. A reading is
+   now kept under a digest of its inputs, the header's comment and .temp
+   lines left out, and the second corner takes it. On slow and slow_cold
+   samples 1 and 2 (signoff sim of the trim bench) slow took 8 of its
+   readings from slow_cold, and all four runs printed the figures of the
+   CI run of commit 42d2df8 digit for digit.
+
+3.29 A row taken off the pending list on one run's figure
+   chopped_offset_spread read 7.62 mT at 3 sigma in the CI run of commit
+   4a6316f, so its pending row was removed, and on the kept driver of
+   commit aea44a7 it read 8.30 mT at slow_cold (CI run of commit 56f4c98),
+   which failed that submission. The six-draw bound moves with each
+   netlist change's new draw, and make spread at aea44a7 had put its
+   3 sigma bounds at -8.41 and 8.57 mT at tt. The row is back on the
+   pending list, and a row leaves it only when the run of the commit that
+   lands meets it.
+
 4. Layout
 =========
 

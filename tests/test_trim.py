@@ -3,6 +3,7 @@
 # -----------------------------------------------------------------------------
 
 import math
+import os
 
 import pytest
 
@@ -400,3 +401,66 @@ def test_drift_bench_stops_on_a_garbled_reading():
     with pytest.raises(procedure.TrimError) as caught:
         drift_bench.measure(DriftingReadings(channel(10.0, 15.5), 1.2, garbled=True), *FAST[:3])
     assert not isinstance(caught.value, procedure.TrimRefused)
+
+
+# -----------------------------------------------------------------------------
+# Readings kept for other runs
+# -----------------------------------------------------------------------------
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+HEADER = "* {name}\n.lib $PDK_ROOT/models/sky130.lib.spice {process}\n.temp {temp}\n"
+
+
+class CountedReadings(bench.SpiceReadings):
+    """Readings whose runs are counted, each run returning a new value."""
+
+    runs = 0
+
+    def __init__(self, tmp_path, name, process="ss", temp=125, options=""):
+        folder = tmp_path / name
+        folder.mkdir()
+        header = folder / "header.spice"
+        header.write_text(HEADER.format(name=name, process=process, temp=temp))
+        netlist = tmp_path / "cells.spice"
+        if not netlist.exists():
+            netlist.write_text("* cells\n")
+        super().__init__(ROOT, str(header), str(netlist), str(folder), options,
+                         shared=str(tmp_path / "readings"))
+
+    def _simulate(self, *key):
+        CountedReadings.runs += 1
+        return 1.0 + CountedReadings.runs, 2.0 + CountedReadings.runs
+
+
+@pytest.fixture
+def counted():
+    CountedReadings.runs = 0
+    return CountedReadings
+
+
+def test_a_corner_of_the_same_process_takes_the_kept_reading(tmp_path, counted):
+    slow = counted(tmp_path, "slow_sample_1", temp=125)
+    cold = counted(tmp_path, "slow_cold_sample_1", temp=-40)
+    first = slow.read(3.3, 1.65, 27.0, 0.0, 16, 32)
+    assert cold.read(3.3, 1.65, 27.0, 0.0, 16, 32) == first == 2.0
+    assert counted.runs == 1
+    assert "slow_sample_1" in (tmp_path / "slow_cold_sample_1" / "reading_01.log").read_text()
+    # other conditions run again
+    assert cold.read(3.0, 1.5, -40.0, 0.0, 16, 32) == 3.0
+    assert counted.runs == 2
+
+
+@pytest.mark.parametrize("other", [{"process": "tt"}, {"options": " reltol=1e-4"}])
+def test_another_process_or_tolerance_runs_its_own(tmp_path, counted, other):
+    counted(tmp_path, "slow_sample_1").read(3.3, 1.65, 27.0, 0.0, 16, 32)
+    assert counted(tmp_path, "other_sample_1", **other).read(3.3, 1.65, 27.0, 0.0, 16, 32) == 3.0
+    assert counted.runs == 2
+
+
+def test_a_garbled_kept_reading_fails(tmp_path, counted):
+    slow = counted(tmp_path, "slow_sample_1")
+    slow.read(3.3, 1.65, 27.0, 0.0, 16, 32)
+    for kept in (tmp_path / "readings").glob("*.json"):
+        kept.write_text('{"origin": "x", "values": [1.0]}')
+    with pytest.raises(procedure.TrimError):
+        counted(tmp_path, "slow_cold_sample_1").read(3.3, 1.65, 27.0, 0.0, 16, 32)

@@ -18,6 +18,14 @@ difference is the reading_error figure. Every run includes the same header
 and netlist, so it draws the same mismatch sample. Readings are kept by
 their conditions and reused within the run.
 
+Corners that share a process and R and C, as slow and slow_cold do, trim
+the same draw at the same 27 C and 3.3 V, so their trim readings are the
+same runs. A reading is therefore also kept in the configuration's folder
+under a digest of everything that the run reads but the header's own
+comment and .temp lines, which the reading's .temp overrides, and a run
+that finds it there takes it instead of running ngspice again. A lock file
+per digest lets the second run wait for the first.
+
 After the trim, two checks move what the trim cannot see: the CLK duty by
 DUTY_SHIFT either way at 27 C, and IBIAS by IBIAS_DRIFT either way at the
 corner.
@@ -29,6 +37,9 @@ go to stderr. A garbled reading or a failed run still ends the bench with a
 non-zero exit.
 """
 
+import fcntl
+import hashlib
+import json
 import os
 import re
 import subprocess
@@ -96,6 +107,7 @@ echo "temperature = $&temperature"
 """
 
 NAMES = ("reading", "direct", "supply", "temperature")
+PROJECT_INCLUDES = ("circuits/riesh.spice", "benches/hall_plate.spice", "benches/fixture.spice")
 
 
 def parse(text, vdd, temp):
@@ -118,12 +130,13 @@ def parse(text, vdd, temp):
 
 
 class SpiceReadings:
-    def __init__(self, root, header, netlist, directory, options=""):
+    def __init__(self, root, header, netlist, directory, options="", shared=None):
         self.root = root
         self.header = header
         self.netlist = netlist
         self.directory = directory
         self.options = options
+        self.shared = shared  # folder of readings kept for other runs, or None
         self.cache = {}
 
     def read(self, vdd, vref, temp, field_mt, bias, ofs, ibias_scale=1.0, duty=0.5):
@@ -136,8 +149,50 @@ class SpiceReadings:
 
     def _run(self, *key):
         if key not in self.cache:
-            self.cache[key] = self._simulate(*key)
+            self.cache[key] = self._simulate(*key) if self.shared is None else self._shared(key)
         return self.cache[key]
+
+    def digest(self, key):
+        """Digest of every input of a reading: its conditions, the options,
+        this file, the header without its comment and .temp lines, the
+        netlist and the files that the deck includes from the project."""
+        hashed = hashlib.sha256(repr((key, self.options)).encode())
+        included = [os.path.abspath(__file__), self.netlist] + [
+            os.path.join(self.root, path) for path in PROJECT_INCLUDES]
+        with open(self.header) as handle:
+            kept = [line for line in handle
+                    if not line.startswith("*") and not line.lower().startswith(".temp")]
+        hashed.update("".join(kept).encode())
+        for path in included:
+            with open(path, "rb") as handle:
+                hashed.update(handle.read())
+        return hashed.hexdigest()
+
+    def _shared(self, key):
+        """A reading from the shared folder, or run here and kept there."""
+        os.makedirs(self.shared, exist_ok=True)
+        stem = os.path.join(self.shared, self.digest(key))
+        with open(stem + ".lock", "w") as lock:
+            fcntl.flock(lock, fcntl.LOCK_EX)
+            if not os.path.exists(stem + ".json"):
+                origin = os.path.join(self.directory, f"reading_{len(self.cache) + 1:02d}")
+                values = self._simulate(*key)
+                with open(stem + ".json", "w") as handle:
+                    json.dump({"origin": origin, "values": list(values)}, handle)
+                return values
+            try:
+                with open(stem + ".json") as handle:
+                    kept = json.load(handle)
+                values = tuple(float(value) for value in kept["values"])
+                origin = str(kept["origin"])
+            except (ValueError, KeyError, TypeError) as error:
+                raise procedure.TrimError(f"kept reading {stem}.json is garbled: {error}") from None
+            if len(values) != 2:
+                raise procedure.TrimError(f"kept reading {stem}.json holds {len(values)} values")
+        name = f"reading_{len(self.cache) + 1:02d}"
+        with open(os.path.join(self.directory, name + ".log"), "w") as handle:
+            handle.write(f"taken from {origin}, a run of the same inputs\n")
+        return values
 
     def _simulate(self, vdd, vref, temp, field_mt, bias, ofs, ibias_scale, duty, stop):
         name = f"reading_{len(self.cache) + 1:02d}"
@@ -241,7 +296,9 @@ def open_readings(name, options=""):
     except (KeyError, ValueError) as error:
         print(f"{name}: missing or bad environment: {error}", file=sys.stderr)
         return None
-    return SpiceReadings(root, header, netlist, directory, options), vdd, vref, temp
+    # the configuration's folder, above spec/BENCH/RUN
+    shared = os.path.join(os.path.dirname(os.path.dirname(os.path.dirname(directory))), "readings")
+    return SpiceReadings(root, header, netlist, directory, options, shared), vdd, vref, temp
 
 
 def main():
