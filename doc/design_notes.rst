@@ -1134,7 +1134,10 @@ RIESH design notes
    lines left out, and the second corner takes it. On slow and slow_cold
    samples 1 and 2 (signoff sim of the trim bench) slow took 8 of its
    readings from slow_cold, and all four runs printed the figures of the
-   CI run of commit 42d2df8 digit for digit.
+   CI run of commit 42d2df8 digit for digit. In the CI run of commit
+   5ce5a95 slow_cold took 46 readings from slow, its values table equals
+   that of the run of 3510018, and the run took 20.7 minutes and 139.6
+   core-minutes on 8 cores, against 145.4 for the run of 42d2df8.
 
 3.29 A row taken off the pending list on one run's figure
    chopped_offset_spread read 7.62 mT at 3 sigma in the CI run of commit

@@ -62,9 +62,7 @@ DECK = """trim reading
 .param vref = {vref}
 .temp {temp}
 .include {netlist}
-.include {root}/circuits/riesh.spice
-.include {root}/benches/hall_plate.spice
-.include {root}/benches/fixture.spice
+{includes}
 
 .param bias_code   = {bias}
 .param ofs_code    = {ofs}
@@ -147,6 +145,10 @@ class SpiceReadings:
         """The reading and the output's own average, from one 7 us run."""
         return self._run(vdd, vref, temp, field_mt, bias, ofs, 1.0, 0.5, CHECK_STOP)
 
+    def _name(self):
+        """Name of the reading that is about to be added to the cache."""
+        return f"reading_{len(self.cache) + 1:02d}"
+
     def _run(self, *key):
         if key not in self.cache:
             self.cache[key] = self._simulate(*key) if self.shared is None else self._shared(key)
@@ -175,7 +177,7 @@ class SpiceReadings:
         with open(stem + ".lock", "w") as lock:
             fcntl.flock(lock, fcntl.LOCK_EX)
             if not os.path.exists(stem + ".json"):
-                origin = os.path.join(self.directory, f"reading_{len(self.cache) + 1:02d}")
+                origin = os.path.join(self.directory, self._name())
                 values = self._simulate(*key)
                 with open(stem + ".json", "w") as handle:
                     json.dump({"origin": origin, "values": list(values)}, handle)
@@ -189,17 +191,17 @@ class SpiceReadings:
                 raise procedure.TrimError(f"kept reading {stem}.json is garbled: {error}") from None
             if len(values) != 2:
                 raise procedure.TrimError(f"kept reading {stem}.json holds {len(values)} values")
-        name = f"reading_{len(self.cache) + 1:02d}"
-        with open(os.path.join(self.directory, name + ".log"), "w") as handle:
+        with open(os.path.join(self.directory, self._name() + ".log"), "w") as handle:
             handle.write(f"taken from {origin}, a run of the same inputs\n")
         return values
 
     def _simulate(self, vdd, vref, temp, field_mt, bias, ofs, ibias_scale, duty, stop):
-        name = f"reading_{len(self.cache) + 1:02d}"
+        name = self._name()
         deck = os.path.join(self.directory, name + ".sp")
         with open(deck, "w") as handle:
             handle.write(DECK.format(
-                header=self.header, netlist=self.netlist, root=self.root, options=self.options,
+                header=self.header, netlist=self.netlist, options=self.options,
+                includes="\n".join(f".include {self.root}/{path}" for path in PROJECT_INCLUDES),
                 vdd=vdd, vref=vref, temp=temp, bias=bias, ofs=ofs,
                 ibias_scale=ibias_scale, duty=duty,
                 field=field_mt * 1e-3, settle=SETTLE, window=SETTLE + AVERAGE,
