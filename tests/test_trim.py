@@ -208,6 +208,19 @@ def test_final_offset_limit_is_half_the_measured_step(offset):
     assert result.offset_mv == pytest.approx(math.copysign(1.7, offset))
 
 
+# A high R part: its 3.6 mV step and 8.9 mV of offset need three codes, too
+# few to measure the step, so the trim corrects on the nominal 3.1 mV. Code
+# 29 reads -1.9 mV and code 30 leaves 1.7 mV (0.17 mT at 10 mV/mT), the
+# nearest to zero of any code and within the 0.25 mT of offset_27c, as
+# sample 15 of make drift on the slow process reads -1.73 mV.
+@pytest.mark.parametrize("offset, code", [(8.9, 30), (-8.9, 34)])
+def test_a_part_whose_best_code_meets_the_offset_row_is_accepted(offset, code):
+    result = procedure.trim(channel(10.0, offset, step_mv=3.6), VREF, SUPPLY)
+    assert result.ofs_step_mv == procedure.OFS_STEP_MV
+    assert result.ofs == code
+    assert result.offset_mv == pytest.approx(math.copysign(1.7, offset))
+
+
 @pytest.mark.parametrize("step, refused", [(1.5, True), (1.6, False), (6.1, False), (6.3, True)])
 def test_offset_step_limit(step, refused):
     checks = checks_of(channel(10.0, 40.0, step_mv=step))
