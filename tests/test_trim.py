@@ -186,23 +186,32 @@ def test_final_gain_is_read_at_the_final_codes():
     assert result.sens_mv_per_mt == pytest.approx(9.99)
 
 
-# Codes 32 and 31 (or 33) read 0.49 and 0.51 steps either side of zero, so
-# the best code leaves 0.49 or 0.51 of a step.
-@pytest.mark.parametrize("errors, refused", [
-    ({32: 0.49, 31: 0.51}, False),
-    ({32: 0.51, 31: 0.49}, True),
-    ({32: -0.49, 33: -0.51}, False),
-    ({32: -0.51, 33: -0.49}, True),
-])
-def test_final_offset_limit(errors, refused):
-    checks = checks_of(channel_with_errors(0, errors))
+# A 5.2 mV step: 7.69 mV of offset moves two codes on the nominal step to
+# -2.71 mV, and offset-again moves one back to 2.49 mV, the nearest code to
+# zero. At 10 mV/mT, 2.49 mV is within 0.25 mT and 2.51 mV beyond it.
+@pytest.mark.parametrize("offset, refused", [(7.69, False), (7.71, True),
+                                              (-7.69, False), (-7.71, True)])
+def test_final_offset_limit(offset, refused):
+    read = channel(10.0, offset, step_mv=5.2)
+    checks = checks_of(read)
     assert checks == ({"final offset"} if refused else set())
+    if not refused:
+        result = procedure.trim(read, VREF, SUPPLY)
+        assert result.offset_mv == pytest.approx(math.copysign(2.49, offset))
+
+
+# The same 2.5 mV residual is 0.249 mT at 10.04 mV/mT and 0.251 mT at
+# 9.96 mV/mT, both of which keep bias code 16.
+@pytest.mark.parametrize("gain, refused", [(10.04, False), (9.96, True)])
+def test_final_offset_limit_is_taken_at_the_final_gain(gain, refused):
+    read = channel(gain, 7.7, step_mv=5.2)
+    assert checks_of(read) == ({"final offset"} if refused else set())
 
 
 @pytest.mark.parametrize("offset", [37.7, -37.7])
-def test_final_offset_limit_is_half_the_measured_step(offset):
-    # a 3.6 mV step leaves 1.7 mV, beyond half the nominal step but within
-    # half the measured one
+def test_offset_again_corrects_on_the_measured_step(offset):
+    # 12 codes measure the 3.6 mV step, and offset-again then lands on the
+    # code that leaves 1.7 mV
     result = procedure.trim(channel(10.0, offset, step_mv=3.6), VREF, SUPPLY)
     assert result.ofs_step_mv == pytest.approx(3.6)
     assert result.offset_mv == pytest.approx(math.copysign(1.7, offset))
@@ -221,9 +230,10 @@ def test_a_part_whose_best_code_meets_the_offset_row_is_accepted(offset, code):
     assert result.offset_mv == pytest.approx(math.copysign(1.7, offset))
 
 
+# 37 mV of offset trims to within 0.4 mV on a 1.6 or a 6.1 mV step
 @pytest.mark.parametrize("step, refused", [(1.5, True), (1.6, False), (6.1, False), (6.3, True)])
 def test_offset_step_limit(step, refused):
-    checks = checks_of(channel(10.0, 40.0, step_mv=step))
+    checks = checks_of(channel(10.0, 37.0, step_mv=step))
     assert ("offset step" in checks) == refused
     assert bool(checks) == refused
 
@@ -246,20 +256,26 @@ def test_gain_reading_shares_the_offset_code():
     assert readings[1][1:] == readings[2][1:] == (16, 19)
 
 
-# The ideal code is 27 (or 37). It reads 0.8 steps off, so offset-again moves
-# one code on, where the verification finds 1.1 steps (go back) or 0.6 steps
-# (stay, since the neighbour's 0.8 is worse). Either residual is beyond half
-# the measured step, so the part is refused with the better code.
-@pytest.mark.parametrize("offset_steps, errors, code", [
-    (5, {27: 0.8, 26: -0.1}, 27),
-    (5, {27: 0.8, 26: 0.4}, 26),
-    (-5, {37: -0.8, 38: 0.1}, 37),
-    (-5, {37: -0.8, 38: -0.4}, 38),
+# The ideal code is 27 (or 37). It reads 0.9 steps (2.79 mV) off, so
+# offset-again moves one code on, where the verification finds 1.05 steps
+# (go back to 2.79 mV, 0.279 mT, refused) or 0.7 steps (stay, since the
+# neighbour's 0.9 is worse, 2.17 mV, 0.217 mT, accepted).
+@pytest.mark.parametrize("offset_steps, errors, code, refused", [
+    (5, {27: 0.9, 26: -0.05}, 27, True),
+    (5, {27: 0.9, 26: 0.3}, 26, False),
+    (-5, {37: -0.9, 38: 0.05}, 37, True),
+    (-5, {37: -0.9, 38: -0.3}, 38, False),
 ])
-def test_verification_keeps_the_better_neighbour(offset_steps, errors, code):
-    refused = refusal(channel_with_errors(offset_steps, errors))
-    assert refused.checks == {"final offset"}
-    assert refused.trim.ofs == code
+def test_verification_keeps_the_better_neighbour(offset_steps, errors, code, refused):
+    read = channel_with_errors(offset_steps, errors)
+    if refused:
+        caught = refusal(read)
+        assert caught.checks == {"final offset"}
+        result = caught.trim
+    else:
+        result = procedure.trim(read, VREF, SUPPLY)
+    assert result.ofs == code
+    assert abs(result.offset_mv) == pytest.approx((0.9 if refused else 0.7) * procedure.OFS_STEP_MV)
 
 
 @pytest.mark.parametrize("bad", [math.nan, math.inf, None, "1.65", True, -0.1, 3.4])

@@ -16,8 +16,9 @@ offset correction is large enough it is measured rather than assumed.
 
 The trim refuses a part whose codes fall beyond their ranges, whose gain
 reading lies outside 5 to 20 mV/mT, or whose offset and gain, read again at
-the final codes, miss half a step or 10 mV/mT +-3%. It still runs to its end
-on clamped codes, and TrimRefused carries them with the final readings.
+the final codes, miss 0.25 mT at the final gain (the specification's offset
+row at 27 C) or 10 mV/mT +-3%. It still runs to its end on clamped codes,
+and TrimRefused carries them with the final readings.
 """
 
 import math
@@ -32,10 +33,13 @@ TARGET_MV_PER_MT = 10.0
 GAIN_FIELD_MT = 20.0
 STEP_MEASURE_CODES = 4
 
+# a residual beyond half a step may leave a neighbouring code nearer zero
+NEIGHBOUR_STEPS = 0.5
+
 # refusal limits
 GAIN_READING_MV_PER_MT = (5.0, 20.0)
 FINAL_GAIN_MV_PER_MT = (9.7, 10.3)
-FINAL_OFFSET_STEPS = 0.5
+FINAL_OFFSET_MT = 0.25
 
 
 class TrimError(Exception):
@@ -155,7 +159,7 @@ def trim(read, vref, supply):
     # verification, one code further where the step was not the DAC's own
     final_zero = reading(0.0, bias, ofs)
     residual = 1000 * (final_zero - vref)
-    if abs(residual) > FINAL_OFFSET_STEPS * step:
+    if abs(residual) > NEIGHBOUR_STEPS * step:
         neighbour = max(0, min(OFS_MAX, ofs - (1 if residual > 0 else -1)))
         if neighbour != ofs:
             other_zero = reading(0.0, bias, neighbour)
@@ -167,9 +171,11 @@ def trim(read, vref, supply):
     # the codes did not move
     final_high = high if (bias, ofs) == gain_codes else reading(GAIN_FIELD_MT, bias, ofs)
     final_sens = 1000 * (final_high - final_zero) / GAIN_FIELD_MT
-    if abs(residual) > FINAL_OFFSET_STEPS * step:
+    # the offset in mT at the final gain; a gain that is not positive
+    # cannot refer it to the field
+    if not (final_sens > 0 and abs(residual) <= FINAL_OFFSET_MT * final_sens):
         failures.append(("final offset", f"final offset {residual:.3g} mV is beyond "
-                                         f"{FINAL_OFFSET_STEPS:g} of the {step:.3g} mV step"))
+                                         f"{FINAL_OFFSET_MT:g} mT at {final_sens:.4g} mV/mT"))
     low_limit, high_limit = FINAL_GAIN_MV_PER_MT
     if not low_limit <= final_sens <= high_limit:
         failures.append(("final gain", f"final gain {final_sens:.4g} mV/mT is outside "
