@@ -562,7 +562,7 @@ in the following table.
      - riesh, 3510018
      - array extracted, other blocks schematic
    * - ``trim_accepted``
-     - the trim accepts the part: codes within their ranges, a gain reading within 5 to 20 mV/mT, and at the final codes an offset within half the measured step and a gain within 9.7 to 10.3 mV/mT
+     - the trim accepts the part: codes within their ranges, a gain reading within 5 to 20 mV/mT, and at the final codes a gain within 9.7 to 10.3 mV/mT and an offset within 0.25 mT at that gain
      - at least 1
      - 1
      - 1
@@ -981,12 +981,9 @@ gm/I falls. On copies without mismatch a pair's rectified offset stays
 between -3% and +13% of its value at 27 C and 3.3 V on the same process
 (design note 1.31). The residual offset after the trim at 27 C is read over
 16 mismatch draws at the three corners where that move is largest (RIESH
-trimmed offset over many draws, section 1, make drift at commit aea44a7,
+trimmed offset over many draws, section 1, make drift at commit b4b56dd,
 readings at a relative tolerance of 1e-4). Its worst values are listed
-below. The trim refused one draw on the slow process, whose first
-correction was too small to measure the offset step, so its final offset of
--1.75 mV was held to half the nominal 3.1 mV step, and its residual at the
-clamped codes is listed with the others.
+below.
 
 .. list-table::
    :header-rows: 1
@@ -1184,8 +1181,9 @@ holds the two within 0.1 mT (design note 3.15). The steps are:
 The trim refuses a part, and the trim bench prints accepted = 0, when a code
 falls outside its range before clamping, when the gain reading of step 2 lies
 outside 5 to 20 mV/mT, or when OUT read at zero field and at +20 mT with the
-final codes leaves an offset beyond half the offset step or a sensitivity
-outside 9.7 to 10.3 mV/mT.
+final codes gives a sensitivity outside 9.7 to 10.3 mV/mT or an offset that,
+divided by that sensitivity, lies beyond 0.25 mT, the residual offset of the
+specification at 27 C.
 
 The codes' steps are listed in the following table.
 
@@ -1207,7 +1205,7 @@ The codes' steps are listed in the following table.
      - 32
      - about 3.1 mV at OUT (0.31 mT), and each code above 32 raises OUT.
        The step follows the feedback resistor's corner, so the trim measures
-       it.
+       it where its first correction spans four codes or more (step 2).
 
 9. Behavioral model
 ===================

@@ -701,8 +701,8 @@ RIESH design notes
    sample 15 on the slow process, whose first correction was too small to
    measure the step, so the final offset of -1.75 mV was held to half of
    the nominal 3.1 mV step, while the high R corner's step is about
-   3.6 mV. Both are the trim's own limits (design review R19), not the
-   offset's, and neither draw is among the trim bench's six.
+   3.6 mV. Both were limits of the trim, not of the offset, and neither
+   draw is among the trim bench's six; note 1.33 mends the trim.
 
    The delay devices changed the netlist, so every later device drew new
    mismatch in both attempts. The CI run of attempt 1 read
@@ -736,6 +736,31 @@ RIESH design notes
    (3.033 ns), whose pending row came from the driver of commit 2b85488,
    and the circuits of commit f5e64d4 read 3.034 ns there, so that row left
    the list.
+
+1.33 Trim refused a part within the offset row
+   The trim refused a part whose final offset lay beyond half the offset
+   step, and it took the nominal 3.1 mV as that step whenever its first
+   correction moved under four codes. On the high R corner the step is
+   about 3.6 mV, so the best code can leave up to 1.8 mV, and a part whose
+   best code left 1.55 to 1.8 mV was refused while it met the 0.25 mT of
+   the residual offset at 27 C. Sample 15 of make drift on the slow
+   process moved three codes (32 to 29), went to 30 on the offset again,
+   came back to 29 as the better neighbour at BIAS 12, and read -1.75 mV
+   (-0.175 mT at 10 mV/mT), refused at slow and slow_cold (make drift at
+   commit aea44a7). With attempt 2 of note 1.31, tt sample 1 was refused
+   at 1.61 mV against half of a measured 3.21 mV step.
+
+   The trim now divides the final offset by the sensitivity read at the
+   final codes and refuses the part beyond 0.25 mT; the search for a
+   nearer neighbouring code still starts beyond half a step, and every
+   other refusal is unchanged. The offset_27c row refers the offset at
+   10 mV/mT, so near 0.25 mT the two can differ by the final gain's 3%. A
+   unit test of a 3.6 mV step and 8.9 mV of offset, whose best code leaves
+   1.7 mV, failed on the old procedure (commit 3be5633) and passes now. In
+   make drift at commit b4b56dd the trim accepts all 48 draws, and every
+   residual is the same as at commit aea44a7 to the printed digit, since
+   only the verdict changed. The six draws a corner of the trim bench
+   include none in that window, so CI's figures do not move.
 
 2. Blocks
 =========

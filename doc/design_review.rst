@@ -13,10 +13,11 @@ The plan was worked through at the worst corner with real loads before any
 circuit was drawn, and later by a second reading of the plan. A third reading
 took the landed channel with the array extracted. Its findings R19 to R24
 are in the table, with R25 to R29 from a fourth reading of the ramp driver
-and the split levels, and R30 from a run over more mismatch draws. The table
-below holds each finding that was shown with a failing case, its severity,
-the fix taken, and the bench or run that covers it. Figure names are those
-that ``signoff`` prints (bench.figure).
+and the split levels, R30 from a run over more mismatch draws, and R31 from
+the trim's record on that run. The table below holds each finding that was
+shown with a failing case, its severity, the fix taken, and the bench or run
+that covers it. Figure names are those that ``signoff`` prints
+(bench.figure).
 
 .. list-table::
    :header-rows: 1
@@ -237,10 +238,11 @@ that ``signoff`` prints (bench.figure).
      - Serious
      - The trim refuses a part whose code falls outside 0 to 31 or 0 to 63
        before clamping, whose gain reading lies outside 5 to 20 mV/mT, or
-       whose offset and sensitivity, read once more at the final codes,
-       miss half the offset step or 9.7 to 10.3 mV/mT. The trim bench then
-       prints accepted = 0 and measures the part at its clamped codes, so
-       the other trim rows still judge their figures.
+       whose sensitivity, read once more at the final codes, misses 9.7 to
+       10.3 mV/mT or whose offset read there lies beyond 0.25 mT at that
+       sensitivity (R31). The trim bench then prints accepted = 0 and
+       measures the part at its clamped codes, so the other trim rows still
+       judge their figures.
      - ``trim.accepted`` (trim_accepted) over six samples at every corner;
        unit tests in which the clipped gain reading, the 150 mV offset and
        the 14 mV/mT part with -400 mV each fail beside the garbled reading,
@@ -338,6 +340,13 @@ that ``signoff`` prints (bench.figure).
      - Turn-off delay through long switches, poly and a 5 uA source
        (design note 1.31).
      - ``drift.offset_mt`` over 16 draws at three corners, ``make drift``.
+   * - R31
+     - The trim refused slow sample 15 of make drift (-0.17 mT), whose
+       offset lay beyond half the nominal step.
+     - Minor
+     - The final offset is judged against 0.25 mT at the final sensitivity
+       (design note 1.33).
+     - ``trim.accepted``; unit tests at the limit.
    * - R26
      - The NMOS lines sit 21 to 34 mV below vncas, because their ceilings
        and the replica run at 1.7 and 2.3 uA/um, and the crossing row

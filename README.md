@@ -135,7 +135,7 @@ The offset bench averages the held phases, so it cannot see the offset that the 
 
 The rectified part follows the time that both pair devices conduct, which the driver's turn-off delay sets. Its capacitor charges through a long switch and a poly resistor with a 5 uA copy of IBIAS beside the resistor, so that the delay, and with it the chopped offset, moves little over supply and temperature and a trim at 27 C holds across temperature. `make drift` trims 16 mismatch draws at 27 C and 3.3 V and reads each residual offset at slow, slow_cold and typical_cold (tt, 3.6 V, -40 C), the three corners where the chopped offset moves most, with readings at a relative tolerance of 1e-4; its table is in `doc/drift.rst` and the datasheet's section 6.7 gives its worst figures. The trim bench of CI reads at the sign-off's relative tolerance of 1e-3, at which a reading of slow sample 15 lay 1.5 mV (0.15 mT) from its value at 1e-4 (design note 3.27).
 
-The trim refuses a part whose offset or sensitivity needs a code beyond its DAC's range, whose gain reading lies outside 5 to 20 mV/mT, or whose offset and sensitivity read at the final codes miss half an offset step or 9.7 to 10.3 mV/mT, so a draw whose chopped offset lies beyond the offset DAC's range fails the trim_accepted row instead of passing as trimmed (design review R19).
+The trim refuses a part whose offset or sensitivity needs a code beyond its DAC's range, whose gain reading lies outside 5 to 20 mV/mT, or whose sensitivity read at the final codes lies outside 9.7 to 10.3 mV/mT or whose offset read there lies beyond 0.25 mT at that sensitivity (the specification's residual offset at 27 C), so a draw whose chopped offset lies beyond the offset DAC's range fails the trim_accepted row instead of passing as trimmed (design review R19).
 
 The noise stretch row is an estimate from the unchopped .noise of phase A, because ngspice has no periodic noise analysis. Its five largest contributors at 100 kHz at tt, referred to S2, are listed below (noise bench of the same run).
 
