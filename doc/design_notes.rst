@@ -1174,6 +1174,21 @@ RIESH design notes
    pending list, and a row leaves it only when the run of the commit that
    lands meets it.
 
+3.30 Start-up bench past its time-out on a slow day
+   The CI run of commit 4175f92 on a clean clone on 8 cores took 36.4
+   minutes and 257 core-minutes, against 19.6 and 131.4 for the run of
+   commit 6f70ef2 the day before on the same circuits and benches. Its trim
+   runs took about 18.5 s of wall time a reading, and the start-up bench
+   ran past its 6 minutes at every corner, so the run failed with no
+   start-up or wake-up figure. After the run a copy of one trim reading
+   took 11.8 s alone and 11.5 to 12.4 s with eight copies at once, and a
+   copy of the tt start-up run took 236 s alone (288 s in the run of commit
+   3510018 on 2 cores), so the machine had been slower during the run,
+   and 6 minutes left too little margin. The slowest runs of the model,
+   func and dc benches had reached 3.6 of 4, 2.1 of 4 and 1.4 of 2
+   minutes. The configuration now sets patience = 2, which doubles every
+   bench's time-out.
+
 4. Layout
 =========
 
