@@ -760,7 +760,8 @@ RIESH design notes
    make drift at commit b4b56dd the trim accepts all 48 draws, and every
    residual is the same as at commit aea44a7 to the printed digit, since
    only the verdict changed. The six draws a corner of the trim bench
-   include none in that window, so CI's figures do not move.
+   include none in that window, and in the CI run of commit 1352fc8 its
+   figures equal those of the CI run of commit 3510018.
 
 2. Blocks
 =========
