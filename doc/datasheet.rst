@@ -562,7 +562,7 @@ in the following table.
      - riesh, 3510018
      - array extracted, other blocks schematic
    * - ``trim_accepted``
-     - the trim accepts the part: codes within their ranges, a gain reading within 5 to 20 mV/mT, and at the final codes a gain within 9.7 to 10.3 mV/mT and an offset within 0.25 mT at that gain
+     - the trim accepts the part: codes within their ranges, a gain reading within 5 to 20 mV/mT, and at the final codes a gain within 9.7 to 10.3 mV/mT and an offset within 0.25 mT at 10 mV/mT
      - at least 1
      - 1
      - 1
@@ -1181,9 +1181,9 @@ holds the two within 0.1 mT (design note 3.15). The steps are:
 The trim refuses a part, and the trim bench prints accepted = 0, when a code
 falls outside its range before clamping, when the gain reading of step 2 lies
 outside 5 to 20 mV/mT, or when OUT read at zero field and at +20 mT with the
-final codes gives a sensitivity outside 9.7 to 10.3 mV/mT or an offset that,
-divided by that sensitivity, lies beyond 0.25 mT, the residual offset of the
-specification at 27 C.
+final codes gives a sensitivity outside 9.7 to 10.3 mV/mT or an offset
+beyond 0.25 mT at 10 mV/mT (2.5 mV), the residual offset at 27 C as the
+offset_27c row refers it.
 
 The codes' steps are listed in the following table.
 

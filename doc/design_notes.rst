@@ -750,18 +750,23 @@ RIESH design notes
    commit aea44a7). With attempt 2 of note 1.31, tt sample 1 was refused
    at 1.61 mV against half of a measured 3.21 mV step.
 
-   The trim now divides the final offset by the sensitivity read at the
-   final codes and refuses the part beyond 0.25 mT; the search for a
-   nearer neighbouring code still starts beyond half a step, and every
-   other refusal is unchanged. The offset_27c row refers the offset at
-   10 mV/mT, so near 0.25 mT the two can differ by the final gain's 3%. A
-   unit test of a 3.6 mV step and 8.9 mV of offset, whose best code leaves
-   1.7 mV, failed on the old procedure (commit 3be5633) and passes now. In
-   make drift at commit b4b56dd the trim accepts all 48 draws, and every
-   residual is the same as at commit aea44a7 to the printed digit, since
-   only the verdict changed. The six draws a corner of the trim bench
-   include none in that window, and in the CI run of commit 1352fc8 its
-   figures equal those of the CI run of commit 3510018.
+   The trim now refuses the part when its final offset lies beyond 0.25 mT
+   at 10 mV/mT (2.5 mV), the same reading and limit as the offset_27c row,
+   so no part that it accepts misses that row and none that meets it is
+   refused for its offset. The search for a nearer neighbouring code still
+   starts beyond half a step, and every other refusal is unchanged. A unit
+   test of a 3.6 mV step and 8.9 mV of offset, whose best code leaves
+   1.7 mV, failed on the old procedure (commit 3be5633) and passes now.
+   Commit b4b56dd first referred the offset at the final gain, which
+   accepted a part with 2.55 mV at 10.25 mV/mT that offset_27c reads at
+   0.255 mT, so the limit moved to the row's own 10 mV/mT. In make drift at
+   commit b4b56dd the trim accepts all 48 draws, and every residual is the
+   same as at commit aea44a7 to the printed digit, since only the verdict
+   changed; every draw's offset at 27 C lies within 0.178 mT, so the later
+   limit accepts the same draws. The six draws a
+   corner of the trim bench include none in the window of 1.55 to 2.5 mV,
+   and in the CI run of commit 1352fc8 its figures equal those of the CI
+   run of commit 3510018.
 
 2. Blocks
 =========

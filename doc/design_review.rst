@@ -239,8 +239,8 @@ that covers it. Figure names are those that ``signoff`` prints
      - The trim refuses a part whose code falls outside 0 to 31 or 0 to 63
        before clamping, whose gain reading lies outside 5 to 20 mV/mT, or
        whose sensitivity, read once more at the final codes, misses 9.7 to
-       10.3 mV/mT or whose offset read there lies beyond 0.25 mT at that
-       sensitivity (R31). The trim bench then prints accepted = 0 and
+       10.3 mV/mT or whose offset read there lies beyond 0.25 mT at
+       10 mV/mT (R31). The trim bench then prints accepted = 0 and
        measures the part at its clamped codes, so the other trim rows still
        judge their figures.
      - ``trim.accepted`` (trim_accepted) over six samples at every corner;
@@ -344,8 +344,8 @@ that covers it. Figure names are those that ``signoff`` prints
      - The trim refused slow sample 15 of make drift (-0.17 mT), whose
        offset lay beyond half the nominal step.
      - Minor
-     - The final offset is judged against 0.25 mT at the final sensitivity
-       (design note 1.33).
+     - The final offset is judged against offset_27c's 0.25 mT at
+       10 mV/mT (design note 1.33).
      - ``trim.accepted``; unit tests at the limit.
    * - R26
      - The NMOS lines sit 21 to 34 mV below vncas, because their ceilings

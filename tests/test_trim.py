@@ -200,11 +200,13 @@ def test_final_offset_limit(offset, refused):
         assert result.offset_mv == pytest.approx(math.copysign(2.49, offset))
 
 
-# The same 2.5 mV residual is 0.249 mT at 10.04 mV/mT and 0.251 mT at
-# 9.96 mV/mT, both of which keep bias code 16.
-@pytest.mark.parametrize("gain, refused", [(10.04, False), (9.96, True)])
-def test_final_offset_limit_is_taken_at_the_final_gain(gain, refused):
-    read = channel(gain, 7.7, step_mv=5.2)
+# The limit is 2.5 mV whatever the final gain, as offset_27c refers the
+# offset at 10 mV/mT: 2.49 mV passes at 9.75 mV/mT (0.255 mT at that gain)
+# and 2.51 mV fails at 10.25 mV/mT (0.245 mT at that gain). The gain at
+# bias 16 asks for bias 20, where the final gain is read.
+@pytest.mark.parametrize("offset, gain, refused", [(7.69, 9.75, False), (7.71, 10.25, True)])
+def test_final_offset_limit_is_taken_at_10_mv_per_mt(offset, gain, refused):
+    read = channel(10.0 / 1.04, offset, step_mv=5.2, gains={20: gain})
     assert checks_of(read) == ({"final offset"} if refused else set())
 
 

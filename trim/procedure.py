@@ -16,9 +16,10 @@ offset correction is large enough it is measured rather than assumed.
 
 The trim refuses a part whose codes fall beyond their ranges, whose gain
 reading lies outside 5 to 20 mV/mT, or whose offset and gain, read again at
-the final codes, miss 0.25 mT at the final gain (the specification's offset
-row at 27 C) or 10 mV/mT +-3%. It still runs to its end on clamped codes,
-and TrimRefused carries them with the final readings.
+the final codes, miss 0.25 mT at 10 mV/mT (the specification's offset row
+at 27 C, referred as the offset_27c row takes it) or 10 mV/mT +-3%. It
+still runs to its end on clamped codes, and TrimRefused carries them with
+the final readings.
 """
 
 import math
@@ -171,11 +172,9 @@ def trim(read, vref, supply):
     # the codes did not move
     final_high = high if (bias, ofs) == gain_codes else reading(GAIN_FIELD_MT, bias, ofs)
     final_sens = 1000 * (final_high - final_zero) / GAIN_FIELD_MT
-    # the offset in mT at the final gain; a gain that is not positive
-    # cannot refer it to the field
-    if not (final_sens > 0 and abs(residual) <= FINAL_OFFSET_MT * final_sens):
+    if abs(residual) > FINAL_OFFSET_MT * TARGET_MV_PER_MT:
         failures.append(("final offset", f"final offset {residual:.3g} mV is beyond "
-                                         f"{FINAL_OFFSET_MT:g} mT at {final_sens:.4g} mV/mT"))
+                                         f"{FINAL_OFFSET_MT:g} mT at {TARGET_MV_PER_MT:g} mV/mT"))
     low_limit, high_limit = FINAL_GAIN_MV_PER_MT
     if not low_limit <= final_sens <= high_limit:
         failures.append(("final gain", f"final gain {final_sens:.4g} mV/mT is outside "

@@ -135,7 +135,7 @@ The offset bench averages the held phases, so it cannot see the offset that the 
 
 The rectified part follows the time that both pair devices conduct, which the driver's turn-off delay sets. Its capacitor charges through a long switch and a poly resistor with a 5 uA copy of IBIAS beside the resistor, so that the delay, and with it the chopped offset, moves little over supply and temperature and a trim at 27 C holds across temperature. `make drift` trims 16 mismatch draws at 27 C and 3.3 V and reads each residual offset at slow, slow_cold and typical_cold (tt, 3.6 V, -40 C), the three corners where the chopped offset moves most, with readings at a relative tolerance of 1e-4; its table is in `doc/drift.rst` and the datasheet's section 6.7 gives its worst figures. The trim bench of CI reads at the sign-off's relative tolerance of 1e-3, at which a reading of slow sample 15 lay 1.5 mV (0.15 mT) from its value at 1e-4 (design note 3.27).
 
-The trim refuses a part whose offset or sensitivity needs a code beyond its DAC's range, whose gain reading lies outside 5 to 20 mV/mT, or whose sensitivity read at the final codes lies outside 9.7 to 10.3 mV/mT or whose offset read there lies beyond 0.25 mT at that sensitivity (the specification's residual offset at 27 C), so a draw whose chopped offset lies beyond the offset DAC's range fails the trim_accepted row instead of passing as trimmed (design review R19).
+The trim refuses a part whose offset or sensitivity needs a code beyond its DAC's range, whose gain reading lies outside 5 to 20 mV/mT, or whose sensitivity read at the final codes lies outside 9.7 to 10.3 mV/mT or whose offset read there lies beyond 0.25 mT at 10 mV/mT (the residual offset at 27 C, as the offset_27c row refers it), so a draw whose chopped offset lies beyond the offset DAC's range fails the trim_accepted row instead of passing as trimmed (design review R19).
 
 The noise stretch row is an estimate from the unchopped .noise of phase A, because ngspice has no periodic noise analysis. Its five largest contributors at 100 kHz at tt, referred to S2, are listed below (noise bench of the same run).
 
@@ -187,7 +187,7 @@ RIESH needs `signoff`, the sign-off command installed on the project's machines,
 
 ## 7. Run times
 
-The time of each bench's slowest typical run during the same sign-off run is listed below. The benches ran on 2 cores, one ngspice thread each. The figures and run times above come from the CI run on a clean clone of commit 3510018 with an empty HOME, held to 2 cores by `taskset -c 0,1` and timed by `/usr/bin/time`, which took 88.1 minutes of wall time and 167.7 core-minutes (user and system time of every process), over the budget of 150 core-minutes. That day the CI run of the earlier commit f5e64d4 took 156.6 core-minutes on 8 cores, where it took 126.8 when it was committed, and copies of the start-up bench and of one trim reading cost the same CPU time with either chopper driver, so the machine had grown slower (design note 3.28). Slow and slow_cold trim the same draw on the same process at 27 C and 3.3 V, so they now share those readings, with the same figures: in the CI run of commit 5ce5a95 on a clean clone on 8 cores, whose values table equals that of 3510018's run, slow_cold took 46 of its readings from slow, and the run took 20.7 minutes and 139.6 core-minutes, within the budget. On this machine the figure moves by some 15% from run to run, and by more on a slow day: the CI run of commit 4175f92 on 8 cores took 36.4 minutes and 257 core-minutes, and its start-up bench ran past its 6-minute time-out at every corner, while a copy of its tt run took 236 s alone afterwards, so every bench's time-out is now doubled (design note 3.30); the CI run of commit 1352fc8 on a clean clone on 8 cores then took 21.9 minutes and 146.6 core-minutes. Both runs ended SIGNOFF OPEN for the channel with only listed pending rows and SIGNOFF PASS for the array. The trim bench takes the largest share, 76 of the 157 core-minutes of the channel's benches in the run of 3510018: each of its 24 runs takes 12 to 17 readings, each a run of 2.5 us of chopped transient but the 7 us check at slow. The start-up bench comes next with 19 core-minutes, the supply ramp and the two PD releases, each of 21.5 us.
+The time of each bench's slowest typical run during the same sign-off run is listed below. The benches ran on 2 cores, one ngspice thread each. The figures and run times above come from the CI run on a clean clone of commit 3510018 with an empty HOME, held to 2 cores by `taskset -c 0,1` and timed by `/usr/bin/time`, which took 88.1 minutes of wall time and 167.7 core-minutes (user and system time of every process), over the budget of 150 core-minutes. That day the CI run of the earlier commit f5e64d4 took 156.6 core-minutes on 8 cores, where it took 126.8 when it was committed, and copies of the start-up bench and of one trim reading cost the same CPU time with either chopper driver, so the machine had grown slower (design note 3.28). Slow and slow_cold trim the same draw on the same process at 27 C and 3.3 V, so they now share those readings, with the same figures: in the CI run of commit 5ce5a95 on a clean clone on 8 cores, whose values table equals that of 3510018's run, slow_cold took 46 of its readings from slow, and the run took 20.7 minutes and 139.6 core-minutes, within the budget. On this machine the figure moves by some 15% from run to run, and by more on a slow day: the CI run of commit 4175f92 on 8 cores took 36.4 minutes and 257 core-minutes, and its start-up bench ran past its 6-minute time-out at every corner, while a copy of its tt run took 236 s alone afterwards, so every bench's time-out is now doubled (design note 3.30); the CI run of commit 1352fc8 on a clean clone on 8 cores then took 21.9 minutes and 146.6 core-minutes. The runs of 3510018, 5ce5a95 and 1352fc8 ended SIGNOFF OPEN for the channel with only listed pending rows and SIGNOFF PASS for the array. The trim bench takes the largest share, 76 of the 157 core-minutes of the channel's benches in the run of 3510018: each of its 24 runs takes 12 to 17 readings, each a run of 2.5 us of chopped transient but the 7 us check at slow. The start-up bench comes next with 19 core-minutes, the supply ramp and the two PD releases, each of 21.5 us.
 
 <!-- run times: generated by doc/results.py -->
 | Bench | Run time at tt (s) |
