@@ -1193,7 +1193,12 @@ RIESH design notes
    and 6 minutes left too little margin. The slowest runs of the model,
    func and dc benches had reached 3.6 of 4, 2.1 of 4 and 1.4 of 2
    minutes. The configuration now sets patience = 2, which doubles every
-   bench's time-out.
+   bench's time-out. The CI run of commit 1352fc8 then took 21.9 minutes
+   and 146.6 core-minutes, and that of commit 4a4a701, on the same benches
+   and readings, 26.2 minutes and 178.2 core-minutes, over the budget of
+   150; its trim runs spanned 72.6 minutes and its start-up runs 22.7 of
+   the 167 minutes that its bench runs spanned. No bench has been cut, so
+   on a slow day the budget is not held.
 
 4. Layout
 =========
